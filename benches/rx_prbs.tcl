@@ -1,0 +1,218 @@
+# rx_prbs: the whole receiver on transistors deciding PRBS7 from the test leg at 250 Mb/s.
+#
+# A command bench of signoff (signoff/wigdec.toml): it reads SIGNOFF_HEADER (models, corner),
+# SIGNOFF_NETLIST (the cells) and SIGNOFF_VDD, works in SIGNOFF_DIR, and prints its figures as
+# "name = number". Three ngspice runs, in order:
+#   trim     .op at each of the 32 codes with the test leg's current into IN off (TEN = 0) and on
+#            (TEN = 1, TD = 1); meas::choose_code keeps the code whose two post-amplifier levels
+#            are most nearly symmetric about zero, so the leg's mean is cancelled with the offset.
+#   latency  the test logic (rtl/prbs7_gen.sv in Icarus through d_cosim) starts the pattern; the
+#            first falling and rising TD edges give the chain latency L from TD to the zero
+#            crossing at the flip-flop input, and CKT's delay is set so that the crossings arrive
+#            at the low-phase centres of CK2 that follow CK's rising edges (frame t = 0).
+#   prbs     reset, a 40-bit preamble and 127 counted bits; DOUT (behind a kit buffer and 20 fF)
+#            is sampled once a bit, 2 ns after each rising CK edge, and compared with the sent
+#            bits (meas::count_errors); the flip-flop's supply charge within +-0.25 ns of the
+#            crossings is compared with that in the evaluation windows; mean supply power.
+# Any failed run, missing vector or unmeasurable figure exits 1.
+set root [pwd]
+source [file join $root tools meas.tcl]
+
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($v)]} { puts stderr "rx_prbs: $v is not set (run it through signoff)"; exit 1 }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd [meas::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+set T 4e-9
+set trel 20e-9
+set preamble 40
+set counted 127
+set maxlag 8
+
+# The test logic, compiled from source into this run's folder (ngspice lowers the case of a
+# path in sim_args, so the file has a plain lower-case name in the working folder).
+exec iverilog -g2012 -o [file join $dir prbs7_gen.vvp] [file join $root rtl prbs7_gen.sv]
+
+proc ngspice {name params body} {
+    global dir root env
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f "* rx_prbs $name pass"
+    puts $f ".include \"$env(SIGNOFF_HEADER)\""
+    puts $f ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $f ".include \"[file join $root spice rx_top.spice]\""
+    puts $f ".include \"[file join $root benches rx_prbs.inc]\""
+    foreach {k v} $params { puts $f ".param $k=$v" }
+    puts $f $body
+    puts $f ".end"
+    close $f
+    # stdout and stderr apart: a note on stderr can otherwise land inside a printed number.
+    set log [file join $dir $name.log]
+    set err [file join $dir $name.err]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck > $log 2> $err} msg]
+    cd $here
+    if {$failed} { error "ngspice $name pass failed: $msg; see $log" }
+    set fl [open $log r]; set text [read $fl]; close $fl
+    set fl [open $err r]; set etext [read $fl]; close $fl
+    foreach line [split "$text\n$etext" \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|measure.*failed|unable to open|cannot open|can not be reused|mismatched} $line]} {
+            error "ngspice $name pass: '$line'; see $log"
+        }
+    }
+    return $text
+}
+
+proc code_params {code ten} {
+    global vdd
+    set p {}
+    for {set b 0} {$b < 5} {incr b} { lappend p c$b [expr {(($code >> $b) & 1) ? $vdd : 0}] }
+    lappend p ten [expr {$ten ? $vdd : 0}]
+    return $p
+}
+
+# ---- trim: 32 codes x 2 leg levels, .op each, codes changed by alter (no re-parse) ----------
+set body "VTDL tdl 0 {vdd}  ; TD held at 1, as the generator holds it in reset\n.control\nset num_threads=1\n"
+for {set code 0} {$code < 32} {incr code} {
+    foreach ten {0 1} {
+        foreach {k v} [code_params $code $ten] {
+            set src [expr {$k eq "ten" ? "vten" : "vt[string index $k 1]"}]
+            append body "alter $src dc = $v\n"
+        }
+        append body "op\nlet vd = v(x1.p2p) - v(x1.p2n)\nlet il = -i(vddl)\necho \"trim $code $ten \$&vd \$&il\"\n"
+    }
+}
+append body ".endc"
+set text [ngspice trim [concat [code_params 0 0] [list tckt 2.4n]] $body]
+set rows {}
+foreach line [split $text \n] {
+    if {[regexp {^trim (\d+) ([01]) (\S+) (\S+)\s*$} $line -> c ten vd il]} {
+        set lev($c,$ten) [meas::number $vd "trim level"]
+        set leg($c,$ten) [meas::number $il "leg current"]
+    }
+}
+set table {}
+for {set c 0} {$c < 32} {incr c} {
+    if {![info exists lev($c,0)] || ![info exists lev($c,1)]} { error "trim: no level printed for code $c" }
+    lappend table [list $c $lev($c,0) $lev($c,1)]
+}
+set code [meas::choose_code $table]
+meas::figure code $code
+meas::figure pa_off_mv [expr {1e3 * $lev($code,0)}]
+meas::figure pa_on_mv [expr {1e3 * $lev($code,1)}]
+meas::figure test_pp_ua [expr {1e6 * ($leg($code,1) - $leg($code,0))}]
+
+# ---- the logic, bridged ------------------------------------------------------------------
+proc logic_body {tckt tend saves wrfile wrvecs} {
+    global vdd trel
+    set h [expr {$vdd / 2}]
+    return "VRST rstn 0 pwl(0 0 $trel 0 [expr {$trel + 100e-12}] $vdd)
+.model adcb adc_bridge(in_low=$h in_high=$h rise_delay=1e-12 fall_delay=1e-12)
+.model dacb dac_bridge(out_low=0 out_high=$vdd t_rise=100e-12 t_fall=100e-12)
+.model prbsgen d_cosim simulation=\"ivlng\" sim_args=\[\"./prbs7_gen.vvp\"\]
+AADC \[ckt rstn\] \[ckt_d rstn_d\] adcb
+AGEN \[ckt_d rstn_d\] \[td_d\] prbsgen
+ADAC \[td_d\] \[tdl\] dacb
+.control
+set num_threads=1
+save $saves
+tran 5p $tend 0 20p
+let vd = v(x1.p2p) - v(x1.p2n)
+wrdata $wrfile $wrvecs
+.endc"
+}
+
+# ---- latency pre-run -------------------------------------------------------------------------
+set tckt 2.4e-9
+set tend [expr {$trel + 30 * $T}]
+set saves {v(td) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) v(ckt)}
+set body [logic_body $tckt $tend $saves latency.txt {v(td) vd v(ck) v(ck2) v(ckt)}]
+ngspice latency [concat [code_params $code 1] [list tckt $tckt]] $body
+set d [meas::read_wrdata [file join $dir latency.txt] 5]
+set t [dict get $d x]
+proc after_t {list t0} { foreach x $list { if {$x > $t0} { return $x } }; error "no edge after $t0" }
+proc before_t {list t0} { set b {}; foreach x $list { if {$x < $t0} { set b $x } }; if {$b eq ""} { error "no edge before $t0" }; return $b }
+set tdf [after_t [meas::edges $t [dict get $d y1] [expr {$vdd / 2}] -1] $trel]
+set tdr [after_t [meas::edges $t [dict get $d y1] [expr {$vdd / 2}] 1] $tdf]
+set xf [after_t [meas::edges $t [dict get $d y2] 0 -1] $tdf]
+set xr [after_t [meas::edges $t [dict get $d y2] 0 1] $tdr]
+set ckt_rise [meas::edges $t [dict get $d y5] [expr {$vdd / 2}] 1]
+set L [expr {(($xf - $tdf) + ($xr - $tdr)) / 2}]
+set D [expr {(($xf - [before_t $ckt_rise $tdf]) + ($xr - [before_t $ckt_rise $tdr])) / 2}]
+
+# The frame: t = 0 is the centre of CK2's low phase that follows a rising CK edge by about 0.5 ns.
+proc frame_zero {t ck ck2 after} {
+    global vdd
+    set r [after_t [meas::edges $t $ck [expr {$vdd / 2}] 1] $after]
+    set target [expr {$r + 0.5e-9}]
+    set f2 [before_t [meas::edges $t $ck2 [expr {$vdd / 2}] -1] $target]
+    set u2 [after_t [meas::edges $t $ck2 [expr {$vdd / 2}] 1] $f2]
+    if {$u2 < $target} { error "clock phasing: CK2 is not low 0.5 ns after CK rises ($r)" }
+    return [expr {($f2 + $u2) / 2}]
+}
+set t0 [frame_zero $t [dict get $d y3] [dict get $d y4] $trel]
+set now [expr {[before_t $ckt_rise $tdf] + $D}]
+set shift [expr {fmod($t0 - $now, $T)}]
+if {$shift > $T / 2} { set shift [expr {$shift - $T}] }
+if {$shift <= -$T / 2} { set shift [expr {$shift + $T}] }
+set tckt [expr {fmod($tckt + $shift + 2 * $T, $T)}]
+meas::figure l_ns [expr {$L * 1e9}]
+meas::figure ckt_delay_ns [expr {$tckt * 1e9}]
+
+# ---- the PRBS run ----------------------------------------------------------------------------
+set nbits [expr {$preamble + $counted}]
+set tend [expr {$trel + ($nbits + 3) * $T}]
+set saves {v(doutl) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) i(vdda) i(vddd) i(vddl)}
+set body [logic_body $tckt $tend $saves prbs.txt {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddd) i(vddl)}]
+ngspice prbs [concat [code_params $code 1] [list tckt $tckt]] $body
+set d [meas::read_wrdata [file join $dir prbs.txt] 7]
+set t [dict get $d x]
+set ckr {}
+foreach r [meas::edges $t [dict get $d y3] [expr {$vdd / 2}] 1] { if {$r > $trel} { lappend ckr $r } }
+if {[llength $ckr] < $nbits} { error "prbs: [llength $ckr] CK edges after reset, $nbits needed" }
+set ckr [lrange $ckr 0 [expr {$nbits - 1}]]
+set times {}
+foreach r $ckr { lappend times [expr {$r + 2e-9}] }
+set rx {}
+foreach v [meas::sample $t [dict get $d y1] $times] { lappend rx [expr {$v > $vdd / 2 ? 1 : 0}] }
+set res [meas::count_errors $rx [meas::prbs7 $nbits] $preamble $counted $maxlag]
+meas::figure lag [dict get $res lag]
+meas::figure errors [dict get $res errors]
+meas::figure bits [dict get $res bits]
+
+# Clock current control: the flip-flop's supply charge within +-0.25 ns of each data crossing
+# against its charge in each evaluation window, per window, over the counted bits.
+set w0 [lindex $ckr $preamble]
+set w1 [lindex $ckr end]
+set iff {}
+foreach i [dict get $d y6] { lappend iff [expr {-$i}] }
+set qx {}
+set xs {}
+set offs {}
+foreach c [meas::crossings $t [dict get $d y2] 0] {
+    set tc [lindex $c 0]
+    if {$tc > $w0 && $tc < $w1} {
+        lappend qx [meas::integrate $t $iff [expr {$tc - 0.25e-9}] [expr {$tc + 0.25e-9}]]
+        lappend xs $tc
+    }
+}
+set qe {}
+foreach r [lrange $ckr $preamble end-1] {
+    set z [frame_zero $t [dict get $d y3] [dict get $d y4] [expr {$r - 1e-12}]]
+    foreach a {0.5e-9 2.5e-9} {
+        lappend qe [meas::integrate $t $iff [expr {$z + $a}] [expr {$z + $a + 1e-9}]]
+    }
+    foreach tc $xs { if {$tc > $z - 1e-9 && $tc < $z + 1e-9} { lappend offs [expr {$tc - $z}] } }
+}
+if {![llength $qx]} { error "prbs: no data crossing at the flip-flop input in the counted bits" }
+set mx [expr {[tcl::mathop::+ {*}$qx] / [llength $qx]}]
+set me [expr {[tcl::mathop::+ {*}$qe] / [llength $qe]}]
+if {$me <= 0} { error "prbs: no flip-flop supply charge in the evaluation windows" }
+meas::figure tail_ratio_pct [expr {100 * $mx / $me}]
+if {[llength $offs]} {
+    meas::figure xoff_ns [expr {1e9 * [tcl::mathop::+ {*}$offs] / [llength $offs]}]
+}
+set ptot {}
+foreach a [dict get $d y5] b [dict get $d y6] c [dict get $d y7] { lappend ptot [expr {-$vdd * ($a + $b + $c)}] }
+meas::figure power_mw [expr {1e3 * [meas::integrate $t $ptot $w0 $w1] / ($w1 - $w0)}]
