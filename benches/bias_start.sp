@@ -11,7 +11,7 @@ VRS sups 0 pwl(0 0 100u {vdd})
 RSF supf vddf 1
 RSS sups vdds 1
 * ---- fast ramp copy ----
-XBF vbnf vbpf vbdf vddf 0 bias
+XBF vbnf vbnlf vbpf vbdf vddf 0 bias
 XDF inf inrf tf tf tf tf tf vbdf vddf 0 trim_dac
 RTF vddf tf 1k
 VIF inf 0 {vcm}
@@ -19,12 +19,12 @@ VIRF inrf 0 {vcm}
 XLF legf 0 tenf vbpf vddf 0 test_leg
 RTENF vddf tenf 1k
 VLF legf 0 {vcm}
-* post-amp tails (2 x 10 VBN units) and the FF tail (8 units), as in those cells
-XTF1 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
+* post-amp tails (postamp1: 40 VBNL units, postamp2: 10 VBN units) and the FF tail (8 units), as in those cells
+XTF1 vddf vbnlf 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
 XTF2 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XTF3 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 * ---- slow ramp copy ----
-XBS vbns vbps vbds vdds 0 bias
+XBS vbns vbnls vbps vbds vdds 0 bias
 XDS ins inrs ts ts ts ts ts vbds vdds 0 trim_dac
 RTS vdds ts 1k
 VIS ins 0 {vcm}
@@ -32,7 +32,7 @@ VIRS inrs 0 {vcm}
 XLS legs 0 tens vbps vdds 0 test_leg
 RTENS vdds tens 1k
 VLS legs 0 {vcm}
-XTS1 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
+XTS1 vdds vbnls 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
 XTS2 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XTS3 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 .control

@@ -5,7 +5,7 @@ dac_dc: trim DAC unit current, full scales and DNL over 32 codes; test-leg curre
 * 1 kohm. Iu = (both full scales)/62; DNL on half the differential current (one step = Iu).
 .param vcm = {0.42*vdd}
 VDD vdda 0 {vdd}
-XB vbn vbp vbd vdda 0 bias
+XB vbn vbnl vbp vbd vdda 0 bias
 * post-amp and FF tail loads on VBN do not change a DC point: not placed here (bias_start has them)
 XD inx inrx t0 t1 t2 t3 t4 vbd vdda 0 trim_dac
 VIN inx 0 {vcm}

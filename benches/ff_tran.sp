@@ -4,17 +4,19 @@ ff_tran: decision flip-flop driven by postamp2, 24-bit fixed pattern at 250 Mb/s
 * postamp2 at the common mode that postamp1 gives; postamp2 drives the FF. CK2 (500 MHz) and CK
 * (250 MHz) from pulse sources through kit clock buffers, placed in the frame t = 0 at a data
 * crossing at the FF input: CK2 high over [0.5, 1.5] and [2.5, 3.5] ns, CK low over [1.5, 3.5] ns.
-* The FF has its own supply source VDDF. Q and QB each drive a kit buf_2 with 20 fF.
+* The FF's clocked front end has its own supply source VDDF (its tail current); its clock
+* inverters, latches and output are on VDDD. Q and QB each drive a kit buf_2 with 20 fF.
 * Bits are sampled on Q at frame 5.5 ns (one bit latency: decided at 3.5 ns, held to 7.5 ns).
 .param amp=40m          $ differential peak-to-peak at postamp2's input
 .param tsh=0        $ clock source delay against the data source (both through clkbuf_4)
-.param vcm2={vdd-0.23}  $ postamp2 input common mode, as postamp1 gives it
+.param vcm2={vdd-0.31}  $ postamp2 input common mode, as postamp1 gives it at tt (make postamp_ac)
 .param kdiv={amp/(2*vdd)}
 .param r2=1k
 .param r1={r2*(1/kdiv-1)}
 
 VDD vdda 0 {vdd}
 VDDF vddf 0 {vdd}
+VDDD vddd 0 {vdd}
 VCM vcm 0 {vcm2}
 * VBN bench reference: 10 uA into the diode-connected unit (the bias cell's convention)
 IREF vdda vbn 10u
@@ -45,7 +47,7 @@ Xbc2 c2 0 0 vdda vdda ck2 sky130_fd_sc_hd__clkbuf_4
 Xbc1 c1 0 0 vdda vdda ck sky130_fd_sc_hd__clkbuf_4
 
 X2 inp2 inn2 fp fn vbn vdda 0 postamp2
-XFF fp fn ck2 ck q qb vbn vddf 0 decision_ff
+XFF fp fn ck2 ck q qb vbn vddf vddd 0 decision_ff
 Xbq q 0 0 vdda vdda qo sky130_fd_sc_hd__buf_2
 Xbqb qb 0 0 vdda vdda qbo sky130_fd_sc_hd__buf_2
 CQ qo 0 20f
@@ -53,7 +55,7 @@ CQB qbo 0 20f
 
 .options interp
 .tran 10p 100n
-.save v(fp) v(fn) v(ck2) v(ck) v(qo) i(VDDF)
+.save v(fp) v(fn) v(ck2) v(ck) v(qo) i(VDDF) i(VDDD)
 .control
 set num_threads=1
 run
@@ -94,13 +96,15 @@ while k < 22
 end
 print errors
 print bits
-* FF supply current: mean over bits 2 to 21; charge near crossings against charge while evaluating
+* Front-end (tail) current: charge near crossings against charge while evaluating, bits 2 to 21;
+* ff_ua is the whole flip-flop's mean supply current (both supplies)
 let iff = -i(VDDF)
 let ph = time - t0 - 4n*floor((time - t0)/4n)
 let win = (time ge (t0 + 8n)) and (time lt (t0 + 88n))
 let mc = win and ((ph lt 0.25n) or (ph gt 3.75n))
 let me = win and (((ph ge 0.5n) and (ph le 1.5n)) or ((ph ge 2.5n) and (ph le 3.5n)))
-let qall = mean(iff*win)*length(iff)*tstep
+let iall = -i(VDDF) - i(VDDD)
+let qall = mean(iall*win)*length(iall)*tstep
 let qc = mean(iff*mc)*length(iff)*tstep
 let qe = mean(iff*me)*length(iff)*tstep
 let ff_ua = qall/80n/1u

@@ -4,21 +4,22 @@ postamp_ac: post-amplifier gain and bandwidth, each stage loaded by its real nex
 * photocurrent into the main TIA's input; every gain below is a ratio of node voltages, so the
 * TIA's own response drops out of it. postamp1 drives postamp2, postamp2 drives decision_ff with
 * CK2 and CK held high (its tail on: the input pair's gate load while it evaluates).
-* VBN from the bench reference (10 uA into the W=2 L=1 diode unit) until the bias cell exists.
-* The .op before the .ac only reads the output common modes.
+* VBN from the bias cell, as in the receiver. The .op before the .ac reads the common modes and,
+* per stage, the input device's gm/Id (budget: at most 15 at every corner, R4), the tail current
+* and the tail's Vds against its Vdsat. The device figures read kit device names, so this bench
+* runs with signoff sim --schematic (make postamp_ac).
 VDD vdda 0 {vdd}
-IREF vdda vbn 10u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB vbn vbnl vbp vbd vdda 0 bias
 IPD 0 inm dc 0 ac 1u
 CPDM inm 0 0.5p
 CPDR inr 0 0.5p
 XTM inm outm vdda 0 tia
 XTR inr outr vdda 0 tia
-X1 outr outm p1 n1 vbn vdda 0 postamp1
+X1 outr outm p1 n1 vbnl vdda 0 postamp1
 X2 p1 n1 p2 n2 vbn vdda 0 postamp2
 VCK2 ck2 0 {vdd}
 VCK ck 0 {vdd}
-XFF p2 n2 ck2 ck q qb vbn vdda 0 decision_ff
+XFF p2 n2 ck2 ck q qb vbn vdda vdda 0 decision_ff
 * analyses in .control: op (common modes), then ac
 .control
 set num_threads=1
@@ -29,6 +30,15 @@ let vocm2_v = (v(p2)+v(n2))/2
 set s_vcmi = $&vcm_in_v
 set s_vocm1 = $&vocm1_v
 set s_vocm2 = $&vocm2_v
+let gmid1 = @m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let gmid2 = @m.x2.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.x2.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let itail1_ua = @m.x1.xmt.msky130_fd_pr__nfet_01v8[id]/1u
+let itail2_ua = @m.x2.xmt.msky130_fd_pr__nfet_01v8[id]/1u
+let vds_tail1 = v(x1.tail)
+let vdsat_tail1 = @m.x1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_tail2 = v(x2.tail)
+let vdsat_tail2 = @m.x2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+print gmid1 gmid2 itail1_ua itail2_ua vds_tail1 vdsat_tail1 vds_tail2 vdsat_tail2
 ac dec 40 1meg 20g
 let vcm_in_v = $s_vcmi
 let vocm1_v = $s_vocm1

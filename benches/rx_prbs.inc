@@ -4,11 +4,14 @@
 *
 * Supplies: one source for each of the receiver's supply pins, all at the corner's vdd.
 VDDA vdda 0 {vdd}
+VDDF vddf 0 {vdd}
 VDDD vddd 0 {vdd}
 VDDL vddl 0 {vdd}
 VLOG vlog 0 {vdd}
-* Photodiode model on IN: 0.5 pF, dark (the test leg gives the signal).
+* Photodiode model on IN: 0.5 pF, dark (the test leg gives the signal), and its bond pad and
+* wire, as in rx_static.inc.
 CPD in 0 0.5p
+CPAD in 0 60f
 * Trim code and test enable: digital levels from bench sources.
 VT0 t0 0 {c0}
 VT1 t1 0 {c1}
@@ -33,7 +36,7 @@ Cw_ckt ckt 0 5f   ; clock route inside the test logic
 XBTD tdl 0 0 vlog vlog td sky130_fd_sc_hd__buf_2
 Cw_td td 0 10f    ; route from the logic to the test leg, about 60 um
 * The receiver.
-X1 in ck2 ck t0 t1 t2 t3 t4 td ten dout doutb vdda vddd vddl 0 rx_top
+X1 in ck2 ck t0 t1 t2 t3 t4 td ten dout doutb vdda vddf vddd vddl 0 rx_top
 * DOUT drives a kit buffer and 20 fF, whose output the logic reads.
 XBDO dout 0 0 vlog vlog doutl sky130_fd_sc_hd__buf_2
 CDOL doutl 0 20f

@@ -12,8 +12,9 @@
 #            at the low-phase centres of CK2 that follow CK's rising edges (frame t = 0).
 #   prbs     reset, a 40-bit preamble and 127 counted bits; DOUT (behind a kit buffer and 20 fF)
 #            is sampled once a bit, 2 ns after each rising CK edge, and compared with the sent
-#            bits (meas::count_errors); the flip-flop's supply charge within +-0.25 ns of the
-#            crossings is compared with that in the evaluation windows; mean supply power.
+#            bits (meas::count_errors); the flip-flop front end's charge within +-0.25 ns of the
+#            crossings is compared with that in the evaluation windows (tail_ratio_pct, the
+#            clock_current_control row); mean supply power of all four supplies.
 # Any failed run, missing vector or unmeasurable figure exits 1.
 set root [pwd]
 source [file join $root tools meas.tcl]
@@ -101,6 +102,9 @@ set code [meas::choose_code $table]
 meas::figure code $code
 meas::figure pa_off_mv [expr {1e3 * $lev($code,0)}]
 meas::figure pa_on_mv [expr {1e3 * $lev($code,1)}]
+# The leg's current at its own supply pin VDDL, on (TD = 1) less off: what reaches IN plus the
+# leg's cascode follower (1 to 3 uA, which does not reach IN), so an upper bound on the current
+# into IN.
 meas::figure test_pp_ua [expr {1e6 * ($leg($code,1) - $leg($code,0))}]
 
 # ---- the logic, bridged ------------------------------------------------------------------
@@ -163,10 +167,10 @@ meas::figure ckt_delay_ns [expr {$tckt * 1e9}]
 # ---- the PRBS run ----------------------------------------------------------------------------
 set nbits [expr {$preamble + $counted}]
 set tend [expr {$trel + ($nbits + 3) * $T}]
-set saves {v(doutl) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) i(vdda) i(vddd) i(vddl)}
-set body [logic_body $tckt $tend $saves prbs.txt {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddd) i(vddl)}]
+set saves {v(doutl) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}
+set body [logic_body $tckt $tend $saves prbs.txt {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}]
 ngspice prbs [concat [code_params $code 1] [list tckt $tckt]] $body
-set d [meas::read_wrdata [file join $dir prbs.txt] 7]
+set d [meas::read_wrdata [file join $dir prbs.txt] 8]
 set t [dict get $d x]
 set ckr {}
 foreach r [meas::edges $t [dict get $d y3] [expr {$vdd / 2}] 1] { if {$r > $trel} { lappend ckr $r } }
@@ -181,8 +185,9 @@ meas::figure lag [dict get $res lag]
 meas::figure errors [dict get $res errors]
 meas::figure bits [dict get $res bits]
 
-# Clock current control: the flip-flop's supply charge within +-0.25 ns of each data crossing
-# against its charge in each evaluation window, per window, over the counted bits.
+# Clock current control: the charge of the flip-flop's clocked front end (its own supply VDDF,
+# which carries all of the tail's current) within +-0.25 ns of each data crossing against its
+# charge in each evaluation window, per window, over the counted bits.
 set w0 [lindex $ckr $preamble]
 set w1 [lindex $ckr end]
 set iff {}
@@ -214,5 +219,5 @@ if {[llength $offs]} {
     meas::figure xoff_ns [expr {1e9 * [tcl::mathop::+ {*}$offs] / [llength $offs]}]
 }
 set ptot {}
-foreach a [dict get $d y5] b [dict get $d y6] c [dict get $d y7] { lappend ptot [expr {-$vdd * ($a + $b + $c)}] }
+foreach a [dict get $d y5] b [dict get $d y6] c [dict get $d y7] e [dict get $d y8] { lappend ptot [expr {-$vdd * ($a + $b + $c + $e)}] }
 meas::figure power_mw [expr {1e3 * [meas::integrate $t $ptot $w0 $w1] / ($w1 - $w0)}]

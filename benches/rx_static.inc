@@ -2,6 +2,7 @@
 * (tia_ac, rx_noise, rx_trim). Its loads are the real ones of spice/rx_top.spice.
 .include ../spice/rx_top.spice
 VDDA vdda 0 {vdd}
+VDDF vddf 0 {vdd}
 VDDD vddd 0 {vdd}
 VDDL vddl 0 {vdd}
 * Photodiode model (outside the IP): current into IN, 0.5 pF, and its bond pad and wire.
@@ -21,4 +22,4 @@ VTEN ten 0 0
 VTD td 0 0
 VCK2 ck2 0 {vdd}
 VCK ck 0 0
-X1 in ck2 ck t0 t1 t2 t3 t4 td ten dout doutb vdda vddd vddl 0 rx_top
+X1 in ck2 ck t0 t1 t2 t3 t4 td ten dout doutb vdda vddf vddd vddl 0 rx_top

@@ -33,12 +33,12 @@ XRb inrb outrb vdda 0 tia
 XCRb inrb 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XDACb inb inrb 0 0 0 0 t4 vbdb vdda 0 trim_dac
 XLEGb inb 0 0 vbpb vdda 0 test_leg
-XBIASb vbnb vbpb vbdb vdda 0 bias
+XBIASb vbnb vbnlb vbpb vbdb vdda 0 bias
 CWINb inb 0 85f
 CWINRb inrb 0 25f
 CWOMb outb 0 10f
 CWORb outrb 0 10f
-XPA1b outrb outb pa1pb pa1nb vbnb vdda 0 postamp1
+XPA1b outrb outb pa1pb pa1nb vbnlb vdda 0 postamp1
 XPA2b pa1pb pa1nb pa2pb pa2nb vbnb vdda 0 postamp2
 CFFPb pa2pb 0 15f
 CFFNb pa2nb 0 15f
@@ -51,12 +51,12 @@ XR inr outr vdda 0 tia
 XCR inr 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XDAC in inr 0 0 0 0 t4 vbd vdda 0 trim_dac
 XLEG in 0 0 vbp vdda 0 test_leg
-XBIAS vbn vbp vbd vdda 0 bias
+XBIAS vbn vbnl vbp vbd vdda 0 bias
 CWIN in 0 85f
 CWINR inr 0 25f
 CWOM outm 0 10f
 CWOR outr 0 10f
-XPA1 outr outm pa1p pa1n vbn vdda 0 postamp1
+XPA1 outr outm pa1p pa1n vbnl vdda 0 postamp1
 XPA2 pa1p pa1n pa2p pa2n vbn vdda 0 postamp2
 CFFP pa2p 0 15f
 CFFN pa2n 0 15f

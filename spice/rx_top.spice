@@ -4,15 +4,16 @@
 * the post-amplifier's input is OUTR - OUTM, so DOUT is 1 for light. The trim DAC sinks from IN
 * (bit 1) or INR (bit 0); the test leg steers 16 units into IN when TD = 1 and TEN = 1.
 *
-* Supplies: VDDA feeds the TIAs, the post-amplifier, the DAC and the bias; VDDD feeds the
-* decision flip-flop alone, so that its clock-rate current stays off the TIA's supply and can be
-* measured (the tail-charge figure of clock current control); VDDL feeds the test leg alone, so
-* that its current into IN is read at its own supply pin. All three are at the same voltage; the
-* plan's ports are kept, with VDDD and VDDL added beside VDDA.
+* Supplies: VDDA feeds the TIAs, the post-amplifier, the DAC and the bias; VDDF feeds the
+* decision flip-flop's clocked front end alone, so that its tail current can be measured (the
+* tail-charge figure of clock current control); VDDD feeds the flip-flop's clock inverters,
+* latches and output, so that their clock-rate current stays off both; VDDL feeds the test leg
+* alone, so that its current into IN is read at its own supply pin. All four are at the same
+* voltage; the plan's ports are kept, with VDDF, VDDD and VDDL added beside VDDA.
 *
 * Capacitors named Cw are estimated wire loads (parasitics, not devices), each with what it
 * stands for; they go once the blocks are drawn and extracted.
-.subckt rx_top IN CK2 CK T0 T1 T2 T3 T4 TD TEN DOUT DOUTB VDDA VDDD VDDL VSSA
+.subckt rx_top IN CK2 CK T0 T1 T2 T3 T4 TD TEN DOUT DOUTB VDDA VDDF VDDD VDDL VSSA
 * The input side: main TIA, replica TIA with the photodiode's 0.5 pF as a kit MIM capacitor.
 Xtia  IN  OUTM VDDA VSSA tia
 Xrep  INR OUTR VDDA VSSA tia
@@ -21,10 +22,10 @@ Xcrep INR VSSA sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
 Xdac  IN INR T0 T1 T2 T3 T4 VBD VDDA VSSA trim_dac
 Xleg  IN TD TEN VBP VDDL VSSA test_leg
 * Post-amplifier: OUTR on INP, OUTM on INN.
-Xpa1  OUTR OUTM P1P P1N VBN VDDA VSSA postamp1
+Xpa1  OUTR OUTM P1P P1N VBNL VDDA VSSA postamp1
 Xpa2  P1P P1N P2P P2N VBN VDDA VSSA postamp2
-Xff   P2P P2N CK2 CK DOUT DOUTB VBN VDDD VSSA decision_ff
-Xbias VBN VBP VBD VDDA VSSA bias
+Xff   P2P P2N CK2 CK DOUT DOUTB VBN VDDF VDDD VSSA decision_ff
+Xbias VBN VBNL VBP VBD VDDA VSSA bias
 * Estimated wire loads.
 Cw_in   IN   VSSA 25f  ; pad-side route to the TIA, DAC and test leg, about 150 um of met2
 Cw_inr  INR  VSSA 25f  ; the same route on the replica side, kept symmetric
@@ -34,5 +35,6 @@ Cw_p1p  P1P  VSSA 5f   ; between the post-amplifier stages, abutted, about 30 um
 Cw_p1n  P1N  VSSA 5f
 Cw_p2p  P2P  VSSA 8f   ; postamp2 to the flip-flop, about 50 um
 Cw_p2n  P2N  VSSA 8f
-Cw_vbn  VBN  VSSA 30f  ; tail bias line along the post-amplifier and flip-flop, about 200 um
+Cw_vbn  VBN  VSSA 30f  ; tail bias line to postamp2 and the flip-flop, about 200 um
+Cw_vbnl VBNL VSSA 10f  ; postamp1 tail bias line, about 60 um
 .ends rx_top

@@ -1,7 +1,10 @@
 * bias: beta-multiplier reference with start-up, and the trim-DAC unit current Iu.
 * VBN: gate voltage of a diode-connected sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 (source at VSSA)
 *   carrying 10 uA at tt; the current is the constant-gm current, so it tracks 1/R over corners.
-*   Post-amp and FF tails are copies of that unit device.
+*   postamp2's and the FF's tails are copies of that unit device.
+* VBNL: gate voltage of four such units in parallel carrying one unit's current (a copy of the
+*   beta-multiplier branch): about half the VBN overdrive, so a tail of these units stays in
+*   saturation at a lower Vds (postamp1, whose input common mode is the TIA trip point).
 * VBP: gate voltage of a diode-connected sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 (source at
 *   VDDA) carrying Iu. The test leg's unit PMOS sources are copies of that device.
 * VBD: gate voltage of a diode-connected sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 (source at VSSA)
@@ -14,9 +17,9 @@
 * Start-up (review R6): SU is pulled up by a weak PMOS and pulls VP low until VBN rises; the
 *   CTAT loop and the Iu mirrors take their currents from the beta-multiplier's VP and VBN, so
 *   none of them has a zero-current state once the beta-multiplier has started.
-* Supply current at tt: 2 x 10 uA (beta-multiplier), 0.6 uA (CTAT core), 3.7 uA (VBP), 3.7 uA (VBD),
-*   under 1.5 uA (start-up pull-up): about 29 uA.
-.subckt bias VBN VBP VBD VDDA VSSA
+* Supply current at tt: 2 x 10 uA (beta-multiplier), 10 uA (VBNL), 0.6 uA (CTAT core), 3.7 uA
+*   (VBP), 3.7 uA (VBD), under 1.5 uA (start-up pull-up): about 39 uA.
+.subckt bias VBN VBNL VBP VBD VDDA VSSA
 XP3 VBN VP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; beta-multiplier mirror, same as P4: 1:1 branch currents
 XP4 VP VP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; lvt keeps Vsg near 0.85 V at ss_cold, 1.62 V, so N2 has Vds > 0.5 V
 XN1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; the VBN unit device itself: VBN is exactly the tail convention
@@ -49,4 +52,9 @@ XN9A VBD VBD VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; VBD diode, four DA
 XN9B VBD VBD VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; VBD diode unit 2 of 4
 XN9C VBD VBD VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; VBD diode unit 3 of 4
 XN9D VBD VBD VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; VBD diode unit 4 of 4
+XP10 VBNL VP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; copy of the beta-multiplier branch current (10 uA tt) into the VBNL diode; hangs from VP (R6)
+XN10A VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; VBNL diode: four VBN units at one unit's current, half the overdrive
+XN10B VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; VBNL diode unit 2 of 4
+XN10C VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; VBNL diode unit 3 of 4
+XN10D VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; VBNL diode unit 4 of 4
 .ends

@@ -1,12 +1,15 @@
 * test_leg: switched test current of 16 Iu (15 uA at tt) for the TIA input.
 * Sixteen repeated PMOS unit sources (the VBP unit: pfet_01v8_lvt W=2 L=2, Iu each) into one
-*   cascode, then a PMOS steering pair: into IN when TD = 1, into a dummy NMOS diode (about 0.75 V,
-*   near the TIA input common mode) when TD = 0; both steering switches open when TEN = 0.
+*   cascode, then a PMOS steering pair: into IN when TD = 1, into a dummy load when TD = 0; both
+*   steering switches open when TEN = 0. The dummy is an eighth-size copy of the TIA inverter
+*   with its input tied to its output, so it sits at the TIA's trip point at every corner (within
+*   0.08 V with the leg's current in it) and node B does not move when TD toggles. It draws
+*   about 42 uA at tt from VDDA whatever TEN is (the price of a dummy that tracks IN).
 * The cascode gate VC is made inside the cell from VBP: an lvt NMOS follower on VBP, sunk by a
-*   long NMOS gated by TEN, gives VC = VBP - 0.45 V (about), which keeps the unit sources and the
-*   cascode in saturation with IN at 0.6 - 0.9 V over 1.62 - 1.98 V. With TEN = 0 that sink is
-*   off and VC is pulled to VDDA, so the disabled cell draws no current and leaks about 0.16 uA
-*   into IN at ff_hot (the cascode and the open switch in series).
+*   long NMOS gated by TEN, gives VC = VBP - 0.45 V (about). With IN at the TIA's trip point the
+*   leg puts 13.9 uA (ss_cold) to 15.6 uA (ff_hot) into IN (scratch .op decks, schematic). With
+*   TEN = 0 that sink is off and VC is pulled to VDDA: the leg draws no current and leaks
+*   0.13 uA into IN at ff_hot with IN at 1.28 V (the cascode and the open switch in series).
 * Steering gates: GI = NAND(TD, TEN), GD = NAND(not TD, TEN). The NANDs pull down hard and pull
 *   up weakly, so a switch closes before the other opens and node B never floats (clean edges).
 .subckt test_leg IN TD TEN VBP VDDA VSSA
@@ -33,7 +36,8 @@ XNK2 NK TEN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; second half of t
 XPV VC TEN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ; TEN = 0 pulls VC to VDDA: cascode off, so B falls and both switches leak far less
 XSI IN GI B VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; steering switch to IN: lvt minimum L; W=4 keeps the drop near 0.15 V at ss_cold
 XSD DUM GD B VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; steering switch to the dummy, same size: B stays put when TD toggles
-XND DUM DUM VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; dummy load: 0.75 V at 15 uA, near the TIA input common mode
+XDN DUM DUM VSSA VSSA sky130_fd_pr__nfet_01v8_lvt L=0.25 W=0.5 nf=1 ; dummy load: an eighth-size copy of the TIA inverter, input tied to output
+XDP DUM DUM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; its pfet, an eighth of the TIA's: DUM sits at the TIA trip point at every corner
 XTN TDB TD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; TD inverter pull-down
 XTP TDB TD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; TD inverter pull-up, 2x for the weaker PMOS
 XGIN1 GI TD GIM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; NAND for GI, series pull-down: strong, fast switch closing

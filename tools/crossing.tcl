@@ -1,0 +1,75 @@
+# crossing.tcl: run one bench deck at a crossing corner that the lock does not list.
+#
+#   tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD
+#
+# BASE is a corner of signoff/wigdec.toml (its transistor models are kept); RES is low or high
+# (resistors and capacitors both moved there: the passives against the transistors); TEMP and
+# VDD replace the corner's. signoff sim (--schematic, so that device names stay) writes the bench's deck for BASE into
+# build/crossing/BENCH_BASE_RES_TEMP_VDD; this script edits a copy of that deck's corner lines
+# (the kit's res/cap parameter and corner files, .temp and the supply value) and runs it in
+# ngspice in the same folder. It prints the deck's "name = number" lines under the crossing's
+# name, and exits 1 when signoff sim or ngspice fails, when a corner line is missing from the
+# deck, or when the deck printed no figure.
+if {[llength $argv] != 5} { puts stderr "usage: tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD"; exit 1 }
+lassign $argv bench base res temp vdd
+if {$res ni {low high}} { puts stderr "crossing: RES must be low or high, not '$res'"; exit 1 }
+foreach {n v} [list TEMP $temp VDD $vdd] {
+    if {![string is double -strict $v]} { puts stderr "crossing: $n '$v' is not a number"; exit 1 }
+}
+set name "${bench}_${base}_res${res}_${temp}C_${vdd}V"
+set out [file join build crossing $name]
+file delete -force $out
+if {[catch {exec signoff sim signoff/wigdec.toml $bench --corner $base --schematic --out $out 2>@1} msg]} {
+    puts stderr "crossing: signoff sim $bench at $base failed: $msg"; exit 1
+}
+set runs [glob -nocomplain -directory [file join $out spec $bench $base] run.sp]
+if {[llength $runs] != 1} { puts stderr "crossing: no deck of $bench at $base in $out"; exit 1 }
+set dir [file dirname [lindex $runs 0]]
+set f [open [lindex $runs 0] r]; set deck [read $f]; close $f
+
+# The corner lines that signoff wrote: resistor and capacitor files, temperature, supply.
+set edits 0
+set lines {}
+set basevdd ""
+regexp {\* run at \S+, ([0-9.]+) V} $deck -> basevdd
+if {$basevdd eq ""} { puts stderr "crossing: the deck names no supply voltage"; exit 1 }
+foreach line [split $deck \n] {
+    if {[regsub {parameters_res_(high|low|nom)\.spice} $line "parameters_res_$res.spice" line]} { incr edits }
+    if {[regsub {parameters_cap_(high|low|nom)\.spice} $line "parameters_cap_$res.spice" line]} { incr edits }
+    if {[regsub {rescap/res_\w+?__cap_\w+?(__lin)?\.spice} $line "rescap/res_${res}__cap_${res}\\1.spice" line]} { incr edits }
+    if {[regsub {^\.temp\s+\S+} $line ".temp $temp" line]} { incr edits }
+    if {[regexp {^\.param\s+vdd\s*=} $line]} { set line ".param vdd=$vdd"; incr edits }
+    lappend lines $line
+}
+if {$edits < 6} { puts stderr "crossing: only $edits of the 6 corner lines were found in the deck"; exit 1 }
+set lines [lreplace $lines 0 0 "* crossing $name (from: [lindex $lines 0])"]
+set cdeck [file join $dir crossing.sp]
+set f [open $cdeck w]; puts $f [join $lines \n]; close $f
+set here [pwd]
+cd $dir
+set failed [catch {exec ngspice -b crossing.sp > crossing.log 2> crossing.err} msg]
+cd $here
+if {$failed} { puts stderr "crossing: ngspice failed on $cdeck: $msg"; exit 1 }
+set f [open [file join $dir crossing.log] r]; set log [read $f]; close $f
+set figs {}
+foreach line [split $log \n] {
+    if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
+        puts stderr "crossing: ngspice: '$line' in [file join $dir crossing.log]"; exit 1
+    }
+    if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { lappend figs "$k=$v" }
+}
+# The bench's post script, as signoff/wigdec.toml names it, on what the crossing deck wrote.
+set f [open signoff/wigdec.toml r]; set toml [read $f]; close $f
+set post ""
+foreach block [lrange [split [string map [list {[[bench]]} \x01] $toml] \x01] 1 end] {
+    if {[regexp -line "^name\\s*=\\s*\"$bench\"" $block]} { regexp -line {^post\s*=\s*"([^"]*)"} $block -> post }
+}
+if {$post ne ""} {
+    set env(SIGNOFF_DIR) [file normalize $dir]
+    if {[catch {exec {*}$post 2>@1} ptext]} { puts stderr "crossing: post '$post' failed: $ptext"; exit 1 }
+    foreach line [split $ptext \n] {
+        if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { lappend figs "$k=$v" }
+    }
+}
+if {![llength $figs]} { puts stderr "crossing: $bench printed no figure at $name"; exit 1 }
+puts "$name: [join $figs {, }]"
