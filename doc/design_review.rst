@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before any circuit was built: its cases were worked by
-hand arithmetic and the kit's model files, and each fault found was fixed in the plan. A second
-reading of the plan and the specification added four cases (S1 to S4). This table keeps each
+Before any circuit was built, the plan's cases were worked by hand arithmetic and the kit's
+model files, and each fault found (R1 to R8) was fixed in the plan. A second reading of the plan
+and the specification, with no simulation, added four cases (S1 to S4). This table keeps each
 case, its severity, the fix, and the test or run that covers it in this project, or the reason
 that it is still open. Figures are from the schematic netlists; "signoff run" is
 ``signoff run signoff/wigdec.toml`` (all rows, three corners), "make postamp_ac" the recorded
@@ -101,7 +101,8 @@ post-amplifier run in doc/results/postamp_ac.txt.
        the sensitivity with a 0-to-Ipp photocurrent and the test leg off.
      - Not built yet: the tester and model are in signoff/pending (model_tester, and the
        sensitivity row), with this rule in the description. rx_prbs on transistors chooses
-       code 19 at all corners with the leg on, which is the leg-centred code of this case.
+       code 19 at all corners with the leg on: (2 x 19 - 31) Iu = 7 Iu net from IN, near the
+       leg's mean of 8 Iu, as this case says.
    * - S2
      - blocks the tester
      - Reset holds TD, and so DOUT, at 1; the checker seeds on held ones and runs ahead of the
