@@ -10,7 +10,7 @@ SCH := $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists sch logic sim test postamp_ac crossings clean
+.PHONY: all netlists logic sim test postamp_ac crossings clean
 all: netlists logic
 
 # The test-mode logic, compiled by Icarus (rx_prbs compiles its own copy into its run folder).
@@ -19,13 +19,9 @@ build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-sch: $(SCH)
 netlists: $(NETLISTS) build/netlist/tia_brk.spice
 
-# The .sch files are generated from the hand-written device lists, then netlisted by xschem.
-xschem/%.sch: xschem/src/%.cir tools/cir2sch.tcl
-	tclsh tools/cir2sch.tcl $< $@
-
+# Each leaf's source is its xschem schematic; xschem writes its netlist.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist -N $*.spice $<
