@@ -1,4 +1,6 @@
-# Wigdec: 250 Mb/s optical receiver front end on SKY130.
+#----------------------------------------------------------------------------------------------
+# Makefile: builds and tests the Wigdec receiver IP
+#----------------------------------------------------------------------------------------------
 #   make          netlists of the leaf cells and the logic
 #   make sim      the whole receiver at typical, with its result
 #   make test     the Tcl measurement tests, then signoff run on each configuration in signoff/

@@ -1,6 +1,8 @@
-* rx_prbs.inc: the whole receiver in its bench (included by the passes that benches/rx_prbs.tcl
-* writes). Parameters: vdd (corner), tckt (CKT's delay), trel (reset release), c0..c4 and ten
-* (code and test enable levels, changed by alter in the trim pass).
+*----------------------------------------------------------------------------------------------
+* rx_prbs.inc: the whole receiver in its PRBS bench
+*----------------------------------------------------------------------------------------------
+* Included by the passes that benches/rx_prbs.tcl writes. Parameters: vdd (corner), tckt (CKT's
+* delay), trel (reset release), c0..c4 and ten (code and test enable, altered in the trim pass).
 *
 * Supplies: one source for each of the receiver's supply pins, all at the corner's vdd.
 VDDA vdda 0 {vdd}

@@ -1,21 +1,9 @@
-# rx_prbs: the whole receiver on transistors deciding PRBS7 from the test leg at 250 Mb/s.
-#
-# A command bench of signoff (signoff/wigdec.toml): it reads SIGNOFF_HEADER (models, corner),
-# SIGNOFF_NETLIST (the cells) and SIGNOFF_VDD, works in SIGNOFF_DIR, and prints its figures as
-# "name = number". Three ngspice runs, in order:
-#   trim     .op at each of the 32 codes with the test leg's current into IN off (TEN = 0) and on
-#            (TEN = 1, TD = 1); meas::choose_code keeps the code whose two post-amplifier levels
-#            are most nearly symmetric about zero, so the leg's mean is cancelled with the offset.
-#   latency  the test logic (rtl/prbs7_gen.sv in Icarus through d_cosim) starts the pattern; the
-#            first falling and rising TD edges give the chain latency L from TD to the zero
-#            crossing at the flip-flop input, and CKT's delay is set so that the crossings arrive
-#            at the low-phase centres of CK2 that follow CK's rising edges (frame t = 0).
-#   prbs     reset, a 40-bit preamble and 127 counted bits; DOUT (behind a kit buffer and 20 fF)
-#            is sampled once a bit, 2 ns after each rising CK edge, and compared with the sent
-#            bits (meas::count_errors); the flip-flop front end's charge within +-0.25 ns of the
-#            crossings is compared with that in the evaluation windows (tail_ratio_pct, the
-#            clock_current_control row); mean supply power of all four supplies.
-# Any failed run, missing vector or unmeasurable figure exits 1.
+#----------------------------------------------------------------------------------------------
+# rx_prbs.tcl: the whole receiver deciding PRBS7 from the test leg
+#----------------------------------------------------------------------------------------------
+# A signoff command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, works in
+# SIGNOFF_DIR, prints "name = number". Three ngspice passes (trim, latency, prbs), each below;
+# any failed run, missing vector or unmeasurable figure exits 1.
 set root [pwd]
 source [file join $root tools meas.tcl]
 
@@ -127,7 +115,8 @@ wrdata $wrfile $wrvecs
 .endc"
 }
 
-# ---- latency pre-run -------------------------------------------------------------------------
+# ---- latency pre-run: the first TD edges give the latency L from TD to the zero crossing at the
+# flip-flop input; CKT's delay is set so that crossings arrive at CK2's low-phase centres -------
 set tckt 2.4e-9
 set tend [expr {$trel + 30 * $T}]
 set saves {v(td) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) v(ckt)}
@@ -164,7 +153,8 @@ set tckt [expr {fmod($tckt + $shift + 2 * $T, $T)}]
 meas::figure l_ns [expr {$L * 1e9}]
 meas::figure ckt_delay_ns [expr {$tckt * 1e9}]
 
-# ---- the PRBS run ----------------------------------------------------------------------------
+# ---- the PRBS run: reset, preamble and counted bits; DOUT (behind a kit buffer and 20 fF) is
+# sampled 2 ns after each rising CK edge and compared with the sent bits -----------------------
 set nbits [expr {$preamble + $counted}]
 set tend [expr {$trel + ($nbits + 3) * $T}]
 set saves {v(doutl) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}

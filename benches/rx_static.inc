@@ -1,5 +1,7 @@
-* rx_static.inc: the receiver held in a static state, for the .op, .ac and .noise benches
-* (tia_ac, rx_noise, rx_trim). Its loads are the real ones of spice/rx_top.spice.
+*----------------------------------------------------------------------------------------------
+* rx_static.inc: the receiver held static for .op, .ac, .noise
+*----------------------------------------------------------------------------------------------
+* Used by tia_ac, rx_noise and rx_trim; its loads are the real ones of spice/rx_top.spice.
 .include ../spice/rx_top.spice
 VDDA vdda 0 {vdd}
 VDDF vddf 0 {vdd}

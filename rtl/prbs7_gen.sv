@@ -1,5 +1,6 @@
-// prbs7_gen: the test pattern for Wigdec's test leg, PRBS7 (x^7 + x^6 + 1) on CKT.
-//
+//---------------------------------------------------------------------------------------------
+// prbs7_gen.sv: PRBS7 test pattern for the test leg
+//---------------------------------------------------------------------------------------------
 // Reset (rst_n low, asynchronous) seeds the register with all ones; its release is
 // synchronised to CKT by two flops, so the first shift comes on the second CKT edge after
 // release. td is the register's oldest bit, so the sequence after reset starts with seven

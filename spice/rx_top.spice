@@ -1,18 +1,10 @@
-* rx_top: the Wigdec receiver front end (hand-written).
-*
-* Photocurrent flows into IN (photodiode anode); light lowers OUTM, the replica gives OUTR, and
-* the post-amplifier's input is OUTR - OUTM, so DOUT is 1 for light. The trim DAC sinks from IN
-* (bit 1) or INR (bit 0); the test leg steers 16 units into IN when TD = 1 and TEN = 1.
-*
-* Supplies: VDDA feeds the TIAs, the post-amplifier, the DAC and the bias; VDDF feeds the
-* decision flip-flop's clocked front end alone, so that its tail current can be measured (the
-* tail-charge figure of clock current control); VDDD feeds the flip-flop's clock inverters,
-* latches and output, so that their clock-rate current stays off both; VDDL feeds the test leg
-* alone, so that its current into IN is read at its own supply pin. All four are at the same
-* voltage; the plan's ports are kept, with VDDF, VDDD and VDDL added beside VDDA.
-*
-* Capacitors named Cw are estimated wire loads (parasitics, not devices), each with what it
-* stands for; they go once the blocks are drawn and extracted.
+*----------------------------------------------------------------------------------------------
+* rx_top.spice: the Wigdec receiver front end, hand-written
+*----------------------------------------------------------------------------------------------
+* Light (current into IN) lowers OUTM against the replica's OUTR, so DOUT is 1 for light.
+* Supplies, all at one voltage: VDDA (TIAs, post-amplifier, DAC, bias), VDDF (the flip-flop's
+* clocked front end alone: its tail current), VDDD (its clocks, latches, outputs), VDDL (test leg).
+* Cw capacitors are estimated wire loads between blocks, each with what it stands for.
 .subckt rx_top IN CK2 CK T0 T1 T2 T3 T4 TD TEN DOUT DOUTB VDDA VDDF VDDD VDDL VSSA
 * The input side: main TIA, replica TIA with the photodiode's 0.5 pF as a kit MIM capacitor.
 Xtia  IN  OUTM VDDA VSSA tia

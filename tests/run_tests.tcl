@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# Runs every tests/test_*.tcl with tcltest and exits 1 if any test failed or a file could not
-# run (tcltest alone does not set the exit code). Prints the plain closing line
-# "tcltest: N passed, N failed".
+#----------------------------------------------------------------------------------------------
+# run_tests.tcl: runs every tcltest file, exits 1 on a failure
+#----------------------------------------------------------------------------------------------
+# tcltest alone does not set the exit code; the closing line is "tcltest: N passed, N failed".
 package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set passed 0

@@ -1,4 +1,6 @@
-# The logic against the measurement: rtl/prbs7_gen.sv in Icarus sends what meas::prbs7 expects.
+#----------------------------------------------------------------------------------------------
+# test_rtl.tcl: prbs7_gen in Icarus against meas::prbs7
+#----------------------------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]

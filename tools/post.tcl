@@ -1,4 +1,6 @@
-# post.tcl: figures from the AC data that a bench wrote with wrdata, for signoff's `post`.
+#----------------------------------------------------------------------------------------------
+# post.tcl: bandwidth and phase margin from wrdata AC tables
+#----------------------------------------------------------------------------------------------
 #
 #   tclsh tools/post.tcl bandwidth FILE NAME      FILE: frequency, magnitude (dB); prints NAME
 #                                                 in MHz (the -3 dB frequency, meas::bandwidth)

@@ -1,5 +1,7 @@
-// Prints the first 300 bits of prbs7_gen after reset, one a line, sampled just before each
-// CKT edge; also prints any unknown output after reset as "X".
+//---------------------------------------------------------------------------------------------
+// prbs7_gen_tb.sv: prints prbs7_gen's first 300 bits after reset
+//---------------------------------------------------------------------------------------------
+// One bit a line, sampled just before each CKT edge; an unknown output prints "X".
 `timescale 1ns / 1ps
 module prbs7_gen_tb;
   logic ckt = 0, rst_n = 0;
