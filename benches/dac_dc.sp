@@ -1,15 +1,21 @@
-dac_dc: trim DAC unit current, full scales and DNL over 32 codes; test-leg current on, off, disabled
-* The bias cell makes VBD and VBP; the DAC and the test leg sink from / source into bench nodes held
-* at the TIA input common mode, vcm = 0.42*vdd (0.68, 0.76, 0.83 V: the TIA trip point over corners).
-* Those holding sources are the bench's ammeters; the code and control pins are CMOS levels through
-* 1 kohm. Iu = (both full scales)/62; DNL on half the differential current (one step = Iu).
-.param vcm = {0.42*vdd}
+dac_dc: trim DAC unit current, full scales and DNL over 32 codes; test-leg current into IN on, off, disabled
+*------------------------------------------------------------------------------
+* dac_dc.sp: trim DAC and test leg at DC, into nodes held at the TIA trip point
+*------------------------------------------------------------------------------
+* The bias cell makes VBD and VBP. The DAC sinks from, and the test leg sources into, bench nodes
+* held at the TIA's trip point, read in the same run from a TIA cell with its input open (IN sits
+* within a few mV of it in the receiver: the DAC's 15 Iu a side move IN by I RF / (1 + A)). Those
+* holding sources are the bench's ammeters, so leg_on_ua is the leg's current into IN, not at its
+* supply pin. 0.42 vdd (0.68 - 0.83 V), the first cut's hold, lies 0.2 - 0.45 V below the trip
+* point of today's TIA. Code and control pins are CMOS levels through 1 kohm.
+* Iu = (both full scales)/62; DNL on half the differential current (one step = Iu).
 VDD vdda 0 {vdd}
 XB vbn vbnl vbp vbd vdda 0 bias
 * post-amp and FF tail loads on VBN do not change a DC point: not placed here (bias_start has them)
+XT trip tripo vdda 0 tia
 XD inx inrx t0 t1 t2 t3 t4 vbd vdda 0 trim_dac
-VIN inx 0 {vcm}
-VINR inrx 0 {vcm}
+VIN inx 0 0
+VINR inrx 0 0
 VT0 t0s 0 0
 VT1 t1s 0 0
 VT2 t2s 0 0
@@ -21,7 +27,7 @@ RT2 t2s t2 1k
 RT3 t3s t3 1k
 RT4 t4s t4 1k
 XL legx td ten vbp vdda 0 test_leg
-VLEG legx 0 {vcm}
+VLEG legx 0 0
 VTD tds 0 {vdd}
 VTEN tens 0 {vdd}
 RTD tds td 1k
@@ -33,6 +39,13 @@ set num_threads=1
 op
 let tmp = v(vdda)
 set vd = $&tmp
+let tmp = v(trip)
+set vcm = $&tmp
+let vcm_v = v(trip)
+echo "vcm_v = $&vcm_v"
+alter vin dc = $vcm
+alter vinr dc = $vcm
+alter vleg dc = $vcm
 set c = 0
 set mxst = -1
 set mnst = 1
