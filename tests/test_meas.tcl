@@ -278,4 +278,116 @@ test trim-5 {missing codes, a garbled value, a swapped sign of the output fail} 
     list [catch {meas::trim_figures [lrange $rows 0 60] 0.5e-6}] [catch {meas::trim_figures $bad 0.5e-6}] [catch {meas::trim_figures $flipped 0.5e-6}]
 } -result {1 1 1}
 
+
+# ---- eye closure and latency -------------------------------------------------------------
+# A first-order channel (time constant tau) fed with PRBS7 steps delayed by D: inside bit k the
+# output is L + (v_s - L) exp(-(x - D)/tau) for x >= D, with v_s its value at start + D; the
+# recursion gives every sample exactly, so the closures and crossing times are known.
+proc rc_record {n T D tau dt} {
+    set bits [meas::prbs7 $n]
+    set vs {}; set v0 0.0
+    foreach b $bits { lappend vs $v0; set v0 [expr {$b + ($v0 - $b) * exp(-$T / $tau)}] }
+    set t {}; set v {}
+    set np [expr {int(round(($n * $T + $D) / $dt))}]
+    for {set i 0} {$i <= $np} {incr i} {
+        set x [expr {$i * $dt}]
+        set k [expr {int(floor(($x - $D) / $T + 1e-9))}]
+        if {$k < 0} { set y 0.0 } else {
+            if {$k >= $n} { set k [expr {$n - 1}] }
+            set b [lindex $bits $k]
+            set y [expr {$b + ([lindex $vs $k] - $b) * exp(-($x - $D - $k * $T) / $tau)}]
+        }
+        lappend t $x; lappend v $y
+    }
+    set starts {}
+    for {set k 0} {$k < $n} {incr k} { lappend starts [expr {$k * $T}] }
+    list $t $v $starts $bits $vs
+}
+# Exact closures at phase phi (D <= phi < T + D) over bits first .. n-1.
+proc rc_closure {bits vs T D tau phi first} {
+    set low1 1e9; set high0 -1e9
+    for {set k $first} {$k < [llength $bits]} {incr k} {
+        set b [lindex $bits $k]
+        set y [expr {$b + ([lindex $vs $k] - $b) * exp(-($phi - $D) / $tau)}]
+        if {$b} { set low1 [expr {min($low1, $y)}] } else { set high0 [expr {max($high0, $y)}] }
+    }
+    list [expr {1 - $low1}] $high0
+}
+test eye-at-1 {first-order channel: closures of both levels at a known phase} -body {
+    lassign [rc_record 140 1.0 0.3 0.25 0.002] t v starts bits vs
+    set e [meas::eye_at $t $v [lrange $starts 13 end] [lrange $bits 13 end] 0 1 0.8]
+    lassign [rc_closure $bits $vs 1.0 0.3 0.25 0.8 13] c1 c0
+    # exp(-0.5/0.25) = 0.135: a factor of 2 in tau or phase moves it far beyond 2e-3
+    list [near [dict get $e c1] $c1 2e-3] [near [dict get $e c0] $c0 2e-3] [expr {$c1 > 0.1}] \
+        [near [dict get $e eye] [expr {1 - $c1 - $c0}] 4e-3]
+} -result {1 1 1 1}
+test eye-at-2 {a phase past the period samples the bit through the chain's latency} -body {
+    lassign [rc_record 140 1.0 0.9 0.1 0.002] t v starts bits vs
+    set e [meas::eye_at $t $v [lrange $starts 13 end-2] [lrange $bits 13 end-2] 0 1 1.6]
+    lassign [rc_closure [lrange $bits 0 end-2] [lrange $vs 0 end-2] 1.0 0.9 0.1 1.6 13] c1 c0
+    list [near [dict get $e c1] $c1 2e-3] [near [dict get $e c0] $c0 2e-3]
+} -result {1 1}
+test eye-at-3 {inverted bits read as an eye closed past zero, not as an open one} -body {
+    lassign [rc_record 140 1.0 0.3 0.25 0.002] t v starts bits vs
+    set inv {}; foreach b $bits { lappend inv [expr {1 - $b}] }
+    expr {[dict get [meas::eye_at $t $v [lrange $starts 13 end] [lrange $inv 13 end] 0 1 0.8] eye] < -0.5}
+} -result 1
+test eye-at-4 {swapped levels, a stream of ones, garbled bits, unequal lists, a phase off the record fail} -body {
+    lassign [rc_record 40 1.0 0.3 0.25 0.01] t v starts bits vs
+    set bad $bits; lset bad 5 2
+    list [catch {meas::eye_at $t $v $starts $bits 1 0 0.8}] \
+        [catch {meas::eye_at $t $v $starts [lrepeat 40 1] 0 1 0.8}] \
+        [catch {meas::eye_at $t $v $starts $bad 0 1 0.8}] \
+        [catch {meas::eye_at $t $v [lrange $starts 1 end] $bits 0 1 0.8}] \
+        [catch {meas::eye_at $t $v $starts $bits 0 1 5.0}]
+} -result {1 1 1 1 1}
+# A record open only in a window of each bit and inverted elsewhere: the best phase lies there,
+# wherever the window is (early or late), and the eye there is whole.
+proc window_record {bits T w0 w1 dt} {
+    set t {}; set v {}
+    set n [llength $bits]
+    for {set i 0} {$i <= int(round($n * $T / $dt))} {incr i} {
+        set x [expr {$i * $dt}]
+        set k [expr {min($n - 1, int(floor($x / $T + 1e-9)))}]
+        set ph [expr {$x - $k * $T}]
+        set b [lindex $bits $k]
+        lappend t $x; lappend v [expr {($ph >= $w0 && $ph <= $w1) ? $b : 1 - $b}]
+    }
+    set starts {}
+    for {set k 0} {$k < $n} {incr k} { lappend starts [expr {$k * $T}] }
+    list $t $v $starts
+}
+test eye-best-1 {the widest phase is found whether the open window is early or late in the bit} -body {
+    set bits [meas::prbs7 60]
+    lassign [window_record $bits 1.0 0.15 0.3 0.005] t v starts
+    set a [meas::eye_closure $t $v [lrange $starts 0 end-1] [lrange $bits 0 end-1] 0 1 1.0 40]
+    lassign [window_record $bits 1.0 0.65 0.8 0.005] t v starts
+    set b [meas::eye_closure $t $v [lrange $starts 0 end-1] [lrange $bits 0 end-1] 0 1 1.0 40]
+    list [expr {[dict get $a phase] >= 0.15 && [dict get $a phase] <= 0.3}] [near [dict get $a eye] 1.0 1e-9] \
+        [expr {[dict get $b phase] >= 0.65 && [dict get $b phase] <= 0.8}] [near [dict get $b eye] 1.0 1e-9]
+} -result {1 1 1 1}
+test eye-best-2 {first-order channel: the widest phase is the last one of the grid (0.95 of the bit)} -body {
+    # phases below the delay 0.3 still see the bit before, so they read a closed eye
+    lassign [rc_record 140 1.0 0.3 0.25 0.002] t v starts bits vs
+    set e [meas::eye_closure $t $v [lrange $starts 13 end-1] [lrange $bits 13 end-1] 0 1 1.0 20]
+    lassign [rc_closure [lrange $bits 0 end-1] [lrange $vs 0 end-1] 1.0 0.3 0.25 0.95 13] c1 c0
+    list [near [dict get $e phase] 0.95 1e-9] [near [dict get $e c1] $c1 2e-3] [expr {[catch {meas::eye_closure $t $v $starts $bits 0 1 1.0 1}]}]
+} -result {1 1 1}
+test lat-1 {latency of a first-order channel: the mean crossing delay after each edge} -body {
+    lassign [rc_record 140 1.0 0.3 0.25 0.001] t v starts bits vs
+    set sum 0.0; set n 0
+    for {set k 14} {$k < 139} {incr k} {
+        set b [lindex $bits $k]
+        if {$b == [lindex $bits [expr {$k - 1}]]} continue
+        set x [expr {0.3 + 0.25 * log(([lindex $vs $k] - $b) / (0.5 - $b))}]
+        set sum [expr {$sum + $x}]; incr n
+    }
+    set d [meas::latency $t $v [lrange $starts 14 138] [lrange $bits 14 138] 0.5 1.0]
+    list [near [dict get $d mean] [expr {$sum / $n}] 2e-3] [expr {[dict get $d min] > 0.3 && [dict get $d max] < 0.3 + 0.25 * log(2) + 2e-3}]
+} -result {1 1}
+test lat-2 {a level the record never crosses fails} -body {
+    lassign [rc_record 40 1.0 0.3 0.25 0.01] t v starts bits vs
+    meas::latency $t $v [lrange $starts 1 30] [lrange $bits 1 30] 1.5 1.0
+} -returnCodes error -match glob -result {*no crossing*}
+
 cleanupTests

@@ -14,6 +14,9 @@
 #   meas::count_errors $rx $sent $preamble $counted $maxlag
 #   meas::choose_code $table                      ;# trim code that centres the two levels
 #   meas::integrate $t $y $t0 $t1                 ;# trapezoidal integral over a window
+#   meas::eye_at $t $v $starts $bits $v0 $v1 $phi  ;# inner eye at one sampling phase
+#   meas::eye_closure $t $v $starts $bits $v0 $v1 $T $nphase   ;# ... at the best phase
+#   meas::latency $t $v $starts $bits $level $T   ;# input edge to output crossing
 package require Tcl 8.6
 namespace eval meas {}
 
@@ -304,4 +307,101 @@ proc meas::trim_figures {rows delta} {
     dict create offset_ua [expr {-1e6 * $null}] code $best residual_ua [expr {1e6 * abs($idac($best) - $null)}] \
         off15_ua [expr {1e6 * ($idac(15) - $null)}] off16_ua [expr {1e6 * ($idac(16) - $null)}] \
         range_ua [expr {1e6 * min(abs($idac(0)), abs($idac(31)))}] step_ua [expr {1e6 * ($idac(0) - $idac(31)) / 31}]
+}
+
+# Checks shared by the eye measurements: levels, bits (0/1, both present), starts.
+proc meas::eye_check {starts bits v0 v1 T} {
+    foreach w [list $v0 $v1 $T] { number $w eye }
+    if {$T <= 0} { error "eye: the bit period must be positive" }
+    if {$v1 <= $v0} { error "eye: the steady 1 level ($v1) is not above the 0 level ($v0)" }
+    if {[llength $starts] != [llength $bits]} { error "eye: [llength $starts] starts against [llength $bits] bits" }
+    set ones 0
+    foreach b $bits {
+        if {$b ne "0" && $b ne "1"} { error "eye: '$b' is not a bit" }
+        incr ones $b
+    }
+    if {$ones == 0 || $ones == [llength $bits]} { error "eye: the stream needs both 1s and 0s" }
+    foreach s $starts { number $s eye }
+}
+
+# The eye's figures from one sample a bit: dict low1 (lowest 1), high0 (highest 0), c1 = (v1 -
+# low1) / (v1 - v0), c0 = (high0 - v0) / (v1 - v0), eye = (low1 - high0) / (v1 - v0).
+proc meas::eye_levels {vals bits v0 v1} {
+    set low1 {}; set high0 {}
+    foreach x $vals b $bits {
+        if {$b} {
+            if {$low1 eq "" || $x < $low1} { set low1 $x }
+        } elseif {$high0 eq "" || $x > $high0} { set high0 $x }
+    }
+    set sw [expr {double($v1) - $v0}]
+    dict create low1 $low1 high0 $high0 c1 [expr {($v1 - $low1) / $sw}] \
+        c0 [expr {($high0 - $v0) / $sw}] eye [expr {($low1 - $high0) / $sw}]
+}
+
+# Inner eye of a record v(t) of a bit stream at one sampling phase: bit k is bits(k) (0 or 1),
+# starts at starts(k) and is sampled at starts(k) + phi (phi may exceed the bit period: a chain's
+# latency); v0 and v1 are the record's steady levels for a long 0 and a long 1 (v1 > v0).
+# Returns the dict of meas::eye_levels. A sample outside the record, a stream with no 1 or no 0,
+# or v1 <= v0 is an error.
+proc meas::eye_at {t v starts bits v0 v1 phi} {
+    check_pair $t $v eye_at
+    number $phi eye_at
+    eye_check $starts $bits $v0 $v1 1.0
+    set times {}
+    foreach s $starts { lappend times [expr {$s + $phi}] }
+    eye_levels [sample $t $v $times] $bits $v0 $v1
+}
+
+# The same at the best phase: phi = i T / nphase, i = 0 .. nphase - 1, the one with the widest
+# opening low1 - high0 (the earliest of equals). Returns eye_at's dict with phase added.
+proc meas::eye_closure {t v starts bits v0 v1 T nphase} {
+    check_pair $t $v eye_closure
+    eye_check $starts $bits $v0 $v1 $T
+    if {![string is integer -strict $nphase] || $nphase < 2} { error "eye_closure: '$nphase' phases: at least 2" }
+    # Every sample time in one call (meas::sample walks the record once).
+    set times {}
+    for {set i 0} {$i < $nphase} {incr i} {
+        set phi [expr {$i * $T / $nphase}]
+        foreach s $starts { lappend times [expr {$s + $phi}] }
+    }
+    set vals [sample $t $v $times]
+    set n [llength $bits]
+    set best {}
+    for {set i 0} {$i < $nphase} {incr i} {
+        set e [eye_levels [lrange $vals [expr {$i * $n}] [expr {($i + 1) * $n - 1}]] $bits $v0 $v1]
+        if {$best eq "" || [dict get $e eye] > [dict get $best eye]} {
+            set best $e
+            dict set best phase [expr {$i * $T / $nphase}]
+        }
+    }
+    return $best
+}
+
+# Latency of a chain from its input edges to its output crossings: for each bit that differs from
+# the one before it, the first crossing of level by v, in the bit's direction, within one period
+# after starts(k). Returns dict mean, min, max over those edges; an edge with no crossing within
+# the period is an error.
+proc meas::latency {t v starts bits level T} {
+    check_pair $t $v latency
+    number $level latency
+    eye_check $starts $bits 0 1 $T
+    set cr [crossings $t $v $level]
+    set ds {}
+    for {set k 1} {$k < [llength $bits]} {incr k} {
+        set b [lindex $bits $k]
+        if {$b == [lindex $bits [expr {$k - 1}]]} continue
+        set s [lindex $starts $k]
+        set dir [expr {$b ? 1 : -1}]
+        set found {}
+        foreach c $cr {
+            lassign $c tc dc
+            if {$tc >= $s && $tc <= $s + $T && $dc == $dir} { set found [expr {$tc - $s}]; break }
+        }
+        if {$found eq ""} { error "latency: no crossing of $level within a period after the edge at $s" }
+        lappend ds $found
+    }
+    if {![llength $ds]} { error "latency: the stream has no edge" }
+    set sum 0.0
+    foreach d $ds { set sum [expr {$sum + $d}] }
+    dict create mean [expr {$sum / [llength $ds]}] min [tcl::mathfunc::min {*}$ds] max [tcl::mathfunc::max {*}$ds]
 }
