@@ -79,3 +79,44 @@ line says otherwise.
 - **d_cosim simulation not reusable across analyses.** The Icarus co-simulation in one ngspice
   process could not be restarted for a second analysis ("can not be reused"). Fix: the trim,
   latency and PRBS passes of rx_prbs are separate ngspice processes.
+
+## Trim DAC, test leg, mismatch and the budget
+
+Figures from `signoff sim signoff/wigdec.toml BENCH --corner C` (schematic), crossings from
+`tclsh tools/crossing.tcl`, the budget from `make budget` (doc/results/budget.txt).
+
+- **Mismatch draws follow the netlist's device order.** With trim_dac and test_leg drawn, netgen
+  found their netlists equal to the first cut's, and dac_dc and the nominal rx_trim at tt gave
+  the same figures (iu_ua 0.93493, leg_on_ua 14.598; offset_ua 0.00019, residual_ua 0.9324), but
+  rx_trim's 20 samples at tt moved: worst residual 0.935 -> 0.898 uA, offset -6.65 .. 5.44 ->
+  -6.64 .. 5.43 uA. Cause: the draws are taken in netlist order, and xschem lists the array units
+  (XS4[15] .. XS4[0]) in another order than the typed-out list; the new netlist with the units
+  renamed to the old names gave the new figures, so the order, not the names, moves the draws.
+  No fix needed: each unit is still its own device with its own draw, and the rows hold every
+  sample.
+- **dac_dc held its nodes 0.2 - 0.45 V below the TIA's trip point.** The bench held IN, INR and
+  the leg's node at 0.42 vdd (0.68, 0.76, 0.83 V), the first TIA's trip point; today's TIA trips
+  at 0.88, 1.06, 1.28 V, so the sinks, the leg's units and its cascode were measured at the wrong
+  Vds. Fix: the bench reads the trip point from a TIA cell in the same run (vcm_v) and holds the
+  three nodes there. Before -> after: leg_on_ua 14.60 -> 14.54 tt, 13.98 -> 13.96 ss_cold,
+  15.76 -> 15.65 ff_hot; iu_ua 0.9349 -> 0.9376, 0.8863 -> 0.8869, 1.0157 -> 1.0208; the
+  disabled leg's leak at ff_hot 0.214 -> 0.172 uA.
+- **rx_noise's first sigma_ua was 1000 times too large** (264.55 at tt): mV over kOhm is already
+  uA. Fixed before it was committed; 0.265 uA at tt.
+- **rx_isi's post read another corner's levels at a crossing.** tools/crossing.tcl reruns a deck
+  in the folder of signoff sim's base-corner run, whose run.log is the base corner's; the first
+  post read the steady levels there and the crossing's waveform, and gave ISI -52 % at ff, res
+  high, 125 C, 1.62 V. Fix: the deck writes its set-up, bits and levels to rx_isi_log.txt beside
+  its waveform, and the post reads only that; 0.57 % there now.
+- **Sensitivity budget over 12 uA at ff_hot and at one crossing** (make budget, k = 1, X = 100 mV
+  assumed, not measured): 10.81 tt, 10.21 ss_cold, 12.02 ff_hot, 14.08 at ss, res low, -40 C,
+  1.62 V, 8.28 at ff, res high, 125 C, 1.62 V; the stretch 8 uA is missed everywhere. Cause: the
+  trim step carries it. Threshold 6 Iu and placement 2 Iu + DNL are 8.25 uA at ff_hot and
+  9.82 uA at the crossing (Iu 1.02 and 1.21 uA), X/2 is 1.93 and 2.45 uA (Zt 25.8 and
+  20.4 kOhm), 6 sigma 1.81 and 1.80 uA. The zeros side leaves 0.06 - 0.49 uA, so k = 2 (zeros
+  short by 1.3 - 1.9 uA) is no way out, and with the leg's measured mean (7.66 Iu at ff_hot, not
+  8) the zeros at ff_hot are 0.11 uA short at k = 1. What the DAC and the leg add beyond the step
+  is small: DNL at most 0.12 uA over 20 samples a corner; ISI at a small signal at most 0.6 % of
+  the swing at the decision over the five cases (rx_isi). No change made in the DAC or the leg:
+  the terms to move are Iu (its window and spread, the bias), X (the flip-flop) and sigma (the
+  post-amplifier's noise bandwidth, or a larger Zt, since ISI shows bandwidth to spare).
