@@ -19,7 +19,7 @@ build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-netlists: $(NETLISTS) build/netlist/tia_brk.spice
+netlists: $(NETLISTS) build/netlist/tia_brk.spice build/netlist/bias_brk.spice
 
 # Each leaf's source is its xschem schematic; xschem writes its netlist.
 build/netlist/%.spice: xschem/%.sch
@@ -29,7 +29,11 @@ build/netlist/%.spice: xschem/%.sch
 
 # The TIA with its feedback node brought out, for the loop-gain bench (generated from the cell).
 build/netlist/tia_brk.spice: build/netlist/tia.spice tools/break_loop.tcl
-	tclsh tools/break_loop.tcl $< $@
+	tclsh tools/break_loop.tcl $< $@ tia XRF OUT FB
+
+# The bias cell with its CTAT loop opened at the follower's gate, for benches/bias_loop.sp.
+build/netlist/bias_brk.spice: build/netlist/bias.spice tools/break_loop.tcl
+	tclsh tools/break_loop.tcl $< $@ bias XN6 D DG
 
 # The main job: the whole receiver on transistors at typical, 40-bit preamble and 127 PRBS7 bits.
 sim: all

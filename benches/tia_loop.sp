@@ -26,7 +26,7 @@ VT4 t4 0 {vdd}
 * ==== A: the measured loop (copy with the probe)
 IPDB 0 inb dc 0 ac 1
 CPDB inb 0 0.5p
-XB inb outb fbb vdda 0 tia_brk
+XB inb outb vdda 0 fbb tia_brk
 VZ fbb outb dc 0 ac 0
 IZ 0 outb dc 0 ac 0
 XRb inrb outrb vdda 0 tia

@@ -32,4 +32,61 @@ test post-2 {a missing AC table fails} -body {
     lindex [run tools/post.tcl bandwidth [file join $cases no_such_file.txt] bw_mhz] 0
 } -result 1
 
+# tools/break_loop.tcl on a small netlist as xschem writes one (written here, in a temporary file).
+set brk_dir [file join $root build tests]
+file mkdir $brk_dir
+set brk_in [file join $brk_dir brk_in.spice]
+set brk_out [file join $brk_dir brk_out.spice]
+set f [open $brk_in w]
+puts $f {** sch_path: /x/amp.sch
+**.subckt amp IN OUT VDD VSS
+*.iopin IN
+XM1 D IN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ pd='2' mult=1 m=1
+XM2 OUT D X VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+XR1 X VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XM3 D D VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
+**.ends
+.end}
+close $f
+proc brk_lines {} {
+    global brk_out
+    set f [open $brk_out r]; set t [read $f]; close $f
+    return [lrange [split [string trim $t] \n] 1 end]
+}
+test break-1 {known answer: the device's pin moves to the new port, the inner net becomes a port} -body {
+    file delete -force $brk_out
+    lassign [run tools/break_loop.tcl $brk_in $brk_out amp XM2 D DG] rc out
+    set l [brk_lines]
+    list $rc [lindex $l 0] [lindex $l 2] [lindex $l 1] [lindex $l end]
+} -result {0 {.subckt amp_brk IN OUT VDD VSS D DG} {XM2 OUT DG X VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1} {XM1 D IN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' pd='2' mult=1 m=1} {.ends amp_brk}}
+test break-2 {a net that is already a port is not added twice} -body {
+    file delete -force $brk_out
+    lassign [run tools/break_loop.tcl $brk_in $brk_out amp XM2 OUT FB] rc out
+    set l [brk_lines]
+    list $rc [lindex $l 0] [lsearch -inline $l XM2*]
+} -result {0 {.subckt amp_brk IN OUT VDD VSS FB} {XM2 FB D X VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1}}
+test break-3 {a net on two pins of the device is ambiguous and fails} -body {
+    file delete -force $brk_out
+    lassign [run tools/break_loop.tcl $brk_in $brk_out amp XR1 VSS FB] rc out
+    list $rc [string match "*2 pins on VSS*" $out] [file exists $brk_out]
+} -result {1 1 0}
+test break-4 {a device that is not in the cell fails} -body {
+    lassign [run tools/break_loop.tcl $brk_in $brk_out amp XM9 D DG] rc out
+    list $rc [string match "*0 devices named XM9*" $out]
+} -result {1 1}
+test break-5 {a cell that is not in the file fails} -body {
+    lassign [run tools/break_loop.tcl $brk_in $brk_out bias XM2 D DG] rc out
+    list $rc [string match "*no subcircuit bias*" $out]
+} -result {1 1}
+test break-6 {a missing netlist or argument fails} -body {
+    list [lindex [run tools/break_loop.tcl [file join $cases no_such.spice] $brk_out amp XM2 D DG] 0] \
+         [lindex [run tools/break_loop.tcl $brk_in $brk_out amp XM2 D] 0]
+} -result {1 1}
+test break-7 {a net that the device does not touch fails} -body {
+    lassign [run tools/break_loop.tcl $brk_in $brk_out amp XM2 IN DG] rc out
+    list $rc [string match "*0 pins on IN*" $out]
+} -result {1 1}
+
+file delete -force $brk_in $brk_out
 cleanupTests
