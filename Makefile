@@ -59,12 +59,19 @@ postamp_ac: all
 	  done; } > $$out.tmp; mv $$out.tmp $$out; cat $$out
 
 # Crossing corners outside the lock (slow and cold with resistors low, fast and hot at low
-# supply, passives against transistors), each block's shortest bench once, recorded in
+# supply, passives against transistors), each block's shortest bench once (the bias cell, its
+# CTAT loop and the trim DAC with its test leg at the same five), recorded in
 # doc/results/crossings.txt; a failed run stops the target. Not part of CI.
 CROSSINGS := \
   "bias_start ss_cold low -40 1.62" "bias_start ss_cold low 125 1.62" \
   "bias_start ff_hot high 125 1.98" "bias_start ff_hot high 125 1.62" \
   "bias_start ff_hot low -40 1.98" \
+  "bias_loop ss_cold low -40 1.62" "bias_loop ss_cold low 125 1.62" \
+  "bias_loop ff_hot high 125 1.98" "bias_loop ff_hot high 125 1.62" \
+  "bias_loop ff_hot low -40 1.98" \
+  "dac_dc ss_cold low -40 1.62" "dac_dc ss_cold low 125 1.62" \
+  "dac_dc ff_hot high 125 1.98" "dac_dc ff_hot high 125 1.62" \
+  "dac_dc ff_hot low -40 1.98" \
   "tia_ac ff_hot low -40 1.98" "tia_ac ff_hot high 125 1.62" "tia_ac ss_cold low -40 1.62" \
   "tia_loop ff_hot low -40 1.98" "tia_loop ss_cold low -40 1.62" \
   "postamp_ac ss_cold low -40 1.62" "postamp_ac ff_hot high 125 1.62"

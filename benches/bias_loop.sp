@@ -29,7 +29,7 @@ VINB inb 0 {vcm}
 VINRB inrb 0 {vcm}
 XLB legb vddb vddb vbpb vddb 0 test_leg
 VLEGB legb 0 {vcm}
-XT1B vddb vbnlb 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
+XT1B vddb vbnlb 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=160
 XT2B vddb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XT3B vddb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 CWVBNB vbnb 0 30f
@@ -42,7 +42,7 @@ VINC inc 0 {vcm}
 VINRC inrc 0 {vcm}
 XLC legc vddc vddc vbpc vddc 0 test_leg
 VLEGC legc 0 {vcm}
-XT1C vddc vbnlc 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
+XT1C vddc vbnlc 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=160
 XT2C vddc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XT3C vddc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 CWVBNC vbnc 0 30f

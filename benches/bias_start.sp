@@ -19,8 +19,8 @@ VIRF inrf 0 {vcm}
 XLF legf 0 tenf vbpf vddf 0 test_leg
 RTENF vddf tenf 1k
 VLF legf 0 {vcm}
-* post-amp tails (postamp1: 40 VBNL units, postamp2: 10 VBN units) and the FF tail (8 units), as in those cells
-XTF1 vddf vbnlf 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
+* post-amp tails (postamp1: 160 VBNL units, postamp2: 10 VBN units) and the FF tail (8 units), as in those cells
+XTF1 vddf vbnlf 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=160
 XTF2 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XTF3 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 * ---- slow ramp copy ----
@@ -32,7 +32,7 @@ VIRS inrs 0 {vcm}
 XLS legs 0 tens vbps vdds 0 test_leg
 RTENS vdds tens 1k
 VLS legs 0 {vcm}
-XTS1 vdds vbnls 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
+XTS1 vdds vbnls 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=160
 XTS2 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XTS3 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 .control

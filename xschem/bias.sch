@@ -8,15 +8,16 @@ T {------------------------------------------------------------
 bias.sch: beta-multiplier with start-up, DAC unit current Iu
 ------------------------------------------------------------} -320 -820 0 0 0.4 0.4 {}
 T {VBN: gate of the W2/L1 nfet unit at the constant-gm current (10 uA tt); postamp2 and FF tails copy it.
-VBNL: four such units at one unit's current (half the overdrive), postamp1's tail.
+VBNL: 16 such units at one unit's current (a quarter of the overdrive), postamp1's tail.
 VBP: gate of the W2/L2 pfet_lvt unit at Iu (test leg); VBD: gate of the W2/L8 nfet unit at Iu (trim DAC).
-Iu = (Ictat + Iptat)/4, 0.93 uA tt: Ictat = Vgs(X)/RC forced by the follower N6, Iptat a 1/22 copy of
-the constant-gm current (N7). Every self-biased loop hangs from the started beta-multiplier (VP, VBN).
-Supply current at tt about 39 uA.} -320 -700 0 0 0.25 0.25 {}
+Iu = (Ictat + Iptat + Ilvt)/4, 0.85 uA tt, 0.70 - 1.06 uA over process, res, -40..125 C, 1.62..1.98 V:
+Ictat = Vgs(X)/RC through the follower N6 (CTAT, high at ss), Iptat = N7's copy of the constant-gm current
+(PTAT), Ilvt = N8's lvt copy of VBN (low at ss: cancels Vgs's process spread). Every loop hangs from VP, VBN.
+Supply current at tt 37 uA (.op, schematic).} -320 -700 0 0 0.25 0.25 {}
 T {start-up} -20 -510 0 0 0.35 0.35 {}
 T {beta-multiplier} 480 -510 0 0 0.35 0.35 {}
 T {VBNL} 980 -510 0 0 0.35 0.35 {}
-T {CTAT core: loop N5, N6, RC} 1280 -510 0 0 0.35 0.35 {}
+T {CTAT core: loop N5, N6, RC, CC} 1280 -510 0 0 0.35 0.35 {}
 T {Iu: VBP and VBD} 1820 -510 0 0 0.35 0.35 {}
 N -120 -440 20 -440 {lab=VDDA}
 N 20 -440 480 -440 {lab=VDDA}
@@ -41,7 +42,9 @@ N 720 300 1020 300 {lab=VSSA}
 N 1020 300 1320 300 {lab=VSSA}
 N 1320 300 1560 300 {lab=VSSA}
 N 1560 300 1860 300 {lab=VSSA}
-N 1860 300 2220 300 {lab=VSSA}
+N 1860 300 2060 300 {lab=VSSA}
+N 2060 300 2220 300 {lab=VSSA}
+N 2060 -110 2060 300 {lab=VSSA}
 N 20 -10 20 300 {lab=VSSA}
 N 220 -110 220 300 {lab=VSSA}
 N 480 -10 480 300 {lab=VSSA}
@@ -85,7 +88,9 @@ N 1020 -210 1120 -210 {lab=VBNL}
 N 1320 -310 1320 -240 {lab=D}
 N 1320 -240 1320 -170 {lab=D}
 N 1320 -240 1420 -240 {lab=D}
-N 1420 -240 1520 -240 {lab=D}
+N 1420 -240 1480 -240 {lab=D}
+N 1480 -240 1520 -240 {lab=D}
+N 1480 -240 1480 -230 {lab=D}
 N 1360 -140 1440 -140 {lab=X}
 N 1440 -140 1440 -70 {lab=X}
 N 1440 -70 1560 -70 {lab=X}
@@ -103,7 +108,9 @@ N 1820 -340 1820 -280 {lab=VBP}
 N 1860 -310 1860 -280 {lab=VBP}
 N 1860 -280 1860 -170 {lab=VBP}
 N 1860 -280 2000 -280 {lab=VBP}
-N 2000 -280 2100 -280 {lab=VBP}
+N 2000 -280 2060 -280 {lab=VBP}
+N 2060 -280 2100 -280 {lab=VBP}
+N 2060 -280 2060 -170 {lab=VBP}
 N 2000 -280 2000 -230 {lab=VBP}
 N 2100 -280 2100 -340 {lab=VBP}
 N 2100 -340 2180 -340 {lab=VBP}
@@ -192,8 +199,8 @@ while SU is high} 240 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -140 0 1 {name=l9 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 350 -250 1 0 {name=l10 sig_type=std_logic lab=VP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -340 0 1 {name=P4
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,8 +214,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 460 -340 0 0 {name=l11 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -340 0 0 {name=P3
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,8 +228,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {P4, P3: 1:1 mirror; lvt: Vsg
-0.85 V at ss_cold, 1.62 V,
-so N2 keeps Vds > 0.5 V} 740 -300 0 0 0.2 0.2 {}
+0.85 V at ss_cold, 1.62 V; L 2
+halves the branch current's
+supply dependence (7 %)} 740 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -340 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -140 0 1 {name=N2[3:0]
 L=1
@@ -269,8 +277,8 @@ T {9.4 kOhm: 10.0 uA tt
 C {lab_pin.sym} 500 -40 0 1 {name=l15 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 480 -90 0 0 {name=l16 sig_type=std_logic lab=S}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -340 0 0 {name=P10
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,7 +294,7 @@ T {copy of the branch
 current (10 uA tt)} 1040 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 -340 0 0 {name=l17 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1020 -340 0 1 {name=l18 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=N10[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=N10[15:0]
 L=1
 W=2
 nf=1
@@ -300,9 +308,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {four VBN units at one
-unit's current: half
-the overdrive} 1040 -90 0 0 0.2 0.2 {}
+T {16 VBN units at one
+unit's current: a quarter
+of the overdrive} 1040 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -140 0 1 {name=l19 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -340 0 0 {name=P5
 L=4
@@ -318,8 +326,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {I0 = 0.5 uA for the
-core, hung from VP} 1340 -300 0 0 0.2 0.2 {}
+T {I0 = 0.67 uA tt for
+the core, hung from VP} 1340 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -340 0 0 {name=l20 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1320 -340 0 1 {name=l21 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 -240 3 0 {name=l22 sig_type=std_logic lab=D}
@@ -337,9 +345,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {X = Vgs at I0 (0.49 V tt);
+T {X = Vgs at I0 (0.50 V tt);
 lvt for headroom at 1.62 V} 1100 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -140 0 0 {name=l23 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -200 0 0 {name=CC
+W=5
+L=5
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {lab_pin.sym} 1480 -170 0 1 {name=l40 sig_type=std_logic lab=VSSA}
+T {CC 57 fF: loop phase
+margin 75-80 deg (31 alone)} 1600 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 -240 0 0 {name=N6
 L=1
 W=4
@@ -355,36 +372,37 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {follower closing the loop:
-Ictat 3.2 uA into VBP} 1600 -190 0 0 0.2 0.2 {}
+Ictat 1.78 uA tt into VBP} 1600 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 -240 0 1 {name=l24 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1440 -70 0 0 {name=l25 sig_type=std_logic lab=X}
 C {sky130_fd_pr/res_high_po.sym} 1560 -40 2 0 {name=RC1
-W=0.35
-L=37.8
+W=0.69
+L=148
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1560 50 2 0 {name=RC2
-W=0.35
-L=37.8
+W=0.69
+L=148
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1560 140 2 0 {name=RC3
-W=0.35
-L=37.8
+W=0.69
+L=148
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1560 230 2 0 {name=RC4
-W=0.35
-L=37.8
+W=0.69
+L=148
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {RC = 4 x 37 kOhm in series:
-Ictat = Vgs/RC = 3.2 uA tt,
-3/4 of the VBP diode current} 1680 40 0 0 0.2 0.2 {}
+T {RC = 4 x 70 kOhm in series:
+Ictat = Vgs/RC = 1.78 uA tt;
+W 0.69: half the poly-width
+(ss/ff) spread of W 0.35} 1680 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -40 0 1 {name=l26 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1580 50 0 1 {name=l27 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1580 140 0 1 {name=l28 sig_type=std_logic lab=VSSA}
@@ -411,7 +429,7 @@ units, 4 Iu} 1880 -425 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1860 -340 0 1 {name=l33 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 -140 0 0 {name=N7
 L=6.8
-W=0.5
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -423,10 +441,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {Iptat 0.45 uA tt: the
-PTAT share that centres Iu} 1880 -90 0 0 0.2 0.2 {}
+T {N7: Iptat 1.13 uA tt, the
+PTAT share that flattens
+Iu over temperature
+N8: Ilvt 0.39 uA tt, its
+ss/ff shift opposes Vgs's} 1880 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -140 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1860 -140 0 1 {name=l35 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 -140 0 0 {name=N8
+L=13
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -140 0 0 {name=l38 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2060 -140 0 1 {name=l39 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -340 0 0 {name=P9[3:0]
 L=2
 W=2

@@ -8,8 +8,8 @@ T {------------------------------------------------------------
 postamp2.sch: second post-amplifier stage, loaded lvt pair
 ------------------------------------------------------------} -360 -560 0 0 0.4 0.4 {}
 T {Input common mode is postamp1's output (1.42 V ss_cold, 1.49 V tt, 1.51 V ff_hot): the tail
-has headroom on VBN. The pair is postamp1's, so the two stages are alike. Itail 65 / 100 / 162 uA,
-gain gm RL 2.9 - 3.0 (ss_cold / tt / ff_hot; make postamp_ac, schematic).
+has headroom on VBN. The pair is postamp1's lvt device (W 2.8 here, 3.0 there). Itail 65 / 97 / 150 uA,
+gain 9.2 - 9.4 dB, -3 dB 0.82 - 1.30 GHz (ss_cold / tt / ff_hot; make postamp_ac, schematic).
 OUTP - OUTN has the sign of INP - INN (OUTP is the drain of the INN device).} -360 -440 0 0 0.25 0.25 {}
 N 0 -230 0 -260 {lab=VDDA}
 N 0 -260 150 -260 {lab=VDDA}
@@ -22,6 +22,8 @@ N -200 -100 0 -100 {lab=OUTN}
 N 300 -170 300 -100 {lab=OUTP}
 N 300 -100 300 -30 {lab=OUTP}
 N 300 -100 500 -100 {lab=OUTP}
+N 0 -100 120 -100 {lab=OUTN}
+N 180 -100 300 -100 {lab=OUTP}
 N -200 0 -40 0 {lab=INP}
 N 340 0 500 0 {lab=INN}
 N 0 30 0 60 {lab=TAIL}
@@ -58,6 +60,15 @@ gm at the constant-gm current;
 W 0.69 for matching (RL1, RL2)} 330 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 320 -200 0 1 {name=l2 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 1 0 {name=CB
+W=2
+L=2
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+T {CB: 9.5 fF across the outputs puts
+the stage pole near 1 GHz: less
+noise bandwidth at the decision} 360 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 0 0 0 {name=M1
 L=0.25
 W=2.8
@@ -109,5 +120,5 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {10 copies of the VBN unit (W2/L1):
-Itail 100 uA at tt} 220 170 0 0 0.2 0.2 {}
+Itail 97 uA at tt} 220 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 190 140 0 1 {name=l6 sig_type=std_logic lab=VSSA}
