@@ -83,8 +83,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {gm/Id 14.0 ss_cold, 10.4 tt,
-7.1 ff_hot (at most 15);
+T {gm/Id 14.0 ss_cold, 10.6 tt,
+7.5 ff_hot (at most 15);
 L 0.25: ro well above RL} -190 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 1 {name=M2
 L=0.25

@@ -79,3 +79,69 @@ line says otherwise.
 - **d_cosim simulation not reusable across analyses.** The Icarus co-simulation in one ngspice
   process could not be restarted for a second analysis ("can not be reused"). Fix: the trim,
   latency and PRBS passes of rx_prbs are separate ngspice processes.
+
+## Chain cells, crossings and the CTAT loop
+
+Figures below are from the schematic netlists. "Box" is a scratch .op deck (bias cell and trim
+DAC at code 31 sinking from nodes held at 0.42 vdd, Iu = I/31) over tt and ss/ff with res and cap
+low/high, -40/27/125 C and 1.62/1.8/1.98 V; "crossing" is `make crossings`
+(doc/results/crossings.txt); lock corners are `signoff sim ... --corner C`. Crossings read
+ss, res low, -40 C, 1.62 V (ss-low) and ff, res high, 125 C, 1.62 V (ff-high).
+
+- **CTAT loop with 31 degrees of phase margin (L4).** bias_loop (Tian probe at N6's gate) gave
+  pm_deg 31.4 tt, 32.4 ss_cold, 32.5 ff_hot: the loop gain of 38 dB has its pole at D near
+  2 MHz and crosses unity at 110 MHz, where the pole at X (1/gm6 against N5's gate) has taken
+  its phase. Fix: CC, a 5 x 5 um MIM (57 fF) from D to VSSA, moves the crossing down: 77.9 tt,
+  80.4 ss_cold, 74.8 ff_hot, 73.7 - 76.4 deg at the five bias crossings.
+- **Iu outside 0.70 - 1.16 uA at the crossings (R5), and its wide window.** First cut: 1.213 uA
+  ss-low, 0.693 uA ff-high; lock 0.935 / 0.885 / 1.016 (tt / ss_cold / ff_hot); box 0.693 - 1.269
+  (1.83 : 1). Over the box, Iu moved 1.386 : 1 from res low to high, 1.096 : 1 from ss to ff,
+  +6.5 % / -8.6 % at -40 / 125 C (tt) and 4.4 % from 1.62 to 1.98 V. The kit moves every resistor
+  type the same way at res low and high (res_high_po 325 -> 277 / 370 ohm/sq, ndiff -10 / +10 %,
+  pdiff and generic poly -13 to +16 %, iso_pw -27 / +27 %), so no kit resistor opposes another;
+  res_high_po's width also moves with the fet corner (sw_polycd +-5.5 nm: +-3 % at W 0.35).
+  1. More PTAT share (N7 W 0.5 -> 1.5), RC 4 x 55 um, P3/P4/P10 L 4: box 0.756 - 1.229 (1.63 : 1),
+     ss-low 1.163, ff-high 0.756; flat in temperature (+0.9 / -1.8 %), but the PTAT share goes
+     as 1/R^1.4 (strong-inversion beta-multiplier), so res rose to 1.40 : 1; ss/ff 1.086.
+  2. A ratio of two resistor types, I2 = I1 R_pw / R_hp^2, which cancels the kit's res corner
+     (iso_pw moves twice as far as res_high_po). The kit's res_iso_pw in this ngspice returns
+     powers of two: 52.4 kohm for every L from 30 to 86 um at W 2.65, 26.2 kohm at L 20, 15.5 kohm
+     at L 10; it cannot carry a ratio. Dropped. (It would also hold only while the kit's corners
+     move every resistor type together.)
+  3. A bandgap-style core (PNPs 1 : 8, OTA, PMOS sources; Vbe/R + Vt ln 8/R2): process- and
+     temperature-flat where it started, but .op also found a state with the PNPs nearly off
+     (A = B = QB; Iu 0.48 uA at tt, 1.62 V and 1.73 uA at tt, -40 C, 1.8 V) that the OTA's
+     systematic offset allows; it needs a start-up that also leaves that state. Not kept.
+  4. An open-loop Vbe core (PNP, matched NMOS follower pair, RC; no loop): ss/ff still 1.065,
+     box 1.61 : 1 once flat in temperature, no better than 1; it would remove the CTAT loop, an
+     architecture change. Not kept.
+  5. Kept: RC W 0.69 (4 x 148 um), P3/P4/P10 W 8 L 2 (branch current +7 % from 1.62 to 1.98 V
+     instead of +11 %), N7 W 1.2 (PTAT), and N8, an lvt copy of VBN (W 0.42 L 13) whose share
+     falls at ss (alone: ss/ff 0.89) and cancels Vgs's process spread. Box 0.702 - 1.060
+     (1.51 : 1): res 1.384 : 1, ss/ff 1.009, +1.4 / -1.5 % over temperature, 5.7 % over supply.
+     Crossings 0.994 ss-low, 1.004 ss res low 125 C, 0.739 ff-high 1.98 V, 0.703 ff-high,
+     1.043 ff res low -40 C 1.98 V; lock 0.850 / 0.731 / 1.042. The window is 0.70 - 1.06 uA,
+     not 0.70 - 0.90: what is left is the res corner itself (1.38 : 1 for any V/R current on
+     the kit's resistors) and the supply (DAC copy chain 2 %, branch current 2 %). ff_hot's Iu
+     sets prbs_test_amplitude (19.07 uA, rx_prbs ff_hot), so the window cannot move up.
+- **postamp1's tail in triode at ss-low (R4).** Vds 0.072 V against Vdsat 0.087 V (gm/Id 12.2):
+  the constant-gm tail current is 86 uA there (res low) against 58 uA at ss_cold. Scratch
+  postamp_ac at the crossing:
+  1. VBNL diode 8 units, tail 80 units: Vds 0.069 / Vdsat 0.068, at the edge.
+  2. VBNL diode 16 units, tail 160 units: 0.069 / 0.054.
+  3. Pair W 2.8 -> 4.2: 0.095 / 0.087, but gm/Id above 15 at ss_cold; W 3.2 (nf 2) falls in
+     another model bin (gain 6.8 dB) and is not used.
+  4. Kept: 16-unit VBNL diode, 160-unit tail (W 320, nf 160), pair W 3.0: ss-low 0.074 / 0.054
+     (gm/Id 12.3), ss_cold 0.109 / 0.049 (gm/Id 14.8), tt 0.292 / 0.067, ff_hot 0.490 / 0.096.
+- **Itail x RL above 0.4 V (R4), reported.** From the output common mode (make postamp_ac):
+  0.41 V ss_cold, 0.60 V tt, 0.87 V ff_hot (first cut 0.41 / 0.62 / 0.94); the L 2 mirror
+  lowered ff_hot's tail current to 148 uA. The constant-gm current spreads with 1/R; not mended.
+- **Post-amplifier noise bandwidth (L8).** Sigma at the decision (scratch deck
+  build/scratch/noise/run.sh: .noise of v(P2P,P2N) over 1 kHz - 10 GHz from IPD in rx_static,
+  sqrt(integral) over the DC transimpedance) was 0.259 / 0.217 / 0.303 uA (tt / ss_cold /
+  ff_hot) with postamp stages at 2.6 - 4.3 GHz. Kept: CB, a 2 x 2 um MIM (9.5 fF) across each
+  stage's outputs: stages 0.76 - 1.30 GHz, post-amplifier 503 - 799 MHz (448 MHz at ff-high),
+  sigma 0.169 / 0.135 / 0.215 uA; rx_prbs still 0 errors at all three corners, latency
+  0.88 ns tt (0.66 before).
+- **Kit model trap: iso_pw.** sky130_fd_pr__res_iso_pw's resistance steps by powers of two in
+  ngspice here (attempt 2 above); no cell uses it.
