@@ -1,4 +1,7 @@
 bias_start: bias start-up after 1 us and 100 us supply ramps, loaded by the DAC, the test leg and the tail mirrors
+*------------------------------------------------------------------------------
+* bias_start.sp: bias start-up after slow and fast supply ramps
+*------------------------------------------------------------------------------
 * Two copies of the bias with their loads, one on each ramp (0 V to {vdd}, through 1 ohm), in one
 * transient; both ramps end at 100 us (the fast one starts at 99 us). Iu is read from the DAC at
 * code 11111, sinking from a bench node held at the TIA input common mode (0.42*vdd): Iu = I/31.

@@ -1,4 +1,7 @@
 tia_loop: loop gain and phase margin of the TIA's shunt-feedback loop (Tian / Middlebrook probe)
+*------------------------------------------------------------------------------
+* tia_loop.sp: loop gain of the TIA shunt-feedback loop
+*------------------------------------------------------------------------------
 * The loop is broken at the feedback node, between the inverter's drains (OUT) and the end of RF
 * (FB), by a probe: VZ in series (voltage injection) and IZ into OUT (current injection), both at
 * 0 V / 0 A DC, so the circuit keeps its closed-loop bias point. Two AC runs, one with each

@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# test_tools.tcl: tests of crossing.tcl, post.tcl and break_loop.tcl
+#------------------------------------------------------------------------------
 # Tests of the command-line checks of tools/crossing.tcl and tools/post.tcl: a garbled or
 # missing argument or input must fail before anything is simulated or printed as a figure.
 package require tcltest 2.5

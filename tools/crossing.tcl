@@ -1,4 +1,6 @@
-# crossing.tcl: run one bench deck at a crossing corner that the lock does not list.
+#------------------------------------------------------------------------------
+# crossing.tcl: one bench at a crossing corner the lock omits
+#------------------------------------------------------------------------------
 #
 #   tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD
 #
