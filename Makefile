@@ -21,7 +21,7 @@ build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-netlists: $(NETLISTS) build/netlist/tia_brk.spice
+netlists: $(NETLISTS) build/netlist/tia_brk.spice build/netlist/bias_brk.spice
 
 # Each leaf's source is its xschem schematic; xschem writes its netlist.
 build/netlist/%.spice: xschem/%.sch
@@ -31,7 +31,11 @@ build/netlist/%.spice: xschem/%.sch
 
 # The TIA with its feedback node brought out, for the loop-gain bench (generated from the cell).
 build/netlist/tia_brk.spice: build/netlist/tia.spice tools/break_loop.tcl
-	tclsh tools/break_loop.tcl $< $@
+	tclsh tools/break_loop.tcl $< $@ tia XRF OUT FB
+
+# The bias cell with its CTAT loop opened at the follower's gate, for benches/bias_loop.sp.
+build/netlist/bias_brk.spice: build/netlist/bias.spice tools/break_loop.tcl
+	tclsh tools/break_loop.tcl $< $@ bias XN6 D DG
 
 # The main job: the whole receiver on transistors at typical, 40-bit preamble and 127 PRBS7 bits.
 sim: all
@@ -57,12 +61,19 @@ postamp_ac: all
 	  done; } > $$out.tmp; mv $$out.tmp $$out; cat $$out
 
 # Crossing corners outside the lock (slow and cold with resistors low, fast and hot at low
-# supply, passives against transistors), each block's shortest bench once, recorded in
+# supply, passives against transistors), each block's shortest bench once (the bias cell, its
+# CTAT loop and the trim DAC with its test leg at the same five), recorded in
 # doc/results/crossings.txt; a failed run stops the target. Not part of CI.
 CROSSINGS := \
   "bias_start ss_cold low -40 1.62" "bias_start ss_cold low 125 1.62" \
   "bias_start ff_hot high 125 1.98" "bias_start ff_hot high 125 1.62" \
   "bias_start ff_hot low -40 1.98" \
+  "bias_loop ss_cold low -40 1.62" "bias_loop ss_cold low 125 1.62" \
+  "bias_loop ff_hot high 125 1.98" "bias_loop ff_hot high 125 1.62" \
+  "bias_loop ff_hot low -40 1.98" \
+  "dac_dc ss_cold low -40 1.62" "dac_dc ss_cold low 125 1.62" \
+  "dac_dc ff_hot high 125 1.98" "dac_dc ff_hot high 125 1.62" \
+  "dac_dc ff_hot low -40 1.98" \
   "tia_ac ff_hot low -40 1.98" "tia_ac ff_hot high 125 1.62" "tia_ac ss_cold low -40 1.62" \
   "tia_loop ff_hot low -40 1.98" "tia_loop ss_cold low -40 1.62" \
   "postamp_ac ss_cold low -40 1.62" "postamp_ac ff_hot high 125 1.62"

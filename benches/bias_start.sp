@@ -1,4 +1,7 @@
 bias_start: bias start-up after 1 us and 100 us supply ramps, loaded by the DAC, the test leg and the tail mirrors
+*------------------------------------------------------------------------------
+* bias_start.sp: bias start-up after slow and fast supply ramps
+*------------------------------------------------------------------------------
 * Two copies of the bias with their loads, one on each ramp (0 V to {vdd}, through 1 ohm), in one
 * transient; both ramps end at 100 us (the fast one starts at 99 us). Iu is read from the DAC at
 * code 11111, sinking from a bench node held at the TIA input common mode (0.42*vdd): Iu = I/31.
@@ -19,8 +22,8 @@ VIRF inrf 0 {vcm}
 XLF legf 0 tenf vbpf vddf 0 test_leg
 RTENF vddf tenf 1k
 VLF legf 0 {vcm}
-* post-amp tails (postamp1: 40 VBNL units, postamp2: 10 VBN units) and the FF tail (8 units), as in those cells
-XTF1 vddf vbnlf 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
+* post-amp tails (postamp1: 160 VBNL units, postamp2: 10 VBN units) and the FF tail (8 units), as in those cells
+XTF1 vddf vbnlf 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=160
 XTF2 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XTF3 vddf vbnf 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 * ---- slow ramp copy ----
@@ -32,7 +35,7 @@ VIRS inrs 0 {vcm}
 XLS legs 0 tens vbps vdds 0 test_leg
 RTENS vdds tens 1k
 VLS legs 0 {vcm}
-XTS1 vdds vbnls 0 0 sky130_fd_pr__nfet_01v8 W=80 L=1 nf=40
+XTS1 vdds vbnls 0 0 sky130_fd_pr__nfet_01v8 W=320 L=1 nf=160
 XTS2 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10
 XTS3 vdds vbns 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 .control

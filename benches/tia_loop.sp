@@ -1,4 +1,7 @@
 tia_loop: loop gain and phase margin of the TIA's shunt-feedback loop (Tian / Middlebrook probe)
+*------------------------------------------------------------------------------
+* tia_loop.sp: loop gain of the TIA shunt-feedback loop
+*------------------------------------------------------------------------------
 * The loop is broken at the feedback node, between the inverter's drains (OUT) and the end of RF
 * (FB), by a probe: VZ in series (voltage injection) and IZ into OUT (current injection), both at
 * 0 V / 0 A DC, so the circuit keeps its closed-loop bias point. Two AC runs, one with each
@@ -26,7 +29,7 @@ VT4 t4 0 {vdd}
 * ==== A: the measured loop (copy with the probe)
 IPDB 0 inb dc 0 ac 1
 CPDB inb 0 0.5p
-XB inb outb fbb vdda 0 tia_brk
+XB inb outb vdda 0 fbb tia_brk
 VZ fbb outb dc 0 ac 0
 IZ 0 outb dc 0 ac 0
 XRb inrb outrb vdda 0 tia
