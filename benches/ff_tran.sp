@@ -1,115 +1,180 @@
-ff_tran: decision flip-flop driven by postamp2, 24-bit fixed pattern at 250 Mb/s
-* Data: a fixed 24-bit pattern (runs of 1 to 4 bits) from two complementary PWL sources through
-* kit clock buffers, attenuated by a resistive divider (source impedance about 1 kOhm, 50 fF) into
-* postamp2 at the common mode that postamp1 gives; postamp2 drives the FF. CK2 (500 MHz) and CK
-* (250 MHz) from pulse sources through kit clock buffers, placed in the frame t = 0 at a data
-* crossing at the FF input: CK2 high over [0.5, 1.5] and [2.5, 3.5] ns, CK low over [1.5, 3.5] ns.
-* The FF's clocked front end has its own supply source VDDF (its tail current); its clock
-* inverters, latches and output are on VDDD. Q and QB each drive a kit buf_2 with 20 fF.
-* Bits are sampled on Q at frame 5.5 ns (one bit latency: decided at 3.5 ns, held to 7.5 ns).
-.param amp=40m          $ differential peak-to-peak at postamp2's input
-.param tsh=0        $ clock source delay against the data source (both through clkbuf_4)
-.param vcm2={vdd-0.31}  $ postamp2 input common mode, as postamp1 gives it at tt (make postamp_ac)
-.param kdiv={amp/(2*vdd)}
-.param r2=1k
-.param r1={r2*(1/kdiv-1)}
+*------------------------------------------------------------------------------
+* ff_tran.sp: decision flip-flop alone, errors over 40 bits at 250 Mb/s
+*------------------------------------------------------------------------------
+* The flip-flop is fed as postamp2 feeds it: a Thevenin source whose series resistance is
+* postamp2's load resistor (the same kit res_high_po, so it follows the corner), at postamp2's
+* output common mode, with postamp2's own output capacitance and the wire to the flip-flop.
+* amp is the differential peak-to-peak voltage at the flip-flop's input (checked: amp_meas_mv).
+* Frame: t = 0 at a data crossing at the flip-flop input; CK2 high over [0.5, 1.5] and
+* [2.5, 3.5] ns, CK low over [1.5, 3.5] ns; bit k is decided at 3.5 ns of its frame and read on
+* Q (behind a kit buf_2 and 20 fF) at 5.5 ns. cx = 1 adds 2 fF on OP and ON and 1 fF on M and MB.
+.param amp=0.1
+.param cx=0
+* Output common mode of postamp2, vocm2_v of doc/results/postamp_ac.txt (make postamp_ac,
+* schematic): 1.3933 V ss_cold, 1.4785 V tt, 1.5049 V ff_hot. The corner is told by its supply
+* (1.62, 1.8, 1.98 V).
+.param vcm2={vdd < 1.7 ? 1.3933 : (vdd > 1.9 ? 1.5049 : 1.4785)}
+* The flip-flop's tail is 8 VBN units; postamp2's tail, 10 of the same units from the same VBN,
+* is itail2_ua of doc/results/postamp_ac.txt: 64.875 uA ss_cold, 100.26 uA tt, 161.52 uA ff_hot.
+* One unit's current feeds the bench's diode-connected unit, so the tail matches the receiver's.
+.param iunit={vdd < 1.7 ? 6.4875u : (vdd > 1.9 ? 16.152u : 10.026u)}
+* The Thevenin voltage of each side is vcm2 plus or minus amp/4, copied from the two kit
+* buffers' outputs (rail to rail, unloaded): gain amp/(4*vdd) on their difference.
+.param gsrc={amp/(4*vdd)}
+* postamp2's own output capacitance: bw2 4.12 GHz at tt with 6.3 kOhm (make postamp_ac) is 6 fF
+* in all, of which about 3.5 fF is the flip-flop's input pair: 2.5 fF. Wire from postamp2 to the
+* flip-flop: 8 fF, as rx_top's Cw_p2p.
+.param cpa2=2.5f
+.param cwire=8f
 
-VDD vdda 0 {vdd}
 VDDF vddf 0 {vdd}
 VDDD vddd 0 {vdd}
+VBUF vbuf 0 {vdd}
 VCM vcm 0 {vcm2}
-* VBN bench reference: 10 uA into the diode-connected unit (the bias cell's convention)
-IREF vdda vbn 10u
+IREF vbuf vbn {iunit}
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CVBN vbn 0 30f  ; the VBN line, as rx_top's Cw_vbn
 
-* data pattern 0 1 0 1 1 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 1 0 0 1, bit k over [4k, 4k+4] ns
-VDP dp 0 PWL(0 0 3.975n 0 4.025n {vdd} 7.975n {vdd} 8.025n 0 11.975n 0 12.025n {vdd} 19.975n {vdd}
-+ 20.025n 0 27.975n 0 28.025n {vdd} 39.975n {vdd} 40.025n 0 43.975n 0 44.025n {vdd} 47.975n {vdd}
-+ 48.025n 0 59.975n 0 60.025n {vdd} 63.975n {vdd} 64.025n 0 67.975n 0 68.025n {vdd} 83.975n {vdd}
-+ 84.025n 0 91.975n 0 92.025n {vdd})
-VDN dn 0 PWL(0 {vdd} 3.975n {vdd} 4.025n 0 7.975n 0 8.025n {vdd} 11.975n {vdd} 12.025n 0 19.975n 0
-+ 20.025n {vdd} 27.975n {vdd} 28.025n 0 39.975n 0 40.025n {vdd} 43.975n {vdd} 44.025n 0 47.975n 0
-+ 48.025n {vdd} 59.975n {vdd} 60.025n 0 63.975n 0 64.025n {vdd} 67.975n {vdd} 68.025n 0 83.975n 0
-+ 84.025n {vdd} 91.975n {vdd} 92.025n 0)
-Xbdp dp 0 0 vdda vdda dpb sky130_fd_sc_hd__clkbuf_4
-Xbdn dn 0 0 vdda vdda dnb sky130_fd_sc_hd__clkbuf_4
-R1P dpb inp2 {r1}
-R2P inp2 vcm {r2}
-C1P inp2 0 50f
-R1N dnb inn2 {r1}
-R2N inn2 vcm {r2}
-C1N inn2 0 50f
+* Data, bit k over [4k, 4k+4] ns at the sources: 1 0, then a 40-bit pattern whose runs of 1 to
+* 4 bits follow every ordered pair of run lengths once, then 0 1:
+* 1 0 | 0 1 0 0 1 0 0 0 1 0 0 0 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 0 0 1 1 1 0 0 0 0 1 1 1 1 | 0 1
+VDP dp 0 PWL(0 {vdd} 3.975n {vdd} 4.025n 0 11.975n 0 12.025n {vdd} 15.975n {vdd} 16.025n 0
++ 23.975n 0 24.025n {vdd} 27.975n {vdd} 28.025n 0 39.975n 0 40.025n {vdd} 43.975n {vdd} 44.025n 0
++ 59.975n 0 60.025n {vdd} 67.975n {vdd} 68.025n 0 75.975n 0 76.025n {vdd} 87.975n {vdd} 88.025n 0
++ 95.975n 0 96.025n {vdd} 111.975n {vdd} 112.025n 0 123.975n 0 124.025n {vdd} 135.975n {vdd}
++ 136.025n 0 151.975n 0 152.025n {vdd} 167.975n {vdd} 168.025n 0 171.975n 0 172.025n {vdd})
+VDN dn 0 PWL(0 0 3.975n 0 4.025n {vdd} 11.975n {vdd} 12.025n 0 15.975n 0 16.025n {vdd}
++ 23.975n {vdd} 24.025n 0 27.975n 0 28.025n {vdd} 39.975n {vdd} 40.025n 0 43.975n 0 44.025n {vdd}
++ 59.975n {vdd} 60.025n 0 67.975n 0 68.025n {vdd} 75.975n {vdd} 76.025n 0 87.975n 0 88.025n {vdd}
++ 95.975n {vdd} 96.025n 0 111.975n 0 112.025n {vdd} 123.975n {vdd} 124.025n 0 135.975n 0
++ 136.025n {vdd} 151.975n {vdd} 152.025n 0 167.975n 0 168.025n {vdd} 171.975n {vdd} 172.025n 0)
+Xbdp dp 0 0 vbuf vbuf dpb sky130_fd_sc_hd__clkbuf_4
+Xbdn dn 0 0 vbuf vbuf dnb sky130_fd_sc_hd__clkbuf_4
+EP thp vcm dpb dnb {gsrc}
+EN thn vcm dnb dpb {gsrc}
+XRLP thp inp 0 sky130_fd_pr__res_high_po W=0.69 L=12.5 mult=1 m=1
+XRLN thn inn 0 sky130_fd_pr__res_high_po W=0.69 L=12.5 mult=1 m=1
+CPAP inp 0 {cpa2}
+CPAN inn 0 {cpa2}
+CWP inp 0 {cwire}
+CWN inn 0 {cwire}
 
-* clocks
-VC2 c2 0 PULSE(0 {vdd} {0.5n+tsh} 50p 50p {1n-50p} 2n)
-VC1 c1 0 PULSE({vdd} 0 {1.5n+tsh} 50p 50p {2n-50p} 4n)
-Xbc2 c2 0 0 vdda vdda ck2 sky130_fd_sc_hd__clkbuf_4
-Xbc1 c1 0 0 vdda vdda ck sky130_fd_sc_hd__clkbuf_4
+* Clocks from pulse sources through kit clock buffers (real edges), placed in the frame above.
+VC2 c2 0 PULSE(0 {vdd} 0.475n 50p 50p 0.95n 2n)
+VC1 c1 0 PULSE({vdd} 0 1.475n 50p 50p 1.95n 4n)
+Xbc2 c2 0 0 vbuf vbuf ck2 sky130_fd_sc_hd__clkbuf_4
+Xbc1 c1 0 0 vbuf vbuf ck sky130_fd_sc_hd__clkbuf_4
+CWC2 ck2 0 15f  ; clock routes, as rx_prbs.inc
+CWC1 ck 0 15f
 
-X2 inp2 inn2 fp fn vbn vdda 0 postamp2
-XFF fp fn ck2 ck q qb vbn vddf vddd 0 decision_ff
-Xbq q 0 0 vdda vdda qo sky130_fd_sc_hd__buf_2
-Xbqb qb 0 0 vdda vdda qbo sky130_fd_sc_hd__buf_2
+XFF inp inn ck2 ck q qb vbn vddf vddd 0 decision_ff
+Xbq q 0 0 vbuf vbuf qo sky130_fd_sc_hd__buf_2
+Xbqb qb 0 0 vbuf vbuf qbo sky130_fd_sc_hd__buf_2
 CQ qo 0 20f
 CQB qbo 0 20f
 
+* Added capacitance on the flip-flop's inner nodes (cx = 0: none).
+CXOP xff.op 0 {2f*cx + 1e-22}
+CXON xff.on 0 {2f*cx + 1e-22}
+CXM xff.m 0 {1f*cx + 1e-22}
+CXMB xff.mb 0 {1f*cx + 1e-22}
+
+.csparam vddc={vdd}
 .options interp
-.tran 10p 100n
-.save v(fp) v(fn) v(ck2) v(ck) v(qo) i(VDDF) i(VDDD)
+.tran 10p 176n
+.save v(inp) v(inn) v(ck2) v(qo) v(xff.op) v(xff.on) v(xff.m) v(xff.mb) i(VDDF) i(VDDD)
 .control
 set num_threads=1
 run
 let tstep = 10p
-* frame origin: first CK2 rising edge at the FF pin, minus 0.5 ns
-let tck2 = -1
-meas tran tck2 when v(ck2)=0.9 rise=1
-let vh = 0
-if tck2 < 0
-  echo "ff_tran: CK2 edge not found"
+let n = length(time)
+let tbig = 1
+* frame origin t0: the first CK2 rising edge at the flip-flop pin, less 0.5 ns
+let hi = v(ck2) gt vddc/2
+let up = hi[1,n-1] gt hi[0,n-2]
+let tup = vecmin(up*time[1,n-1] + (1 - up)*tbig)
+if tup ge tbig
+  echo "ff_tran: no CK2 edge"
   quit 1
 end
-let t0 = tck2 - 0.5n
-* data crossing at the FF input at bit boundary 5 (bit 5 starts at 20 ns): offset from frame 0
-let tx = -1
-meas tran tx when v(fp)=v(fn) td=18n cross=1
-if tx < 0
-  echo "ff_tran: data crossing not found"
+let t0 = tup - 0.5n
+* checked bits 2 to 41; their frames span [t0 + 8 ns, t0 + 168 ns]
+let win = (time ge (t0 + 8n)) and (time lt (t0 + 168n))
+* data crossings at the flip-flop input: mean offset from the frame's t = 0
+let vd = v(inp) - v(inn)
+let pos = vd gt 0
+let xc = (pos[1,n-1] ne pos[0,n-2]) and win[1,n-1]
+let nx = mean(xc)*length(xc)
+if nx lt 1
+  echo "ff_tran: no data crossing at the flip-flop input"
   quit 1
 end
-let xoff_ns = (tx - t0 - 20n)/1n
+let ph = (time[1,n-1] - t0) - 4n*floor((time[1,n-1] - t0)/4n + 0.5)
+let xoff_ns = mean(xc*ph)*length(xc)/nx/1n
 print xoff_ns
-* pattern, one bit per 4 ns
-compose pat values 0 1 0 1 1 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 1 0 0 1
+* bits, sampled on the buffered Q at 5.5 ns of each bit's frame; the input swing at 2 ns of the frame
+compose pat values 1 0 0 1 0 0 1 0 0 0 1 0 0 0 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 0 0 1 1 1 0 0 0 0 1 1 1 1 0 1
 let errors = 0
 let bits = 0
+let s1 = 0
+let s0 = 0
+let n1 = 0
+let n0 = 0
 let k = 2
-while k < 22
-  let ts = t0 + 4n*k + 5.5n
-  let idx = floor(ts/tstep + 0.5)
-  let qv = v(qo)[idx]
+while k le 41
+  let idx = floor((t0 + 4n*k + 5.5n)/tstep + 0.5)
   let want = pat[k]
-  if (qv > 0.9) ne want
+  if (v(qo)[idx] gt vddc/2) ne want
     let errors = errors + 1
   end
   let bits = bits + 1
+  let ix = floor((t0 + 4n*k + 2n)/tstep + 0.5)
+  if want
+    let s1 = s1 + vd[ix]
+    let n1 = n1 + 1
+  else
+    let s0 = s0 + vd[ix]
+    let n0 = n0 + 1
+  end
   let k = k + 1
 end
+let amp_meas_mv = (s1/n1 - s0/n0)/1m
+print amp_meas_mv
 print errors
 print bits
-* Front-end (tail) current: charge near crossings against charge while evaluating, bits 2 to 21;
-* ff_ua is the whole flip-flop's mean supply current (both supplies)
-let iff = -i(VDDF)
-let ph = time - t0 - 4n*floor((time - t0)/4n)
-let win = (time ge (t0 + 8n)) and (time lt (t0 + 88n))
-let mc = win and ((ph lt 0.25n) or (ph gt 3.75n))
-let me = win and (((ph ge 0.5n) and (ph le 1.5n)) or ((ph ge 2.5n) and (ph le 3.5n)))
+* front end and master nodes at 1.7 ns and 3.45 ns of the frame, a few bits (text, no figures)
+let vfe = v(xff.op) - v(xff.on)
+let vms = v(xff.m) - v(xff.mb)
+foreach kk 10 11 14 15 16 17
+  let ia = floor((t0 + 4n*$kk + 1.7n)/tstep + 0.5)
+  let ib = floor((t0 + 4n*$kk + 3.45n)/tstep + 0.5)
+  let w = pat[$kk]
+  let a1 = vfe[ia]/1m
+  let a2 = vms[ia]/1m
+  let b1 = vfe[ib]/1m
+  let b2 = vms[ib]/1m
+  echo "node bit $kk (sent $&w): at 1.70 ns OP-ON $&a1 mV, M-MB $&a2 mV; at 3.45 ns OP-ON $&b1 mV, M-MB $&b2 mV"
+end
+* Front-end (tail) charge within 0.25 ns of the crossings against that in the evaluation
+* windows, over the checked bits; the whole flip-flop's mean current and power (both supplies)
+let ifront = -i(VDDF)
 let iall = -i(VDDF) - i(VDDD)
-let qall = mean(iall*win)*length(iall)*tstep
-let qc = mean(iff*mc)*length(iff)*tstep
-let qe = mean(iff*me)*length(iff)*tstep
-let ff_ua = qall/80n/1u
+let fph = time - t0 - 4n*floor((time - t0)/4n)
+let mc = win and ((fph lt 0.25n) or (fph gt 3.75n))
+let me = win and (((fph ge 0.5n) and (fph le 1.5n)) or ((fph ge 2.5n) and (fph le 3.5n)))
+let qc = mean(ifront*mc)
+let qe = mean(ifront*me)
+if qe le 0
+  echo "ff_tran: no front-end charge in the evaluation windows"
+  quit 1
+end
 let tail_ratio_pct = 100*qc/qe
-print ff_ua
+let ff_ua = mean(iall*win)/mean(win)/1u
+let front_ua = mean(ifront*win)/mean(win)/1u
+let ff_uw = ff_ua*vddc
 print tail_ratio_pct
+print ff_ua
+print front_ua
+print ff_uw
 .endc
 .end
