@@ -4,12 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------------------
-decision_ff.sch: decision flip-flop with clock current control
-------------------------------------------------------------------------} 200 -1760 0 0 0.4 0.4 {}
+L 4 180 -1810 3080 -1810 {}
+L 4 180 260 3080 260 {}
+T {------------------------------------------------------------------------} 200 -1780 0 0 0.4 0.4 {}
+T {decision_ff.sch: decision flip-flop with clock current control} 200 -1750 0 0 0.4 0.4 {}
+T {------------------------------------------------------------------------} 200 -1720 0 0 0.4 0.4 {}
 T {Q = 1 when INP > INN was decided. VDDA feeds the clocked front end alone, VDDD the clocks, latches and outputs.
 Front end: current flows only while CK2 is high (drain switches on CK2D, load switches on CK2B); while CK2 is low it holds OP and ON.
-Master: transparent while CK is low, closes on CK rising. Slave: transparent while CK is high.} 200 -1640 0 0 0.25 0.25 {}
+Master: holds while CK is high; precharged to VSSA while CK, CKD and CK2D are low (PC); transparent while CK2 is high and CK is low (EN), the second evaluation.
+Slave: transparent while CK is high.} 200 -1640 0 0 0.25 0.25 {}
 C {iopin.sym} 220 -1500 0 0 {name=p1 lab=INP}
 C {iopin.sym} 220 -1470 0 0 {name=p2 lab=INN}
 C {iopin.sym} 220 -1440 0 0 {name=p3 lab=CK2}
@@ -153,23 +156,95 @@ T {XICDN: CK in phase for
 the latches
 XICDP: twice the nfet} 1540 -260 0 0 0.15 0.15 {}
 
-T {Master latch: transparent while CK is low} 2000 -1560 0 0 0.3 0.3 {}
-T {Slave latch (transparent while CK is high) and outputs} 2440 -1560 0 0 0.3 0.3 {}
+T {Master clock gate (VDDD)} 860 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -100 0 0 {name=ICBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 20 0 0 {name=ICBN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 980 -100 980 -40 {lab=CKD}
+N 980 -40 980 20 {lab=CKD}
+N 1020 -70 1020 -40 {lab=CKDB}
+N 1020 -40 1020 -10 {lab=CKDB}
+N 940 -40 980 -40 {lab=CKD}
+C {lab_pin.sym} 940 -40 0 0 {name=l87 lab=CKD}
+C {lab_pin.sym} 1020 -130 0 1 {name=l88 lab=VDDD}
+C {lab_pin.sym} 1020 50 0 1 {name=l89 lab=VSSA}
+N 1020 -40 1080 -40 {lab=CKDB}
+C {lab_pin.sym} 1080 -40 0 1 {name=l90 lab=CKDB}
+C {sky130_fd_pr/pfet3_01v8.sym} 1120 -90 0 0 {name=ENP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -90 0 1 {name=ENP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1140 -120 1280 -120 {lab=VDDD}
+C {lab_pin.sym} 1140 -120 0 0 {name=l91 lab=VDDD}
+C {lab_pin.sym} 1100 -90 0 0 {name=l92 lab=CK2}
+C {lab_pin.sym} 1320 -90 0 1 {name=l93 lab=CKDB}
+N 1140 -60 1140 -40 {lab=ENB}
+N 1280 -60 1280 -40 {lab=ENB}
+N 1140 -40 1200 -40 {lab=ENB}
+N 1200 -40 1280 -40 {lab=ENB}
+N 1200 -40 1200 -10 {lab=ENB}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 20 0 0 {name=ENN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 20 0 0 {name=l94 lab=CK2}
+N 1200 50 1200 70 {lab=NX}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 100 0 0 {name=ENN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 100 0 0 {name=l95 lab=CKDB}
+C {lab_pin.sym} 1200 130 0 1 {name=l96 lab=VSSA}
+N 1280 -40 1400 -40 {lab=ENB}
+C {lab_wire.sym} 1340 -40 0 0 {name=l97 lab=ENB}
+C {sky130_fd_pr/pfet3_01v8.sym} 1420 -100 0 0 {name=IENP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 20 0 0 {name=IENN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1400 -100 1400 -40 {lab=ENB}
+N 1400 -40 1400 20 {lab=ENB}
+N 1440 -70 1440 -40 {lab=EN}
+N 1440 -40 1440 -10 {lab=EN}
+N 1440 -40 1500 -40 {lab=EN}
+C {lab_pin.sym} 1500 -40 0 1 {name=l98 lab=EN}
+C {lab_pin.sym} 1440 -130 0 1 {name=l99 lab=VDDD}
+C {lab_pin.sym} 1440 50 0 1 {name=l100 lab=VSSA}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 -160 0 0 {name=PCP1 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -160 0 0 {name=l101 lab=CK}
+C {lab_pin.sym} 1660 -190 0 1 {name=l102 lab=VDDD}
+N 1660 -130 1660 -110 {lab=NY1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 -80 0 0 {name=PCP2 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -80 0 0 {name=l103 lab=CKD}
+N 1660 -50 1660 -30 {lab=NY2}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 0 0 0 {name=PCP3 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 0 0 0 {name=l104 lab=CK2D}
+N 1660 30 1660 50 {lab=PC}
+N 1660 50 1740 50 {lab=PC}
+N 1740 50 1900 50 {lab=PC}
+N 1900 50 2060 50 {lab=PC}
+C {lab_wire.sym} 1700 50 0 0 {name=l105 lab=PC}
+C {sky130_fd_pr/nfet3_01v8.sym} 1720 80 0 0 {name=PCN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1880 80 0 0 {name=PCN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 80 0 0 {name=PCN3 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 80 0 0 {name=l106 lab=CK}
+C {lab_pin.sym} 1860 80 0 0 {name=l107 lab=CKD}
+C {lab_pin.sym} 2020 80 0 0 {name=l108 lab=CK2D}
+C {lab_pin.sym} 1740 110 0 1 {name=l109 lab=VSSA}
+C {lab_pin.sym} 1900 110 0 1 {name=l110 lab=VSSA}
+C {lab_pin.sym} 2060 110 0 1 {name=l111 lab=VSSA}
+T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; latch-inverter sizes
+XENN1, XENN2, XENP1, XENP2: ENB = NAND(CK2, CKDB); series nfets twice the latch inverter's nfet
+XIENN, XIENP: EN for the master's input gates; clock-inverter sizes
+XPCN1-3, XPCP1-3: PC = NOR(CK, CKD, CK2D): rises only after CKD has closed the slave, and not at 3.5 ns, where CK rises
+before CK2D falls; series pfets three times the nfet} 860 170 0 0 0.15 0.15 {}
+
+T {Master latch (VDDD): EN, PC} 1900 -1560 0 0 0.3 0.3 {}
+T {Slave latch and outputs (VDDD)} 2440 -1560 0 0 0.3 0.3 {}
 T {XFMN2, XFMP2: as XFMN1, XFMP1
-XIMBN, XIMBP: as XIMAN, XIMAP} 2040 -1490 0 0 0.15 0.15 {}
+XIMBN, XIMBP: as XIMAN, XIMAP
+XPC2: as XPC1} 1940 -1500 0 0 0.15 0.15 {}
 T {XFSN1, XFSP1: slave feedback gate,
 on while CK is low; minimum size} 2460 -1490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2060 -1300 0 0 {name=l31 lab=MBX}
-N 2060 -1300 2110 -1300 {lab=MBX}
-C {sky130_fd_pr/pfet3_01v8.sym} 2140 -1380 1 0 {name=FMP2 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2140 -1220 3 0 {name=FMN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2140 -1400 0 1 {name=l32 lab=CKB}
-C {lab_pin.sym} 2140 -1200 0 1 {name=l33 lab=CKD}
-N 2110 -1360 2110 -1300 {lab=MBX}
-N 2110 -1300 2110 -1240 {lab=MBX}
-N 2170 -1360 2170 -1300 {lab=MB}
-N 2170 -1300 2170 -1240 {lab=MB}
-N 2170 -1300 2200 -1300 {lab=MB}
+C {lab_pin.sym} 1960 -1300 0 0 {name=l31 lab=MBX}
+N 1960 -1300 2010 -1300 {lab=MBX}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1380 1 0 {name=FMP2 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 -1400 0 1 {name=l32 lab=CKB}
+C {lab_pin.sym} 2040 -1200 0 1 {name=l33 lab=CKD}
+N 2010 -1360 2010 -1300 {lab=MBX}
+N 2010 -1300 2010 -1240 {lab=MBX}
+N 2070 -1360 2070 -1300 {lab=MB}
+N 2070 -1300 2070 -1240 {lab=MB}
+N 2070 -1300 2200 -1300 {lab=MB}
 N 2200 -1300 2260 -1300 {lab=MB}
 N 2200 -1300 2200 -1000 {lab=MB}
 C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1360 0 0 {name=IMBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -195,17 +270,22 @@ N 2590 -1300 2590 -1240 {lab=S}
 N 2590 -1300 2620 -1300 {lab=S}
 N 2620 -1300 2620 -1000 {lab=S}
 
-C {lab_pin.sym} 2000 -1000 0 0 {name=l40 lab=ON}
-N 2000 -1000 2050 -1000 {lab=ON}
-C {sky130_fd_pr/pfet3_01v8.sym} 2080 -1080 1 0 {name=TMP2 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2080 -920 3 0 {name=TMN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 -1100 0 1 {name=l41 lab=CKD}
-C {lab_pin.sym} 2080 -900 0 1 {name=l42 lab=CKB}
-N 2050 -1060 2050 -1000 {lab=ON}
-N 2050 -1000 2050 -940 {lab=ON}
-N 2110 -1060 2110 -1000 {lab=MB}
-N 2110 -1000 2110 -940 {lab=MB}
-N 2110 -1000 2200 -1000 {lab=MB}
+C {lab_pin.sym} 1900 -1000 0 0 {name=l40 lab=ON}
+N 1900 -1000 1950 -1000 {lab=ON}
+C {sky130_fd_pr/pfet3_01v8.sym} 1980 -1080 1 0 {name=TMP2 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1980 -920 3 0 {name=TMN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 -1100 0 1 {name=l41 lab=ENB}
+C {lab_pin.sym} 1980 -900 0 1 {name=l42 lab=EN}
+N 1950 -1060 1950 -1000 {lab=ON}
+N 1950 -1000 1950 -940 {lab=ON}
+N 2010 -1060 2010 -1000 {lab=MB}
+N 2010 -1000 2010 -940 {lab=MB}
+N 2010 -1000 2120 -1000 {lab=MB}
+N 2120 -1000 2200 -1000 {lab=MB}
+N 2120 -1000 2120 -970 {lab=MB}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 -940 0 0 {name=PC2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -940 0 0 {name=l83 lab=PC}
+C {lab_pin.sym} 2120 -910 0 1 {name=l84 lab=VSSA}
 N 2200 -1000 2300 -1000 {lab=MB}
 C {lab_wire.sym} 2160 -1000 0 0 {name=l43 lab=MB}
 C {sky130_fd_pr/pfet3_01v8.sym} 2320 -1060 0 0 {name=IBBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -249,7 +329,7 @@ C {lab_pin.sym} 2940 -1090 0 1 {name=l53 lab=VDDD}
 C {lab_pin.sym} 2940 -910 0 1 {name=l54 lab=VSSA}
 N 2940 -1000 3020 -1000 {lab=Q}
 C {lab_pin.sym} 3020 -1000 0 1 {name=l55 lab=Q}
-T {XTMN2, XTMP2: as XTMN1, XTMP1} 2030 -870 0 0 0.15 0.15 {}
+T {XTMN2, XTMP2: as XTMN1, XTMP1} 1930 -870 0 0 0.15 0.15 {}
 T {XIBBN, XIBBP: as XIBAN, XIBAP,
 equal load on M and MB} 2270 -870 0 0 0.15 0.15 {}
 T {XTSN1, XTSP1: slave input gate,
@@ -259,17 +339,22 @@ minimum nfet, pfet twice} 2690 -870 0 0 0.15 0.15 {}
 T {XOQN, XOQP: drives a kit buf_2
 and 20 fF; pfet twice the nfet} 2870 -870 0 0 0.15 0.15 {}
 
-C {lab_pin.sym} 2000 -620 0 0 {name=l56 lab=OP}
-N 2000 -620 2050 -620 {lab=OP}
-C {sky130_fd_pr/pfet3_01v8.sym} 2080 -700 1 0 {name=TMP1 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2080 -540 3 0 {name=TMN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 -720 0 1 {name=l57 lab=CKD}
-C {lab_pin.sym} 2080 -520 0 1 {name=l58 lab=CKB}
-N 2050 -680 2050 -620 {lab=OP}
-N 2050 -620 2050 -560 {lab=OP}
-N 2110 -680 2110 -620 {lab=M}
-N 2110 -620 2110 -560 {lab=M}
-N 2110 -620 2200 -620 {lab=M}
+C {lab_pin.sym} 1900 -620 0 0 {name=l56 lab=OP}
+N 1900 -620 1950 -620 {lab=OP}
+C {sky130_fd_pr/pfet3_01v8.sym} 1980 -700 1 0 {name=TMP1 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1980 -540 3 0 {name=TMN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 -720 0 1 {name=l57 lab=ENB}
+C {lab_pin.sym} 1980 -520 0 1 {name=l58 lab=EN}
+N 1950 -680 1950 -620 {lab=OP}
+N 1950 -620 1950 -560 {lab=OP}
+N 2010 -680 2010 -620 {lab=M}
+N 2010 -620 2010 -560 {lab=M}
+N 2010 -620 2120 -620 {lab=M}
+N 2120 -620 2200 -620 {lab=M}
+N 2120 -620 2120 -590 {lab=M}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 -560 0 0 {name=PC1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -560 0 0 {name=l85 lab=PC}
+C {lab_pin.sym} 2120 -530 0 1 {name=l86 lab=VSSA}
 N 2200 -620 2300 -620 {lab=M}
 C {lab_wire.sym} 2160 -620 0 0 {name=l59 lab=M}
 N 2200 -620 2200 -280 {lab=M}
@@ -315,8 +400,11 @@ C {lab_pin.sym} 2940 -710 0 1 {name=l69 lab=VDDD}
 C {lab_pin.sym} 2940 -530 0 1 {name=l70 lab=VSSA}
 N 2940 -620 3020 -620 {lab=QB}
 C {lab_pin.sym} 3020 -620 0 1 {name=l71 lab=QB}
-T {XTMN1, XTMP1: master input gate,
-on while CK is low; minimum size} 2030 -490 0 0 0.15 0.15 {}
+T {XTMN1: master input gate, on while EN (second CK2 window);
+lvt: drives M at OP's 0.85-1.16 V common mode; minimum
+width, since a wider gate loads OP and raised X
+XTMP1: its pfet, minimum size
+XPC1: precharges M to VSSA while PC; minimum size} 1930 -490 0 0 0.15 0.15 {}
 T {XIBAN, XIBAP: isolating inverter:
 the slave's charge stays off
 the regenerating master loop} 2270 -500 0 0 0.15 0.15 {}
@@ -325,17 +413,17 @@ T {XISBN, XISBP: as XISAN, XISAP} 2690 -500 0 0 0.15 0.15 {}
 T {XOQBN, XOQBP: complementary
 output, equal load on the slave} 2870 -500 0 0 0.15 0.15 {}
 
-C {lab_pin.sym} 2060 -280 0 0 {name=l72 lab=MX}
-N 2060 -280 2110 -280 {lab=MX}
-C {sky130_fd_pr/pfet3_01v8.sym} 2140 -360 1 0 {name=FMP1 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2140 -200 3 0 {name=FMN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2140 -380 0 1 {name=l73 lab=CKB}
-C {lab_pin.sym} 2140 -180 0 1 {name=l74 lab=CKD}
-N 2110 -340 2110 -280 {lab=MX}
-N 2110 -280 2110 -220 {lab=MX}
-N 2170 -340 2170 -280 {lab=M}
-N 2170 -280 2170 -220 {lab=M}
-N 2170 -280 2200 -280 {lab=M}
+C {lab_pin.sym} 1960 -280 0 0 {name=l72 lab=MX}
+N 1960 -280 2010 -280 {lab=MX}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -360 1 0 {name=FMP1 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 -380 0 1 {name=l73 lab=CKB}
+C {lab_pin.sym} 2040 -180 0 1 {name=l74 lab=CKD}
+N 2010 -340 2010 -280 {lab=MX}
+N 2010 -280 2010 -220 {lab=MX}
+N 2070 -340 2070 -280 {lab=M}
+N 2070 -280 2070 -220 {lab=M}
+N 2070 -280 2200 -280 {lab=M}
 N 2200 -280 2260 -280 {lab=M}
 C {sky130_fd_pr/pfet3_01v8.sym} 2280 -340 0 0 {name=IMAP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -361,5 +449,5 @@ N 2590 -280 2620 -280 {lab=SB}
 T {XFMN1, XFMP1: master feedback gate,
 on while CK is high; minimum size
 XIMAN, XIMAP: master inverter,
-minimum nfet, pfet twice} 2040 -150 0 0 0.15 0.15 {}
+minimum nfet, pfet twice} 1940 -150 0 0 0.15 0.15 {}
 T {XFSN2, XFSP2: as XFSN1, XFSP1} 2460 -150 0 0 0.15 0.15 {}

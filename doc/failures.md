@@ -79,3 +79,54 @@ line says otherwise.
 - **d_cosim simulation not reusable across analyses.** The Icarus co-simulation in one ngspice
   process could not be restarted for a second analysis ("can not be reused"). Fix: the trim,
   latency and PRBS passes of rx_prbs are separate ngspice processes.
+
+## Decision flip-flop
+
+Figures below are from benches/ff_tran.sp on the schematic netlist (the flip-flop alone, fed as
+postamp2 feeds it, 40 checked bits), run by `signoff sim signoff/wigdec.toml ff_tran --corner C
+[--at cx=1]` unless a line says "scratch": those ran the same deck, as signoff writes it, in
+ngspice directly with the candidate subcircuit in place of the cell (no file of the tree changed).
+cx = 1 adds 2 fF on OP and ON and 1 fF on M and MB, the capacitance that a layout will add.
+
+- **Bench source loaded by its divider.** The first version of the new ff_tran fed the
+  flip-flop from kit buffers through a 100 Ohm / 3.5 kOhm divider: 0.4 mA out of a clkbuf_4
+  pulled its levels in, and the flip-flop saw 82.9 mV at amp = 0.1 (tt; 95.6 mV with a
+  clkbuf_16). Fix: each side's Thevenin voltage copies the unloaded buffers' difference (gain
+  amp/(4 VDD)) behind the kit res_high_po of postamp2's load; amp_meas_mv now prints 100.05 mV
+  (tt), 100.13 (ss_cold), 100.11 (ff_hot).
+- **The master overwrote the front end's decision (L7).** Shown first on the cell as it was
+  (master transparent while CK is low, minimum regular-Vt transfer gates): ss_cold, 100 mV,
+  cx = 0: 0 errors of 40; cx = 1: 12 errors of 40 (tt and ff_hot with cx = 1: 0). Printed nodes at
+  ss_cold, cx = 1, bit 10 (a 1 after three 0s): at 1.70 ns OP-ON -60 mV and M-MB -1084 mV, at
+  3.45 ns OP-ON +305 mV but M-MB only +71 mV; bit 11 (a 0): at 1.70 ns OP-ON -17 mV, M-MB
+  +921 mV; at 3.45 ns OP-ON -306 mV, M-MB -117 mV. Even with cx = 0 bit 10 reads OP-ON -171 mV at
+  1.70 ns, though the first evaluation had made it positive. Cause: the master opens at 1.5 ns,
+  while the front end idles with its loads and switches off, and its full-rail old decision
+  overwrites OP/ON; at 2.5 ns the front end starts again from the wrong side, and the minimum
+  transfer gates, at OP/ON's 0.6-1.1 V (their gate drive there is a few tenths of a volt at
+  1.62 V), cannot move M and MB from the rails by 3.5 ns. Attempts (scratch, ss_cold, cx = 1):
+  1. Master transparent over [2.5, 3.5] ns only (EN = CK2 and not CK, local gate), holding
+     otherwise, minimum gates: 21 errors of 40 at 100 mV, worse: the master now has 1 ns, not
+     2 ns, and the weak gates are the bottleneck.
+  2. Old timing, input gates nfet_01v8_lvt W 0.84 and pfet W 0.84: 0 errors at 100 and 70 mV,
+     8 errors at 50 mV.
+  3. Both: 0 errors down to 50 mV, 12 errors at 35 mV. The trace (50 mV in) shows the master still
+     dumping its old state when it opens: at 2.7 ns OP/ON sit at 0.42/0.57 V and M/MB at
+     0.40/1.02 V; at 3.45 ns OP-ON is 178 mV and M-MB 35 mV.
+  4. M and MB equalised between the windows: 0 errors down to 35 mV, 12 to 15 errors at 25 mV;
+     the latch's feedback, left on during the equalisation, fought it, and with the feedback on CK
+     the master's inverters sat at mid-rail for 1 ns a cycle (crowbar current).
+  5. M and MB precharged to VSSA between the windows, feedback on CK: 0 errors down to 18 mV,
+     15 errors at 12 mV; no crowbar, since the inverters' inputs sit at 0 V.
+  6. Kept: precharge PC = NOR(CK, CKD, CK2D), which rises only after CKD has closed the slave and
+     cannot pulse at 3.5 ns (CK rises before CK2D falls); EN = NAND(CK2, CKDB) inverted, with CKDB
+     three inverters after CK, so that EN cannot pulse at 1.5 ns; input gates nfet_01v8_lvt.
+     Gate widths tried: lvt nfet 0.84 with pfet 0.84 or 0.42: 0 errors down to 12 mV; lvt nfet
+     1.68: 0 errors down to 18 mV (the wider gate loads OP/ON and M/MB); lvt nfet 0.42 with pfet
+     0.42 (kept), and lvt nfet 0.84 with pfet_01v8_lvt 0.84/0.35: no error at 8 mV. On the kept
+     cell (signoff sim, ss_cold, cx = 1, 100 mV): 0 errors of 40; bit 10 reads OP-ON +456 mV at
+     1.70 ns and +344 mV at 3.45 ns, M-MB +112 mV at 3.45 ns. make ff_x (doc/results/ff_x.txt):
+     X = 4 mV at tt, at most 2 mV at ss_cold, 2.8 mV at ff_hot, with and without cx; the sweep
+     has no noise and no mismatch. Clock current control is unchanged: tail_ratio_pct 0.56 %
+     (tt), 0.18 % (ss_cold), 0.37 % (ff_hot) at 100 mV. The flip-flop's mean current at 100 mV
+     rose from 85.5 to 98.4 uA at tt (the gate and the precharge, on VDDD).
