@@ -8,7 +8,6 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tia postamp1 postamp2 decision_ff trim_dac test_leg bias
-SCH := $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 JOBS ?= $(shell nproc)
 

@@ -27,6 +27,14 @@ test crossing-2 {a garbled supply voltage fails} -body {
 test crossing-3 {a missing argument fails} -body {
     lindex [run tools/crossing.tcl bias_start ss_cold low -40] 0
 } -result 1
+test crossing-4 {a parameter override that is not NAME=VALUE fails} -body {
+    lassign [run tools/crossing.tcl ff_tran ss_cold low -40 1.62 vcm2:1.35] rc out
+    list $rc [string match "*'vcm2:1.35' is not NAME=VALUE*" $out]
+} -result {1 1}
+test crossing-5 {a parameter that the deck does not set fails before ngspice runs} -body {
+    lassign [run tools/crossing.tcl tia_ac ss_cold low -40 1.62 nosuch=1] rc out
+    list $rc [string match "*sets no .param nosuch*" $out]
+} -result {1 1}
 test post-1 {a garbled AC table fails and prints no figure} -body {
     lassign [run tools/post.tcl bandwidth [file join $cases wrdata_garbled.txt] bw_mhz] rc out
     list $rc [regexp {bw_mhz\s*=} $out]

@@ -2,7 +2,7 @@
 # crossing.tcl: one bench at a crossing corner the lock omits
 #------------------------------------------------------------------------------
 #
-#   tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD
+#   tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD [NAME=VALUE ...]
 #
 # BASE is a corner of signoff/wigdec.toml (its transistor models are kept); RES is low or high
 # (resistors and capacitors both moved there: the passives against the transistors); TEMP and
@@ -11,14 +11,23 @@
 # (the kit's res/cap parameter and corner files, .temp and the supply value) and runs it in
 # ngspice in the same folder. It prints the deck's "name = number" lines under the crossing's
 # name, and exits 1 when signoff sim or ngspice fails, when a corner line is missing from the
-# deck, or when the deck printed no figure.
-if {[llength $argv] != 5} { puts stderr "usage: tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD"; exit 1 }
+# deck, or when the deck printed no figure. Each NAME=VALUE replaces the value of the deck's own
+# `.param NAME=` line (a figure that the bench takes from another block's run at its corner, such
+# as ff_tran's postamp2 common mode); a NAME that the deck does not set is an error. The crossing's
+# log replaces the base run's run.log, so that a post script reads the crossing's rows.
+if {[llength $argv] < 5} { puts stderr "usage: tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD \[NAME=VALUE ...\]"; exit 1 }
 lassign $argv bench base res temp vdd
+set overrides {}
+foreach a [lrange $argv 5 end] {
+    if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $a -> pn pv]} { puts stderr "crossing: '$a' is not NAME=VALUE"; exit 1 }
+    dict set overrides [string tolower $pn] $pv
+}
 if {$res ni {low high}} { puts stderr "crossing: RES must be low or high, not '$res'"; exit 1 }
 foreach {n v} [list TEMP $temp VDD $vdd] {
     if {![string is double -strict $v]} { puts stderr "crossing: $n '$v' is not a number"; exit 1 }
 }
 set name "${bench}_${base}_res${res}_${temp}C_${vdd}V"
+if {[dict size $overrides]} { append name _ [join [lmap {k v} $overrides {string cat $k $v}] _] }
 set out [file join build crossing $name]
 file delete -force $out
 if {[catch {exec signoff sim signoff/wigdec.toml $bench --corner $base --schematic --out $out 2>@1} msg]} {
@@ -41,7 +50,14 @@ foreach line [split $deck \n] {
     if {[regsub {rescap/res_\w+?__cap_\w+?(__lin)?\.spice} $line "rescap/res_${res}__cap_${res}\\1.spice" line]} { incr edits }
     if {[regsub {^\.temp\s+\S+} $line ".temp $temp" line]} { incr edits }
     if {[regexp {^\.param\s+vdd\s*=} $line]} { set line ".param vdd=$vdd"; incr edits }
+    if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> pn] && [dict exists $overrides [string tolower $pn]]} {
+        set line ".param $pn=[dict get $overrides [string tolower $pn]]"
+        dict set done [string tolower $pn] 1
+    }
     lappend lines $line
+}
+foreach pn [dict keys $overrides] {
+    if {![info exists done] || ![dict exists $done $pn]} { puts stderr "crossing: the deck of $bench sets no .param $pn"; exit 1 }
 }
 if {$edits < 6} { puts stderr "crossing: only $edits of the 6 corner lines were found in the deck"; exit 1 }
 set lines [lreplace $lines 0 0 "* crossing $name (from: [lindex $lines 0])"]
@@ -49,14 +65,14 @@ set cdeck [file join $dir crossing.sp]
 set f [open $cdeck w]; puts $f [join $lines \n]; close $f
 set here [pwd]
 cd $dir
-set failed [catch {exec ngspice -b crossing.sp > crossing.log 2> crossing.err} msg]
+set failed [catch {exec ngspice -b crossing.sp > run.log 2> crossing.err} msg]
 cd $here
 if {$failed} { puts stderr "crossing: ngspice failed on $cdeck: $msg"; exit 1 }
-set f [open [file join $dir crossing.log] r]; set log [read $f]; close $f
+set f [open [file join $dir run.log] r]; set log [read $f]; close $f
 set figs {}
 foreach line [split $log \n] {
     if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
-        puts stderr "crossing: ngspice: '$line' in [file join $dir crossing.log]"; exit 1
+        puts stderr "crossing: ngspice: '$line' in [file join $dir run.log]"; exit 1
     }
     if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { lappend figs "$k=$v" }
 }
