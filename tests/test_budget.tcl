@@ -63,6 +63,27 @@ test worst-1 {the worst case is the largest Ipp, in either order} -body {
 test worst-2 {the worst of a mismatch range is its larger magnitude, either end} -body {
     list [budget::worst {0.02 0.09}] [budget::worst {-0.3 0.1}] [catch {budget::worst {0.1}}]
 } -result {0.09 0.3 1}
+test bestk-1 {the tester's k: k = 1 where k = 2 starves the zeros, k = 2 once X is small} -body {
+    set f [dict replace $f0 isi1_pct 0 isi0_pct 0]
+    set a [budget::best_k $f 0.1]
+    set b [budget::best_k $f 0.004]
+    list [dict get $a k] [near [dict get $a ipp] 11.26667 1e-4] [dict get $b k] [near [dict get $b ipp] 7.66667 1e-4] \
+        [expr {[dict get $b zeros_margin] >= 0}]
+} -result {1 1 2 1 1}
+test bestk-2 {where no k keeps the zeros' margin, the largest margin (k = 0) is taken and shows short} -body {
+    set t [budget::best_k [dict replace $f0 sigma_ua 2.0] 0.1]
+    list [dict get $t k] [expr {[dict get $t zeros_margin] < 0}] [string match "*zeros short*" [budget::row x $t]]
+} -result {0 1 1}
+test xrec-1 {X from make ff_x's record: the corner's cx=1 line, not cx=0 or another corner} -body {
+    set text "ff_x tt cx=0: x_mv=3, w_uw=177.1\nff_x tt cx=1: x_mv=4, w_uw=178.2\nff_x ss_cold cx=1: x_mv=2, w_uw=116.2 (no error at the lowest step)"
+    list [budget::x_from_record $text tt] [budget::x_from_record $text ss_cold]
+} -result {4 2}
+test xrec-2 {a missing corner, a doubled line and a garbled X fail} -body {
+    list [catch {budget::x_from_record "ff_x tt cx=1: x_mv=4" ff_hot}] \
+        [catch {budget::x_from_record "ff_x tt cx=1: x_mv=4\nff_x tt cx=1: x_mv=5" tt}] \
+        [catch {budget::x_from_record "ff_x tt cx=1: x_mv=4q, w_uw=1" tt}] \
+        [catch {budget::x_from_record "ff_x tt cx=1: w_uw=1" tt}]
+} -result {1 1 1 1}
 
 # ---- parsing what signoff sim and tools/crossing.tcl print ------------------------------------
 test parse-1 {a corner's line and a crossing's line} -body {

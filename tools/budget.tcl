@@ -99,6 +99,40 @@ proc budget::terms {f x_v {k 1} {mean_iu 8}} {
         noise $noise isi $isi xin $xin xhalf $xhalf ipp $ipp zeros_margin $zeros k $k
 }
 
+# The tester's choice of k (L10): of k = 0 .. 3, the budget with the smallest Ipp whose zeros
+# margin is not negative; where no k leaves the zeros a margin, the one with the largest margin.
+proc budget::best_k {f x_v {mean_iu 8}} {
+    set best {}
+    foreach k {0 1 2 3} {
+        if {$mean_iu <= 2 * $k} break
+        set t [terms $f $x_v $k $mean_iu]
+        if {$best eq ""} { set best $t; continue }
+        set ok [expr {[dict get $t zeros_margin] >= 0}]
+        set bok [expr {[dict get $best zeros_margin] >= 0}]
+        if {($ok && !$bok) || ($ok && $bok && [dict get $t ipp] < [dict get $best ipp]) \
+                || (!$ok && !$bok && [dict get $t zeros_margin] > [dict get $best zeros_margin])} {
+            set best $t
+        }
+    }
+    return $best
+}
+
+# X in mV at a corner from make ff_x's record (doc/results/ff_x.txt): the line
+# "ff_x CORNER cx=1: x_mv=V, ..." (the flip-flop with the capacitance a layout adds).
+proc budget::x_from_record {text corner} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^ff_x $corner cx=1: (.*)\$" $line -> rest]} {
+            if {![regexp {(?:^|,\s*)x_mv=([-+0-9.eE]+)(?:,|\s|$)} $rest -> x] || ![string is double -strict $x] || $x <= 0} {
+                error "budget: garbled X in '$line'"
+            }
+            lappend found $x
+        }
+    }
+    if {[llength $found] != 1} { error "budget: [llength $found] X lines for $corner (cx=1) in the ff_x record" }
+    return [lindex $found 0]
+}
+
 # The case whose Ipp is largest, from a dict case -> terms.
 proc budget::worst_case {cases} {
     if {![dict size $cases]} { error "budget: no case" }
@@ -158,32 +192,45 @@ proc budget::main {argv} {
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         if {$a eq "-x_mv"} { set x_mv [lindex $argv [incr i]]; continue }
+        if {$a eq "-x_file"} { set x_file [lindex $argv [incr i]]; continue }
         lappend cases $a
     }
-    if {$x_mv eq "" || ![string is double -strict $x_mv]} { error "usage: tclsh tools/budget.tcl -x_mv X CASE ..." }
-    if {![llength $cases]} { error "usage: tclsh tools/budget.tcl -x_mv X CASE ..." }
+    set usage "usage: tclsh tools/budget.tcl -x_mv X | -x_file doc/results/ff_x.txt CASE ..."
+    if {[info exists x_file]} {
+        if {$x_mv ne ""} { error $usage }
+        if {[catch {open $x_file r} fh]} { error "budget: can't read $x_file" }
+        set xtext [read $fh]; close $fh
+    } elseif {$x_mv eq "" || ![string is double -strict $x_mv]} { error $usage }
+    if {![llength $cases]} { error $usage }
     set all [dict create]
     set lines {}
     foreach c $cases {
         set f [gather $c]
-        set t [terms $f [expr {$x_mv / 1e3}] 1]
+        set xc $x_mv
+        if {[info exists xtext]} { set xc [x_from_record $xtext [lindex [split $c :] 0]] }
+        set t1 [terms $f [expr {$xc / 1e3}] 1]
+        set t [best_k $f [expr {$xc / 1e3}]]
         dict set all $c $t
         lappend lines [row $c $t]
+        lappend lines [format "    k = %d (the tester's choice: least Ipp with the zeros' margin kept); X = %s mV; with k = 1: threshold %.2f uA, Ipp %.2f uA, zeros margin %.2f uA" \
+            [dict get $t k] $xc [dict get $t1 threshold] [dict get $t1 ipp] [dict get $t1 zeros_margin]]
         lappend lines [format "    from: Iu %s uA (dac_dc), DNL %s uA nominal, %s uA worst of 20 samples at %s; sigma %s uA, Zt %s kOhm (rx_noise); ISI %s %% / %s %% of the swing at the decision, %s %% / %s %% at the best phase, latency %s ns (rx_isi)" \
             [dict get $f iu_ua] [dict get $f dnl_nom_ua] [dict get $f dnl_ua] [lindex [split $c :] 0] \
             [dict get $f sigma_ua] [dict get $f zt_kohm] [dict get $f isi1_pct] [dict get $f isi0_pct] \
             [dict get $f isi1_best_pct] [dict get $f isi0_best_pct] [dict get $f lat_ns]]
-        set t2 [terms $f [expr {$x_mv / 1e3}] 2]
-        lappend lines [format "    k = 2 instead: threshold %.2f uA, Ipp %.2f uA, zeros margin %.2f uA" \
-            [dict get $t2 threshold] [dict get $t2 ipp] [dict get $t2 zeros_margin]]
         set m [expr {[dict get $f leg_on_ua] / [dict get $f iu_ua] / 2}]
-        set tm [terms $f [expr {$x_mv / 1e3}] 1 $m]
-        lappend lines [format "    the leg's measured mean (leg_on_ua / 2 = %.2f Iu) for 8 Iu, k = 1: threshold %.2f uA, Ipp %.2f uA, zeros margin %.2f uA" \
-            $m [dict get $tm threshold] [dict get $tm ipp] [dict get $tm zeros_margin]]
+        set tm [best_k $f [expr {$xc / 1e3}] $m]
+        lappend lines [format "    the leg's measured mean (leg_on_ua / 2 = %.2f Iu) for 8 Iu: k = %d, threshold %.2f uA, Ipp %.2f uA, zeros margin %.2f uA" \
+            $m [dict get $tm k] [dict get $tm threshold] [dict get $tm ipp] [dict get $tm zeros_margin]]
     }
-    puts "# Sensitivity budget, k = 1: Ipp = threshold + placement + 6 sigma + ISI + X/2 (uA at IN, schematic netlists)."
-    puts "#   threshold = 6 Iu; placement = 2 Iu + DNL; ISI = c1 Ipp, c1 the 1 level's closure at a small signal;"
-    puts "#   X/2 = X / (2 Zt), X = $x_mv mV as given (not measured here); zeros = threshold - placement - 6 sigma - c0 Ipp - X/2."
+    puts "# Sensitivity budget: Ipp = threshold + placement + 6 sigma + ISI + X/2 (uA at IN, schematic netlists)."
+    puts "#   threshold = (8 - 2k) Iu, k per case: the least Ipp that keeps the zeros' margin; placement = 2 Iu + DNL;"
+    puts "#   ISI = c1 Ipp, c1 the 1 level's closure at a small signal; zeros = threshold - placement - 6 sigma - c0 Ipp - X/2."
+    if {[info exists x_file]} {
+        puts "#   X/2 = X / (2 Zt), X per base corner from $x_file (make ff_x: the flip-flop alone with +2 fF on OP/ON and +1 fF on M/MB, no noise, no mismatch)."
+    } else {
+        puts "#   X/2 = X / (2 Zt), X = $x_mv mV as given (not measured here)."
+    }
     puts [format "%-34s %5s %5s | %5s %5s %5s %5s %5s | %5s | %6s | %s" case Iu DNL thresh place 6sig ISI X/2 Ipp zeros "against 12 (limit) and 8 (stretch)"]
     foreach l $lines { puts $l }
     set w [worst_case $all]
