@@ -35,8 +35,8 @@ IREF vbuf vbn {iunit}
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CVBN vbn 0 30f  ; the VBN line, as rx_top's Cw_vbn
 
-* Data, bit k over [4k, 4k+4] ns at the sources: 1 0, then a 40-bit pattern whose runs of 1 to
-* 4 bits follow every ordered pair of run lengths once, then 0 1:
+* Data, bit k over [4k, 4k+4] ns at the sources: 1 0, then 40 checked bits in runs of 1 to 4
+* (run lengths 1 1 2 1 3 1 4 2 2 3 2 4 3 3 4 4: each ordered pair of lengths once), then 0 1:
 * 1 0 | 0 1 0 0 1 0 0 0 1 0 0 0 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 0 0 1 1 1 0 0 0 0 1 1 1 1 | 0 1
 VDP dp 0 PWL(0 {vdd} 3.975n {vdd} 4.025n 0 11.975n 0 12.025n {vdd} 15.975n {vdd} 16.025n 0
 + 23.975n 0 24.025n {vdd} 27.975n {vdd} 28.025n 0 39.975n 0 40.025n {vdd} 43.975n {vdd} 44.025n 0

@@ -44,9 +44,9 @@ N 960 -1170 960 -1130 {lab=NL1}
 N 1280 -1170 1280 -1130 {lab=NL2}
 C {lab_wire.sym} 960 -1150 3 0 {name=l81 lab=NL1}
 C {lab_wire.sym} 1280 -1150 3 0 {name=l82 lab=NL2}
-T {XRL1: RL + switch about 16 kOhm: balanced output
-1.16 V tt, 0.85 V ss_cold, 1.41 V ff_hot,
-pair at the edge of triode} 820 -1125 0 1 0.18 0.18 {}
+T {XRL1: RL + switch about 16 kOhm: OP/ON common mode at
+the end of an evaluation 1.01 V tt, 1.00 V ss_cold,
+0.91 V ff_hot (ff_tran, 100 mV)} 820 -1125 0 1 0.18 0.18 {}
 T {XRL2: matched to XRL1} 1420 -1110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1080 -990 0 1 {name=C1 L=0.5 W=0.42 nf=1 body=VDDA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1160 -990 0 0 {name=C2 L=0.5 W=0.42 nf=1 body=VDDA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -94,8 +94,9 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1100 -660 0 0 {name=MT L=1 W=16 nf=8 body=VSSA a
 N 1080 -660 1040 -660 {lab=VBN}
 C {lab_pin.sym} 1040 -660 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 1120 -630 0 1 {name=l16 lab=VSSA}
-T {XMT: 8 fingers of the W=2 L=1 VBN unit,
-80 uA while CK2 is high} 1240 -670 0 0 0.18 0.18 {}
+T {XMT: 8 fingers of the W=2 L=1 VBN unit: 8 unit currents (80 uA at tt);
+ff_tran, tt, reads 100-110 uA while evaluating: the switching tail
+lifts VBN by up to 70 mV through its gate capacitance} 1240 -670 0 0 0.18 0.18 {}
 
 T {Clock inverters (VDDD)} 860 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -401,7 +402,7 @@ C {lab_pin.sym} 2940 -530 0 1 {name=l70 lab=VSSA}
 N 2940 -620 3020 -620 {lab=QB}
 C {lab_pin.sym} 3020 -620 0 1 {name=l71 lab=QB}
 T {XTMN1: master input gate, on while EN (second CK2 window);
-lvt: drives M at OP's 0.85-1.16 V common mode; minimum
+lvt: drives M at OP's 0.9-1.0 V common mode; minimum
 width, since a wider gate loads OP and raised X
 XTMP1: its pfet, minimum size
 XPC1: precharges M to VSSA while PC; minimum size} 1930 -490 0 0 0.15 0.15 {}
