@@ -96,12 +96,10 @@ clean:
 	rm -rf build
 
 # Decision voltage X of the flip-flop alone (benches/ff_tran.sp, schematic netlist): at each
-# corner, with and without the added inner-node capacitance (cx), amp steps down over FF_AMPS; X is
-# the smallest amp with no error over the 40 checked bits, every larger step error-free too. W is
-# the flip-flop's mean power at 100 mV; index = 20 log10(VDD/X) F/W with F = 250 MHz. Recorded in
-# doc/results/ff_x.txt, failures too (signoff sim exits 1 when a step misses the row, so each
-# corner's run must print one line for every step instead); not part of CI.
-comma := ,
+# corner, with and without the added inner-node capacitance (cx), amp steps down over FF_AMPS;
+# tools/ff_x.tcl picks X, W and the index from each sweep. Recorded in doc/results/ff_x.txt,
+# failures too (signoff sim exits 1 when a step misses the row, so its exit is not the verdict:
+# ff_x.tcl needs a line for every step); not part of CI.
 FF_AMPS := 0.1,0.07,0.05,0.035,0.025,0.018,0.012,0.008,0.0055,0.004,0.0028,0.002
 ff_x: netlists
 	@mkdir -p doc/results build/signoff
@@ -111,18 +109,7 @@ ff_x: netlists
 	    log=build/signoff/ff_x_$${c}_$$x.log; \
 	    signoff sim signoff/decision_ff.toml ff_tran --corner $$c --at amp=$(FF_AMPS) --at cx=$$x -j 2 \
 	      --out build/signoff/ff_x_$${c}_$$x > $$log || true; \
-	    grep '^ff_tran ' $$log | awk -v c=$$c -v x=$$x -v na=$(words $(subst $(comma), ,$(FF_AMPS))) ' \
-	      BEGIN { vdd = (c == "ss_cold") ? 1.62 : ((c == "ff_hot") ? 1.98 : 1.8) } \
-	      { print; delete v; for (i = 3; i <= NF; i++) { split($$i, kv, "="); g = kv[2]; sub(/[:,]$$/, "", g); v[kv[1]] = g } \
-	        if (!("amp" in v) || !("errors" in v) || !("ff_uw" in v)) { print "ff_x: garbled line"; bad = 1; exit 1 } \
-	        n++; a[n] = v["amp"] + 0; e[n] = v["errors"] + 0; if (a[n] == 0.1) w = v["ff_uw"] * 1e-6 } \
-	      END { if (bad) exit 1; if (n != na || w == "") { print "ff_x: runs missing"; exit 1 } \
-	        for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (a[j] > a[i]) { t = a[i]; a[i] = a[j]; a[j] = t; t = e[i]; e[i] = e[j]; e[j] = t } \
-	        X = 0; for (i = 1; i <= n && e[i] == 0; i++) X = a[i]; \
-	        if (X == 0) { printf "ff_x %s cx=%s: no error-free step (errors at %g V)\n", c, x, a[1]; exit 0 } \
-	        low = (i > n) ? " (no error at the lowest step: X is at most this)" : ""; \
-	        printf "ff_x %s cx=%s: x_mv=%g, w_uw=%.4g, index_dbhz_per_w=%.3e%s\n", c, x, X * 1e3, w * 1e6, \
-	          20 * log(vdd / X) / log(10) * 250e6 / w, low }'; \
+	    tclsh tools/ff_x.tcl $$c $$x $$log; \
 	  done; done; } > $$out.tmp; mv $$out.tmp $$out; cat $$out
 
 # The flip-flop's schematic for the README, generated from xschem/decision_ff.sch: xschem's SVG
