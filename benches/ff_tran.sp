@@ -11,19 +11,20 @@
 .param amp=0.1
 .param cx=0
 * Output common mode of postamp2, vocm2_v of doc/results/postamp_ac.txt (make postamp_ac,
-* schematic): 1.3933 V ss_cold, 1.4785 V tt, 1.5049 V ff_hot. The corner is told by its supply
+* schematic): 1.3935 V ss_cold, 1.4905 V tt, 1.5384 V ff_hot. The corner is told by its supply
 * (1.62, 1.8, 1.98 V).
-.param vcm2={vdd < 1.7 ? 1.3933 : (vdd > 1.9 ? 1.5049 : 1.4785)}
+.param vcm2={vdd < 1.7 ? 1.3935 : (vdd > 1.9 ? 1.5384 : 1.4905)}
 * The flip-flop's tail is 8 VBN units; postamp2's tail, 10 of the same units from the same VBN,
-* is itail2_ua of doc/results/postamp_ac.txt: 64.875 uA ss_cold, 100.26 uA tt, 161.52 uA ff_hot.
+* is itail2_ua of doc/results/postamp_ac.txt: 64.81 uA ss_cold, 96.516 uA tt, 150.15 uA ff_hot.
 * One unit's current feeds the bench's diode-connected unit, so the tail matches the receiver's.
-.param iunit={vdd < 1.7 ? 6.4875u : (vdd > 1.9 ? 16.152u : 10.026u)}
+.param iunit={vdd < 1.7 ? 6.481u : (vdd > 1.9 ? 15.015u : 9.6516u)}
 * The Thevenin voltage of each side is vcm2 plus or minus amp/4, copied from the two kit
 * buffers' outputs (rail to rail, unloaded): gain amp/(4*vdd) on their difference.
 .param gsrc={amp/(4*vdd)}
-* postamp2's own output capacitance: bw2 4.12 GHz at tt with 6.3 kOhm (make postamp_ac) is 6 fF
-* in all, of which about 3.5 fF is the flip-flop's input pair: 2.5 fF. Wire from postamp2 to the
-* flip-flop: 8 fF, as rx_top's Cw_p2p.
+* postamp2's own drain and resistor capacitance: bw2 4.12 GHz at tt with 6.3 kOhm before its
+* band-limit capacitor (make postamp_ac at commit cf4a88e) is 6 fF in all, of which about 3.5 fF
+* is the flip-flop's input pair: 2.5 fF. Its band-limit capacitor is XCB below, as in postamp2.
+* Wire from postamp2 to the flip-flop: 8 fF, as rx_top's Cw_p2p.
 .param cpa2=2.5f
 .param cwire=8f
 
@@ -58,6 +59,8 @@ CPAP inp 0 {cpa2}
 CPAN inn 0 {cpa2}
 CWP inp 0 {cwire}
 CWN inn 0 {cwire}
+* postamp2's band limit (xschem/postamp2.sch, CB): the same kit MIM, 2 x 2 um, across its outputs
+XCB inp inn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Clocks from pulse sources through kit clock buffers (real edges), placed in the frame above.
 VC2 c2 0 PULSE(0 {vdd} 0.475n 50p 50p 0.95n 2n)
