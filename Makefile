@@ -61,8 +61,10 @@ postamp_ac: all
 
 # Crossing corners outside the lock (slow and cold with resistors low, fast and hot at low
 # supply, passives against transistors), each block's shortest bench once (the bias cell, its
-# CTAT loop and the trim DAC with its test leg at the same five), recorded in
-# doc/results/crossings.txt; a failed run stops the target. Not part of CI.
+# CTAT loop, the trim DAC with its test leg, the post-amplifier and the flip-flop at the same
+# five), recorded in doc/results/crossings.txt; a failed run stops the target. Not part of CI.
+# ff_tran takes postamp2's output common mode (vcm2) and a tenth of its tail current (iunit)
+# at each crossing from postamp_ac's figures (vocm2_v, itail2_ua) at the same crossing.
 CROSSINGS := \
   "bias_start ss_cold low -40 1.62" "bias_start ss_cold low 125 1.62" \
   "bias_start ff_hot high 125 1.98" "bias_start ff_hot high 125 1.62" \
@@ -75,7 +77,14 @@ CROSSINGS := \
   "dac_dc ff_hot low -40 1.98" \
   "tia_ac ff_hot low -40 1.98" "tia_ac ff_hot high 125 1.62" "tia_ac ss_cold low -40 1.62" \
   "tia_loop ff_hot low -40 1.98" "tia_loop ss_cold low -40 1.62" \
-  "postamp_ac ss_cold low -40 1.62" "postamp_ac ff_hot high 125 1.62"
+  "postamp_ac ss_cold low -40 1.62" "postamp_ac ss_cold low 125 1.62" \
+  "postamp_ac ff_hot high 125 1.98" "postamp_ac ff_hot high 125 1.62" \
+  "postamp_ac ff_hot low -40 1.98" \
+  "ff_tran ss_cold low -40 1.62 vcm2=1.3466 iunit=10.42u" \
+  "ff_tran ss_cold low 125 1.62 vcm2=1.1790 iunit=15.47u" \
+  "ff_tran ff_hot high 125 1.98 vcm2=1.5820 iunit=10.16u" \
+  "ff_tran ff_hot high 125 1.62 vcm2=1.2501 iunit=9.437u" \
+  "ff_tran ff_hot low -40 1.98 vcm2=1.6953 iunit=10.51u"
 crossings: all
 	@mkdir -p doc/results
 	@set -e; out=doc/results/crossings.txt; \
