@@ -4,15 +4,18 @@
 #   make          netlists of the leaf cells and the logic
 #   make sim      the whole receiver at typical, with its result
 #   make test     the Tcl measurement tests, then signoff run on each configuration in signoff/
+#   make layout   the decision flip-flop's GDS, drawn by layout/decision_ff.tcl
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := tia postamp1 postamp2 decision_ff trim_dac test_leg bias
 SCH := $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists logic sim test postamp_ac crossings budget ff_x sch_png clean
+.PHONY: all netlists logic sim test postamp_ac crossings budget ff_x sch_png layout layout_png clean
 all: netlists logic
 
 # The test-mode logic, compiled by Icarus (rx_prbs compiles its own copy into its run folder).
@@ -97,6 +100,23 @@ budget: all
 
 clean:
 	rm -rf build
+
+# The flip-flop's layout: a Magic script with the kit's device generators. The generated device
+# cells live only in that Magic run, so the same run writes the GDS; it is rebuilt, never committed.
+layout: build/gds/decision_ff.gds
+build/gds/decision_ff.gds: layout/decision_ff.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decision_ff.tcl < /dev/null > build/gds/decision_ff.log 2>&1
+	@grep -i "^Error\|invalid command" build/gds/decision_ff.log && exit 1 || true
+	@test -s $@ || { tail -20 build/gds/decision_ff.log; echo "magic wrote no GDS"; exit 1; }
+
+# The layout for the README, generated from the GDS by tools/layout_png.py (KLayout, with the
+# kit's layer colours).
+layout_png: doc/img/decision_ff_layout.png
+doc/img/decision_ff_layout.png: build/gds/decision_ff.gds tools/layout_png.py
+	@mkdir -p doc/img
+	$(PYTHON_EXE) tools/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # Decision voltage X of the flip-flop alone (benches/ff_tran.sp, schematic netlist): at each
 # corner, with and without the added inner-node capacitance (cx), amp steps down over FF_AMPS; X is

@@ -289,20 +289,20 @@ pin VSSA m2 -6.5 $yvss
 # of the P gates, OP/ON, SX/SBX and Q/QB run on tracks under the P row (L0),
 # the clocks of the N gates on tracks over the N row (X).
 # Clocks: P row on top, N row below, their own channel between.
-set YLP 43.4 ;# latch P row
-set YLN 46.4 ;# latch N row
-set yX0 48.4 ;# first X track
-set yVSc 51.1 ;# VSSA rail of the clock block
-set YCN 52.5 ;# clock N row
-set YCP 60.1 ;# clock P row
-set yVDc 61.65 ;# clock VDDD rail
+set YLP 44.1 ;# latch P row
+set YLN 47.1 ;# latch N row
+set yX0 49.1 ;# first X track
+set yVSc 51.8 ;# VSSA rail of the clock block
+set YCN 53.2 ;# clock N row
+set YCP 60.8 ;# clock P row
+set yVDc 62.35 ;# clock VDDD rail
 set yVDl [expr {$YLP - 1.45}]
 set yVSl [expr {$YLN + 1.45}]
 # Tracks as name {first y, step} and net -> index; NET/P or NET/N when the P
 # and the N gates of one net use different tracks. M/MB, MX/MBS, SB/S, MS,
 # OP/ON and Q/QB sit at equal heights on the two sides, as mirror images.
 set trk(L) [dict create \
-  OP 0 ON 0 QB 0 Q 0 ENB 1 CKB/P 2 CKD/P 3 SX 4 SBX 5 \
+  OP 0 ON 0 QB 0 Q 0 ENB 1 CKB/P 2 CKD/P 3 SX 4 SBX 6 \
   M 10 MB 10 SB 10 S 10 MX 11 MBS 11 MS 11 MBX 12 \
   CKB/N 20 CKD/N 21 PC 22 EN 23]
 proc ytrk {blk net} {
@@ -460,6 +460,9 @@ tracks L $xl $mL
 rail n -16.0 16.0 $yVDl m1
 r nwell -16.2 [expr {$yVDl - 0.45}] 16.2 [expr {$YLP + 1.0}]
 rail p -16.0 16.0 $yVSl m1
+# SX and SBX move apart and run long: a VDDD track between them, not each other
+set y [expr {$YLP - 2.0 - 0.7 * 5}]
+m3 -14.9 $y 14.9 $y
 pin Q m3 14.0 [ytrk L Q]
 pin QB m3 -14.0 [ytrk L QB]
 
@@ -497,6 +500,7 @@ foreach s {1 -1} {
   via $x $yVSc 2 4; via $x $yVSl 1 4
   set x [expr {$s * 14.9}]
   via $x $yVDl 1 4; m4 $x $yVDl $x $yVDc; via $x $yVDc 2 4
+  m4 $x $yVDl $x [expr {$YLP - 5.5}]; v3 $x [expr {$YLP - 5.5}]
 }
 
 # ==== write ===================================================================
