@@ -298,9 +298,11 @@ set YCP 60.8 ;# clock P row
 set yVDc 62.35 ;# clock VDDD rail
 set yVDl [expr {$YLP - 1.45}]
 set yVSl [expr {$YLN + 1.45}]
-# Tracks as name {first y, step} and net -> index; NET/P or NET/N when the P
-# and the N gates of one net use different tracks. M/MB, MX/MBS, SB/S, MS,
-# OP/ON and Q/QB sit at equal heights on the two sides, as mirror images.
+# Each latch net's track: 0-9 under the P row (L0, downward), 10-19 in the
+# gap, 20 on over the N row (X); NET/P and NET/N where a clock reaches P gates
+# from below and N gates from above. M/MB, MBS/MS, SB/S, OP/ON and Q/QB sit
+# at equal heights on the two sides, as mirror images; MX and MBX, which cross
+# the axis, have a track each.
 set trk(L) [dict create \
   OP 0 ON 0 QB 0 Q 0 ENB 1 CKB/P 2 CKD/P 3 SX 4 SBX 6 \
   M 10 MB 10 SB 10 S 10 MX 11 MBS 11 MS 11 MBX 12 \
@@ -460,7 +462,8 @@ tracks L $xl $mL
 rail n -16.0 16.0 $yVDl m1
 r nwell -16.2 [expr {$yVDl - 0.45}] 16.2 [expr {$YLP + 1.0}]
 rail p -16.0 16.0 $yVSl m1
-# SX and SBX move apart and run long: a VDDD track between them, not each other
+# SX and SBX swing against each other across the whole block: a VDDD track
+# between them, tied at both ends to the VDDD risers
 set y [expr {$YLP - 2.0 - 0.7 * 5}]
 m3 -14.9 $y 14.9 $y
 pin Q m3 14.0 [ytrk L Q]
@@ -504,13 +507,13 @@ foreach s {1 -1} {
 }
 
 # ==== write ===================================================================
+# Magic's own check while drawing (signoff runs the kit's decks on the GDS)
 select top cell
 drc check
 drc catchup
 puts "DRC: [drc listall count]"
 foreach {why boxes} [drc listall why] {
-  puts "DRC $why : [llength $boxes]"
-  foreach b [lrange $boxes 0 5] { puts "   [lmap v $b {format %.3f [expr {$v * 0.005}]}]" }
+  puts "DRC $why: [llength $boxes], first at [lmap v [lindex $boxes 0] {expr {$v * 0.005}}] um"
 }
 file mkdir build/gds
 gds write build/gds/decision_ff.gds

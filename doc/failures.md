@@ -237,3 +237,51 @@ cx = 1 adds 2 fF on OP and ON and 1 fF on M and MB, the capacitance that a layou
      has no noise and no mismatch. Clock current control is unchanged: tail_ratio_pct 0.56 %
      (tt), 0.18 % (ss_cold), 0.37 % (ff_hot) at 100 mV. The flip-flop's mean current at 100 mV
      rose from 85.5 to 98.4 uA at tt (the gate and the precharge, on VDDD).
+
+## Decision flip-flop layout
+
+Figures below are from the extracted layout (layout/decision_ff.tcl, `make layout`, extracted by
+signoff) in `signoff run signoff/decision_ff.toml` or `signoff sim signoff/decision_ff.toml ff_tran
+--corner C [--at amp=...]`, and from the schematic where a line says so (`--schematic`). Lines
+marked "scratch" ran such a run folder's deck in ngspice with a copy of its cells.spice changed
+(extracted capacitors scaled or removed, or device widths changed); no file of the tree changed.
+
+- **End dummies that LVS kept.** The first rows had their end dummies in the active diffusion,
+  drain and source on the device's own net (D1, ON, NL1, ...) and gate on the rail. signoff drops
+  a dummy only when its gate, drain and source are one net, so they stayed as devices: nfet 38 in
+  the layout against 32, pfet 35 against 31 (parallel ones as one). Fix: each end dummy is a
+  device of its own with gate, drain and source under one metal1 cover on VSSA or VDDA; the
+  dummies between the two fingers of a row (on TAIL, on VDDA) keep their shared diffusion.
+- **Master too slow at ss_cold.** Attempts, each a full layout:
+  1. Latches in one P row and one N row with all eleven latch tracks in the channel between
+     them, so M, MB, MX and MBX ran on metal2 columns about 10 um long. DRC and LVS clean;
+     ff_decision 0 errors at tt and ff_hot but 22 of 40 at ss_cold (100 mV). Wiring capacitance
+     M 10.0 fF, MB 9.96, MX 8.0, MBX 8.5 (all nets 225.5 fF, 2501.7 um2). Bit 10 at ss_cold:
+     OP-ON +174 mV and M-MB +57 mV at 3.45 ns, then M 0.79 V and MB 0.76 V for over 1 ns
+     without resolving. Scratch (ss_cold, 100 mV): the capacitance on M, MB, MX and MBX at x0
+     and x0.3 gives 0 errors, x0.5 gives 4, x0.7 gives 15; all the clock nets' at x0 gives 21.
+  2. Kept: the latch rows face each other across a gap with three tracks for the inner nets
+     (M/MB and SB/S, MX and MBS/MS, MBX); the P gates' clocks, OP/ON, SX, SBX and Q/QB run under
+     the P row and the N gates' clocks over the N row; master columns from the axis outward FM,
+     IMA, TM, PC, IBA. M 5.50 fF, MB 5.57, MX 3.11, MBX 3.01; 0 errors of 40 at tt, ss_cold and
+     ff_hot (100 mV), SIGNOFF PASS.
+  3. SX and SBX (3.66 fF to each other on adjacent tracks, swinging against each other) parted
+     by a VDDD track: ss_cold at 50 mV 15 errors before and after. Kept: 200.4 fF, 2033.9 um2.
+  Left, with no limit on it: the extracted cell's decision voltage X (the smallest step of
+  100, 50, 25, 12, 8, 4 mV with no error at it and above) is 100 mV at ss_cold, 25 mV at tt and
+  25 mV at ff_hot, against at most 2, 4 and 2.8 mV on the schematic (make ff_x). At ss_cold and
+  50 mV the master takes every bit the right way (M-MB 31 to 37 mV at 3.45 ns, 120 to 390 mV at
+  4.5 ns, common mode 0.65 V at 3.45 ns) but resolves late, and all 15 errors are bits that
+  differ from the one before. Scratch at ss_cold, 50 mV: M/MB capacitance x0.3 gives 0 errors,
+  x0.5 and x0.7 give 8; the feedback gates XFMN/XFMP or the lvt input gates XTMN at W 0.84 give
+  15; the master inverters' nfets XIMAN/XIMBN at W 0.84 give 0 (15 at 25 mV), a schematic change
+  that is not made here. The pass at 100 mV is narrow: with only the 3.7 fF between CK2B and
+  CK2D removed (scratch, ss_cold, 100 mV) 15 bits fail.
+- **Clock wiring moves the tail's timing and power.** CK2D, CK2B, CKD, CKB and ENB carry 12.5
+  to 26 fF of wiring each. ff_tran at ss_cold, 100 mV: CK2D rises at 2.84 ns of the frame
+  (2.63 on the schematic) and CKD falls 0.48 ns after CK (0.13); the flip-flop's mean current
+  is 190.9 / 152.0 / 253.5 uA at tt / ss_cold / ff_hot against 98.1 / 70.6 / 151.4 on the
+  schematic, the front end's 69.7 / 46.7 / 99.3 against 62.8 / 44.0 / 90.6. In rx_prbs the
+  front-end charge near the crossings rose to tail_ratio_pct 2.67 % tt, 1.30 % ss_cold, 3.19 %
+  ff_hot (0.68, 0.90, 0.48 % with the schematic flip-flop; limit 5 %), and supply_power to
+  2.45 mW at tt (2.28 mW).
