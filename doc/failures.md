@@ -270,7 +270,7 @@ marked "scratch" ran such a run folder's deck in ngspice with a copy of its cell
   Left, with no limit on it: the extracted cell's decision voltage X (the smallest step of
   100, 50, 25, 12, 8, 4 mV with no error at it and above) is 100 mV at ss_cold, 25 mV at tt and
   25 mV at ff_hot, against at most 2, 4 and 2.8 mV on the schematic (make ff_x). At ss_cold and
-  50 mV the master takes every bit the right way (M-MB 31 to 37 mV at 3.45 ns, 120 to 390 mV at
+  50 mV the master takes every bit the right way (M-MB 31 to 37 mV at 3.45 ns, 147 to 387 mV at
   4.5 ns, common mode 0.65 V at 3.45 ns) but resolves late, and all 15 errors are bits that
   differ from the one before. Scratch at ss_cold, 50 mV: M/MB capacitance x0.3 gives 0 errors,
   x0.5 and x0.7 give 8; the feedback gates XFMN/XFMP or the lvt input gates XTMN at W 0.84 give
