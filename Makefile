@@ -1,7 +1,7 @@
 #----------------------------------------------------------------------------------------------
 # Makefile: builds and tests the Wigdec receiver IP
 #----------------------------------------------------------------------------------------------
-#   make          netlists of the leaf cells and the logic
+#   make          netlists of the leaf cells, the logic and the flip-flop's layout (GDS)
 #   make sim      the whole receiver at typical, with its result
 #   make test     the Tcl measurement tests, then signoff run on each configuration in signoff/
 #   make layout   the decision flip-flop's GDS, drawn by layout/decision_ff.tcl
@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlists logic sim test postamp_ac crossings budget ff_x sch_png layout layout_png clean
-all: netlists logic
+all: netlists logic layout
 
 # The test-mode logic, compiled by Icarus (rx_prbs compiles its own copy into its run folder).
 logic: build/rtl/prbs7_gen.vvp
