@@ -74,10 +74,10 @@ test bestk-2 {where no k keeps the zeros' margin, the largest margin (k = 0) is 
     set t [budget::best_k [dict replace $f0 sigma_ua 2.0] 0.1]
     list [dict get $t k] [expr {[dict get $t zeros_margin] < 0}] [string match "*zeros short*" [budget::row x $t]]
 } -result {0 1 1}
-test xrec-1 {X from make ff_x's record: the corner's cx=1 line, not cx=0 or another corner} -body {
-    set text "ff_x tt cx=0: x_mv=3, w_uw=177.1\nff_x tt cx=1: x_mv=4, w_uw=178.2\nff_x ss_cold cx=1: x_mv=2, w_uw=116.2 (no error at the lowest step)"
-    list [budget::x_from_record $text tt] [budget::x_from_record $text ss_cold]
-} -result {4 2}
+test xrec-1 {X from make ff_x's record: the larger of the corner's lines, in either order, not another corner's} -body {
+    set text "ff_x tt cx=0: x_mv=3, w_uw=177.1\nff_x tt cx=1: x_mv=4, w_uw=178.2\nff_x ss_cold cx=1: x_mv=2, w_uw=116.2 (no error at the lowest step)\nff_x ff_hot cx=0: x_mv=25, w_uw=300\nff_x ff_hot cx=1: x_mv=18, w_uw=301"
+    list [budget::x_from_record $text tt] [budget::x_from_record $text ss_cold] [budget::x_from_record $text ff_hot]
+} -result {4 2 25}
 test xrec-2 {a missing corner, a doubled line and a garbled X fail} -body {
     list [catch {budget::x_from_record "ff_x tt cx=1: x_mv=4" ff_hot}] \
         [catch {budget::x_from_record "ff_x tt cx=1: x_mv=4\nff_x tt cx=1: x_mv=5" tt}] \

@@ -117,20 +117,22 @@ proc budget::best_k {f x_v {mean_iu 8}} {
     return $best
 }
 
-# X in mV at a corner from make ff_x's record (doc/results/ff_x.txt): the line
-# "ff_x CORNER cx=1: x_mv=V, ..." (the flip-flop with the capacitance a layout adds).
+# X in mV at a corner from make ff_x's record (doc/results/ff_x.txt), lines
+# "ff_x CORNER cx=N: x_mv=V, ...": the largest of the corner's lines (with and without the added
+# inner-node capacitance), one line per cx value.
 proc budget::x_from_record {text corner} {
-    set found {}
+    set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp "^ff_x $corner cx=1: (.*)\$" $line -> rest]} {
+        if {[regexp "^ff_x $corner cx=(\\S+): (.*)\$" $line -> cx rest]} {
             if {![regexp {(?:^|,\s*)x_mv=([-+0-9.eE]+)(?:,|\s|$)} $rest -> x] || ![string is double -strict $x] || $x <= 0} {
                 error "budget: garbled X in '$line'"
             }
-            lappend found $x
+            if {[dict exists $found $cx]} { error "budget: two X lines for $corner cx=$cx in the ff_x record" }
+            dict set found $cx $x
         }
     }
-    if {[llength $found] != 1} { error "budget: [llength $found] X lines for $corner (cx=1) in the ff_x record" }
-    return [lindex $found 0]
+    if {![dict size $found]} { error "budget: no X line for $corner in the ff_x record" }
+    tcl::mathfunc::max {*}[dict values $found]
 }
 
 # The case whose Ipp is largest, from a dict case -> terms.
@@ -227,7 +229,7 @@ proc budget::main {argv} {
     puts "#   threshold = (8 - 2k) Iu, k per case: the least Ipp that keeps the zeros' margin; placement = 2 Iu + DNL;"
     puts "#   ISI = c1 Ipp, c1 the 1 level's closure at a small signal; zeros = threshold - placement - 6 sigma - c0 Ipp - X/2."
     if {[info exists x_file]} {
-        puts "#   X/2 = X / (2 Zt), X per base corner from $x_file (make ff_x: the flip-flop alone with +2 fF on OP/ON and +1 fF on M/MB, no noise, no mismatch)."
+        puts "#   X/2 = X / (2 Zt), X per base corner from $x_file (make ff_x: the flip-flop alone, the larger of its lines with and without added capacitance, no noise, no mismatch)."
     } else {
         puts "#   X/2 = X / (2 Zt), X = $x_mv mV as given (not measured here)."
     }
