@@ -132,3 +132,107 @@ post-amplifier run in doc/results/postamp_ac.txt.
      - Drop the seven-zeros rule: the all-zero seed is refused already, and the running LFSR
        counts a stuck-at-0 input. logic_tb flips each of the 127 positions in turn.
      - Not built yet: checker and logic_tb in signoff/pending (checker_counter), with the rule.
+
+Review of the first cut (L1 to L10)
+-----------------------------------
+
+The first cut was read whole and run (CI in a clean clone, rx_trim with 20 samples at ff_hot,
+the flip-flop rendered and its eye plotted at three corners), and a reader with no part in it ran
+scratch decks on the schematic netlists. The findings, their fixes and what covers them now.
+"make crossings", "make budget", "make ff_x" and "make postamp_ac" are recorded runs in
+doc/results/; "signoff run" is the run of both configurations in signoff/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 25 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - blocks the leaf views
+     - The seven leaf schematics were typed out from device lists as a grid with a label on
+       every pin and no wire; the flip-flop could not be read.
+     - Each leaf is drawn in xschem as a circuit (devices placed by function, wires, size
+       reasons beside the devices, repeated units as instance arrays) and is its own source;
+       the device lists and their writer are gone.
+     - Before any circuit changed, netgen found each drawn netlist equal to the typed-out one
+       (devices, nets, sizes; all seven), and a tree with the seven drawn schematics and no
+       other change gave the typed-out tree's figures at tt to the last digit: rx_prbs code 19,
+       0 errors of 127, tail_ratio_pct 0.454, 2.274 mW; tia_ac 70.625 dBOhm, 479.75 MHz
+       (tia_loop, bias_start, dac_dc, postamp_ac, rx_trim and ff_tran were compared as each
+       cell was drawn). make sch_png draws doc/img/decision_ff_sch.png.
+   * - L2
+     - costs margin
+     - The test amplitude was read at the leg's supply pin, which includes its cascode
+       follower, and Iu at a crossing would take 16 Iu near 20 uA.
+     - dac_dc reads the leg's current into a node held at the TIA trip point measured in the
+       same run; Iu's crossing miss closed at its cause (L3, R5 below).
+     - dac_dc: leg_on_ua 13.4 to 16.1 uA over the lock corners and the five crossings (make
+       crossings); rx_prbs's test_pp_ua (an upper bound) 12.6 / 15.7 / 19.1 uA, at most 20.
+   * - L3
+     - hides a crossing miss
+     - The flip-flop, DAC and test leg had never seen the crossings.
+     - make crossings runs bias_start, bias_loop, dac_dc, postamp_ac and ff_tran (the
+       flip-flop alone, with postamp2's common mode and tail from postamp_ac at that crossing)
+       at the same five crossings, beside tia_ac and tia_loop.
+     - doc/results/crossings.txt: Iu 0.703 to 1.043 uA, every start-up 1, CTAT loop 73.7 to
+       76.4 deg, DAC full scale at least 21.8 uA, ff_tran 0 errors of 40 at 100 mV at all five
+       (schematic flip-flop).
+   * - L4
+     - can hide an oscillation
+     - The bias cell's CTAT core (Vgs/R loop closed by a follower) had no stability bench.
+       Measured once built: 31 to 33 deg.
+     - A 57 fF kit MIM from the core's high-impedance node D to VSSA.
+     - bias_loop (Tian double injection at the follower's gate on bias_brk, written from the
+       cell's own netlist and checked against it), own row ctat_loop_phase_margin at least
+       45 deg: 77.9 / 80.4 / 74.8 deg; bias_startup still met.
+   * - L5
+     - blocks mismatch at every corner
+     - offset_residual ran its 20 samples at tt alone.
+     - The locked row lists all three corners (60 samples).
+     - signoff run: worst residual 1.04 uA (ff_hot, sample 5) of 60, limit 1.5; offset
+       before trim -4.9 to 7.3 uA.
+   * - L6
+     - blocks the drawn-core row
+     - A bench of the flip-flop with postamp2 cannot be signed off until postamp2 is drawn.
+     - signoff/decision_ff.toml holds the flip-flop alone, fed through postamp2's own kit load
+       resistor at postamp2's output common mode, with its band-limit capacitor and the wire;
+       rx_prbs carries the chain with the extracted flip-flop (layout key in
+       signoff/wigdec.toml).
+     - FF_EXTRACTED_L6
+   * - L7
+     - blocks the drawn-core row
+     - ss_cold, 100 mV pp: 12 errors of 40 once +2 fF sat on OP/ON and +1 fF on M/MB, because
+       the master opened at 1.5 ns while the front end idled and wrote its old decision back.
+     - The master is transparent over the second evaluation window only (EN = CK2 and not CK)
+       and precharged low before it, with lvt input gates; the review of that change (M1 to
+       M3 below) moved the precharge to a one-shot from CK's falling edge and widened the
+       master's inverters.
+     - FF_EXTRACTED_L7
+   * - L8
+     - costs sensitivity
+     - The noise at the decision, postamp2's output noise over its whole band, is 2 to 2.9
+       times irn_ua (200 MHz).
+     - rx_noise prints sigma_ua (1 kHz to 10 GHz over the DC transimpedance) beside irn_ua; a
+       band-limit capacitor (kit MIM, 9.5 fF) across each post-amplifier stage's outputs.
+     - rx_noise: sigma_ua 0.17 / 0.14 / 0.22 uA (0.26 / 0.23 / 0.30 before the band limit),
+       irn_ua 0.087 / 0.076 / 0.111; rx_prbs still 0 errors at every corner.
+   * - L9
+     - costs sensitivity
+     - The tester's window centre is quantised twice, so the offset can sit up to 2 Iu + DNL
+       off.
+     - The budget's placement term is 2 Iu + DNL (DNL the worst of 20 mismatch samples).
+     - make budget; the tester and its centre-picking tcltest with L9's case and its mirror
+       are not built yet (signoff/pending: model_tester).
+   * - L10
+     - can miss the sensitivity limit
+     - Threshold 6 Iu + placement + 6 sigma + ISI + X/2 came to 10 to 11.5 uA at the corners
+       and above 12 at the ss, res-low crossing.
+     - Each term measured per case (make budget); Iu held within 0.70 to 1.06 uA (it was
+       0.69 to 1.27 over the crossings); sigma lowered by the band limit; the flip-flop's X
+       lowered (L7, M2); the tester's k chosen per case as the least Ipp that keeps the zeros'
+       margin (k = 2 at every case here).
+     - BUDGET_L10
