@@ -8,8 +8,10 @@
 * Frame: t = 0 at a data crossing at the flip-flop input; CK2 high over [0.5, 1.5] and
 * [2.5, 3.5] ns, CK low over [1.5, 3.5] ns; bit k is decided at 3.5 ns of its frame and read on
 * Q (behind a kit buf_2 and 20 fF) at 5.5 ns. cx = 1 adds 2 fF on OP and ON and 1 fF on M and MB.
+* ckskew delays CK's source against CK2's (a CK divided from CK2 lags it by 0.25 to 0.56 ns).
 .param amp=0.1
 .param cx=0
+.param ckskew=0
 * Output common mode of postamp2, vocm2_v of doc/results/postamp_ac.txt (make postamp_ac,
 * schematic): 1.3935 V ss_cold, 1.4905 V tt, 1.5384 V ff_hot. The corner is told by its supply
 * (1.62, 1.8, 1.98 V).
@@ -64,7 +66,7 @@ XCB inp inn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Clocks from pulse sources through kit clock buffers (real edges), placed in the frame above.
 VC2 c2 0 PULSE(0 {vdd} 0.475n 50p 50p 0.95n 2n)
-VC1 c1 0 PULSE({vdd} 0 1.475n 50p 50p 1.95n 4n)
+VC1 c1 0 PULSE({vdd} 0 {1.475n + ckskew} 50p 50p 1.95n 4n)
 Xbc2 c2 0 0 vbuf vbuf ck2 sky130_fd_sc_hd__clkbuf_4
 Xbc1 c1 0 0 vbuf vbuf ck sky130_fd_sc_hd__clkbuf_4
 CWC2 ck2 0 15f  ; clock routes, as rx_prbs.inc

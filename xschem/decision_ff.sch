@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 L 4 180 -1810 3080 -1810 {}
-L 4 180 260 3080 260 {}
+L 4 180 380 3080 380 {}
 T {------------------------------------------------------------------------} 200 -1780 0 0 0.4 0.4 {}
 T {decision_ff.sch: decision flip-flop with clock current control} 200 -1750 0 0 0.4 0.4 {}
 T {------------------------------------------------------------------------} 200 -1720 0 0 0.4 0.4 {}
 T {Q = 1 when INP > INN was decided. VDDA feeds the clocked front end alone, VDDD the clocks, latches and outputs.
 Front end: current flows only while CK2 is high (drain switches on CK2D, load switches on CK2B); while CK2 is low it holds OP and ON.
-Master: holds while CK is high; precharged to VSSA while CK, CKD and CK2D are low (PC); transparent while CK2 is high and CK is low (EN), the second evaluation.
+Master: holds while CK is high; precharged to VSSA by PC, a short pulse after CK falls; transparent while CK2 is high and CK is low (EN), the second evaluation.
 Slave: transparent while CK is high.} 200 -1640 0 0 0.25 0.25 {}
 C {iopin.sym} 220 -1500 0 0 {name=p1 lab=INP}
 C {iopin.sym} 220 -1470 0 0 {name=p2 lab=INN}
@@ -99,8 +99,8 @@ ff_tran, tt, reads 100-110 uA while evaluating: the switching tail
 lifts VBN by up to 70 mV through its gate capacitance} 1240 -670 0 0 0.18 0.18 {}
 
 T {Clock inverters (VDDD)} 860 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 -320 0 0 {name=IC2N L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -320 0 0 {name=IC2N L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 980 -440 980 -380 {lab=CK2}
 N 980 -380 980 -320 {lab=CK2}
 N 1020 -410 1020 -380 {lab=CK2B}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l18 lab=VDDD}
 C {lab_pin.sym} 1020 -290 0 1 {name=l19 lab=VSSA}
 N 1020 -380 1140 -380 {lab=CK2B}
 C {lab_wire.sym} 1090 -380 0 0 {name=l20 lab=CK2B}
-C {sky130_fd_pr/pfet3_01v8.sym} 1160 -440 0 0 {name=IC2DP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1160 -320 0 0 {name=IC2DN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -440 0 0 {name=IC2DP L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 -320 0 0 {name=IC2DN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1140 -440 1140 -380 {lab=CK2B}
 N 1140 -380 1140 -320 {lab=CK2B}
 N 1180 -410 1180 -380 {lab=CK2D}
@@ -121,15 +121,15 @@ N 1180 -380 1240 -380 {lab=CK2D}
 C {lab_pin.sym} 1240 -380 0 1 {name=l21 lab=CK2D}
 C {lab_pin.sym} 1180 -470 0 1 {name=l22 lab=VDDD}
 C {lab_pin.sym} 1180 -290 0 1 {name=l23 lab=VSSA}
-T {XIC2N: drives both load gates
-and the next inverter
-XIC2P: twice the nfet,
-centred trip point} 940 -260 0 0 0.15 0.15 {}
-T {XIC2DN: CK2 in phase for
-the drain switches
+T {XIC2N: twice the first cut's: the drawn
+wiring on CK2B (both load gates) made
+CK2D 0.34 ns late at ss_cold
+XIC2P: twice the nfet, centred trip point} 940 -260 0 0 0.15 0.15 {}
+T {XIC2DN: CK2 in phase for the
+drain switches; as XIC2N
 XIC2DP: twice the nfet} 1120 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1420 -440 0 0 {name=ICP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1420 -320 0 0 {name=ICN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1420 -440 0 0 {name=ICP L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 -320 0 0 {name=ICN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 -440 1400 -380 {lab=CK}
 N 1400 -380 1400 -320 {lab=CK}
 N 1440 -410 1440 -380 {lab=CKB}
@@ -140,8 +140,8 @@ C {lab_pin.sym} 1440 -470 0 1 {name=l25 lab=VDDD}
 C {lab_pin.sym} 1440 -290 0 1 {name=l26 lab=VSSA}
 N 1440 -380 1560 -380 {lab=CKB}
 C {lab_wire.sym} 1510 -380 0 0 {name=l27 lab=CKB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1580 -440 0 0 {name=ICDP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1580 -320 0 0 {name=ICDN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1580 -440 0 0 {name=ICDP L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1580 -320 0 0 {name=ICDN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1560 -440 1560 -380 {lab=CKB}
 N 1560 -380 1560 -320 {lab=CKB}
 N 1600 -410 1600 -380 {lab=CKD}
@@ -150,11 +150,12 @@ N 1600 -380 1660 -380 {lab=CKD}
 C {lab_pin.sym} 1660 -380 0 1 {name=l28 lab=CKD}
 C {lab_pin.sym} 1600 -470 0 1 {name=l29 lab=VDDD}
 C {lab_pin.sym} 1600 -290 0 1 {name=l30 lab=VSSA}
-T {XICN: latch clocks, the same
-delay as the CK2 chain
+T {XICN: latch clocks; twice the first
+cut's: the drawn wiring on CKB and CKD
+made CKD 0.48 ns late at ss_cold
 XICP: twice the nfet} 1360 -260 0 0 0.15 0.15 {}
 T {XICDN: CK in phase for
-the latches
+the latches; as XICN
 XICDP: twice the nfet} 1540 -260 0 0 0.15 0.15 {}
 
 T {Master clock gate (VDDD)} 860 -180 0 0 0.3 0.3 {}
@@ -199,34 +200,69 @@ N 1440 -40 1500 -40 {lab=EN}
 C {lab_pin.sym} 1500 -40 0 1 {name=l98 lab=EN}
 C {lab_pin.sym} 1440 -130 0 1 {name=l99 lab=VDDD}
 C {lab_pin.sym} 1440 50 0 1 {name=l100 lab=VSSA}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 -160 0 0 {name=PCP1 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -160 0 0 {name=l101 lab=CK}
-C {lab_pin.sym} 1660 -190 0 1 {name=l102 lab=VDDD}
-N 1660 -130 1660 -110 {lab=NY1}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 -80 0 0 {name=PCP2 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -80 0 0 {name=l103 lab=CKD}
-N 1660 -50 1660 -30 {lab=NY2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 0 0 0 {name=PCP3 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 0 0 0 {name=l104 lab=CK2D}
-N 1660 30 1660 50 {lab=PC}
-N 1660 50 1740 50 {lab=PC}
-N 1740 50 1900 50 {lab=PC}
-N 1900 50 2060 50 {lab=PC}
-C {lab_wire.sym} 1700 50 0 0 {name=l105 lab=PC}
-C {sky130_fd_pr/nfet3_01v8.sym} 1720 80 0 0 {name=PCN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1880 80 0 0 {name=PCN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 80 0 0 {name=PCN3 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 80 0 0 {name=l106 lab=CK}
-C {lab_pin.sym} 1860 80 0 0 {name=l107 lab=CKD}
-C {lab_pin.sym} 2020 80 0 0 {name=l108 lab=CK2D}
-C {lab_pin.sym} 1740 110 0 1 {name=l109 lab=VSSA}
-C {lab_pin.sym} 1900 110 0 1 {name=l110 lab=VSSA}
-C {lab_pin.sym} 2060 110 0 1 {name=l111 lab=VSSA}
+T {Precharge pulse (VDDD)} 1600 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1680 -40 0 0 {name=D1P L=0.35 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1680 80 0 0 {name=D1N L=0.35 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1660 -40 1660 20 {lab=CKD}
+N 1660 20 1660 80 {lab=CKD}
+N 1700 -10 1700 20 {lab=Y1}
+N 1700 20 1700 50 {lab=Y1}
+N 1620 20 1660 20 {lab=CKD}
+C {lab_pin.sym} 1620 20 0 0 {name=l112 lab=CKD}
+C {lab_pin.sym} 1700 -70 0 1 {name=l113 lab=VDDD}
+C {lab_pin.sym} 1700 110 0 1 {name=l114 lab=VSSA}
+N 1700 20 1800 20 {lab=Y1}
+C {lab_wire.sym} 1750 20 0 0 {name=l115 lab=Y1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1820 -40 0 0 {name=D2P L=0.35 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1820 80 0 0 {name=D2N L=0.35 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1800 -40 1800 20 {lab=Y1}
+N 1800 20 1800 80 {lab=Y1}
+N 1840 -10 1840 20 {lab=Z}
+N 1840 20 1840 50 {lab=Z}
+C {lab_pin.sym} 1840 -70 0 1 {name=l116 lab=VDDD}
+C {lab_pin.sym} 1840 110 0 1 {name=l117 lab=VSSA}
+N 1840 20 1900 20 {lab=Z}
+C {lab_pin.sym} 1900 20 0 1 {name=l118 lab=Z}
+C {sky130_fd_pr/pfet3_01v8.sym} 1980 -30 0 0 {name=PGP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2160 -30 0 1 {name=PGP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2000 -60 2140 -60 {lab=VDDD}
+C {lab_pin.sym} 2000 -60 0 0 {name=l119 lab=VDDD}
+C {lab_pin.sym} 1960 -30 0 0 {name=l120 lab=CKDB}
+C {lab_pin.sym} 2180 -30 0 1 {name=l121 lab=Z}
+N 2000 0 2000 20 {lab=PCB}
+N 2140 0 2140 20 {lab=PCB}
+N 2000 20 2060 20 {lab=PCB}
+N 2060 20 2140 20 {lab=PCB}
+N 2060 20 2060 50 {lab=PCB}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 80 0 0 {name=PGN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 80 0 0 {name=l122 lab=CKDB}
+N 2060 110 2060 130 {lab=NP}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 160 0 0 {name=PGN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 160 0 0 {name=l123 lab=Z}
+C {lab_pin.sym} 2060 190 0 1 {name=l124 lab=VSSA}
+N 2140 20 2260 20 {lab=PCB}
+C {lab_wire.sym} 2200 20 0 0 {name=l125 lab=PCB}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -40 0 0 {name=IPCP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2280 80 0 0 {name=IPCN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2260 -40 2260 20 {lab=PCB}
+N 2260 20 2260 80 {lab=PCB}
+N 2300 -10 2300 20 {lab=PC}
+N 2300 20 2300 50 {lab=PC}
+C {lab_pin.sym} 2300 -70 0 1 {name=l126 lab=VDDD}
+C {lab_pin.sym} 2300 110 0 1 {name=l127 lab=VSSA}
+N 2300 20 2360 20 {lab=PC}
+C {lab_pin.sym} 2360 20 0 1 {name=l128 lab=PC}
+T {PC: high from CKD's fall for two delays of XD1, XD2 (Z = CKD delayed), so M and MB are
+cleared only after the slave has closed, and never between CK2's fall and CK's rise
+XD1N, XD1P, XD2N, XD2P: L 0.35: the pulse lasts two of their delays,
+0.25 ns ss_cold, 0.1 ns ff_hot (schematic); pfet twice the nfet
+XPGN1, XPGN2, XPGP1, XPGP2: PCB = NAND(CKDB, Z);
+series nfets twice the latch inverter's nfet
+XIPCN, XIPCP: PC, driving both precharge gates
+and the wire: a full-swing pulse at every corner} 1600 220 0 0 0.15 0.15 {}
 T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; latch-inverter sizes
 XENN1, XENN2, XENP1, XENP2: ENB = NAND(CK2, CKDB); series nfets twice the latch inverter's nfet
-XIENN, XIENP: EN for the master's input gates; clock-inverter sizes
-XPCN1-3, XPCP1-3: PC = NOR(CK, CKD, CK2D): rises only after CKD has closed the slave, and not at 3.5 ns, where CK rises
-before CK2D falls; series pfets three times the nfet} 860 170 0 0 0.15 0.15 {}
+XIENN, XIENP: EN for the master's input gates; clock-inverter sizes} 860 170 0 0 0.15 0.15 {}
 
 T {Master latch (VDDD): EN, PC} 1900 -1560 0 0 0.3 0.3 {}
 T {Slave latch and outputs (VDDD)} 2440 -1560 0 0 0.3 0.3 {}
@@ -237,8 +273,8 @@ T {XFSN1, XFSP1: slave feedback gate,
 on while CK is low; minimum size} 2460 -1490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 -1300 0 0 {name=l31 lab=MBX}
 N 1960 -1300 2010 -1300 {lab=MBX}
-C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1380 1 0 {name=FMP2 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1380 1 0 {name=FMP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -1400 0 1 {name=l32 lab=CKB}
 C {lab_pin.sym} 2040 -1200 0 1 {name=l33 lab=CKD}
 N 2010 -1360 2010 -1300 {lab=MBX}
@@ -248,8 +284,8 @@ N 2070 -1300 2070 -1240 {lab=MB}
 N 2070 -1300 2200 -1300 {lab=MB}
 N 2200 -1300 2260 -1300 {lab=MB}
 N 2200 -1300 2200 -1000 {lab=MB}
-C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1360 0 0 {name=IMBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 -1240 0 0 {name=IMBN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1360 0 0 {name=IMBP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2280 -1240 0 0 {name=IMBN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2260 -1360 2260 -1300 {lab=MB}
 N 2260 -1300 2260 -1240 {lab=MB}
 N 2300 -1330 2300 -1300 {lab=MX}
@@ -416,8 +452,8 @@ output, equal load on the slave} 2870 -500 0 0 0.15 0.15 {}
 
 C {lab_pin.sym} 1960 -280 0 0 {name=l72 lab=MX}
 N 1960 -280 2010 -280 {lab=MX}
-C {sky130_fd_pr/pfet3_01v8.sym} 2040 -360 1 0 {name=FMP1 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -360 1 0 {name=FMP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -380 0 1 {name=l73 lab=CKB}
 C {lab_pin.sym} 2040 -180 0 1 {name=l74 lab=CKD}
 N 2010 -340 2010 -280 {lab=MX}
@@ -426,8 +462,8 @@ N 2070 -340 2070 -280 {lab=M}
 N 2070 -280 2070 -220 {lab=M}
 N 2070 -280 2200 -280 {lab=M}
 N 2200 -280 2260 -280 {lab=M}
-C {sky130_fd_pr/pfet3_01v8.sym} 2280 -340 0 0 {name=IMAP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -340 0 0 {name=IMAP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2260 -340 2260 -280 {lab=M}
 N 2260 -280 2260 -220 {lab=M}
 N 2300 -310 2300 -280 {lab=MBX}
@@ -447,8 +483,10 @@ N 2530 -280 2530 -220 {lab=SBX}
 N 2590 -340 2590 -280 {lab=SB}
 N 2590 -280 2590 -220 {lab=SB}
 N 2590 -280 2620 -280 {lab=SB}
-T {XFMN1, XFMP1: master feedback gate,
-on while CK is high; minimum size
-XIMAN, XIMAP: master inverter,
-minimum nfet, pfet twice} 1940 -150 0 0 0.15 0.15 {}
+T {XFMN1, XFMP1: master feedback gate, on while CK is high;
+W 0.84 with the inverter, for the loop's gain over its wiring
+XIMAN, XIMAP: master inverter, W 0.84: at ss_cold the master
+starts regenerating from tens of mV at 0.75 V, and
+the minimum inverter missed Q's read at 25 mV with
+the drawn wiring on M and MB; pfet twice} 1940 -170 0 0 0.15 0.15 {}
 T {XFSN2, XFSP2: as XFSN1, XFSP1} 2460 -150 0 0 0.15 0.15 {}
