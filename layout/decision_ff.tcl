@@ -226,7 +226,7 @@ foreach s {1 -1} {
 
 # ---- load switches and cross-coupled pair (one VDDA well) -----------------------
 # XL: NL2 at -0.72, VDDA at +-0.24, NL1 at 0.72; gates XL2 -0.48 and XL1 0.48
-# on top (CK2B), the middle dummy's gate below, on VDDA.
+# on top (CK2B, fed by two mirrored drops), the middle dummy's gate below, on VDDA.
 foreach s {1 -1} {
   v1 [expr {$s * 0.72}] $YL
   m2 [expr {$s * 0.72}] $YL [expr {$s * 0.72}] $yrt
@@ -237,8 +237,8 @@ set yld [expr {$YL - 0.775}]
 r m1 -0.355 [expr {$yld - 0.115}] 0.355 [expr {$YL - 0.3}]
 via 0 $yld 1 3
 set ylg [expr {$YL + 0.775}]
-r m1 -0.625 [expr {$ylg - 0.115}] 0.93 [expr {$ylg + 0.205}]
-via 0.8 [expr {$ylg + 0.045}] 1 4
+r m1 -0.93 [expr {$ylg - 0.115}] 0.93 [expr {$ylg + 0.205}]
+foreach x {-0.8 0.8} { via $x [expr {$ylg + 0.045}] 1 3 }
 # XC: OP at -0.79, VDDA at 0, ON at 0.79; XC2 (gate ON) at -0.395, XC1 (gate
 # OP) at 0.395. The two gate feeds are images of each other under a half
 # turn: OP over the top, ON under the bottom.
@@ -283,30 +283,36 @@ pin VSSA m2 -6.5 $yvss
 # diffusions, its gate jogged on metal1 to slot R (0.72 from its centre,
 # toward the axis) or L. Where a P and an N device of one column share a net,
 # one metal2 line joins them and runs on to the net's metal3 track; sources go
-# outward to their rails.
+# outward to their rails. A device wider than 0.84 keeps its gate edge in line
+# with the others and grows toward its rail.
 # Latches: P row below, N row above a narrow gap that holds only the master's
 # and the slave's inner nets, so that M, MB, MX and MBX stay short. The clocks
 # of the P gates, OP/ON, SX/SBX and Q/QB run on tracks under the P row (L0),
-# the clocks of the N gates on tracks over the N row (X).
+# the clocks of the N gates on tracks over the N row (X). Each latch clock
+# comes down on one metal4 drop to its X track, and crosses the gap to its L0
+# track as a mirrored pair of drops (CK2B too, CK2D on the axis), so that M
+# and MB, OP and ON see the same clock coupling.
 # Clocks: P row on top, N row below, their own channel between.
 set YLP 44.1 ;# latch P row
 set YLN 47.1 ;# latch N row
 set yX0 49.1 ;# first X track
-set yVSc 51.8 ;# VSSA rail of the clock block
-set YCN 53.2 ;# clock N row
-set YCP 60.8 ;# clock P row
-set yVDc 62.35 ;# clock VDDD rail
+set yVSc 52.5 ;# VSSA rail of the clock block
+set YCN 54.9 ;# clock N row
+set YCP 61.8 ;# clock P row
+set yVDc 65.9 ;# clock VDDD rail
 set yVDl [expr {$YLP - 1.45}]
-set yVSl [expr {$YLN + 1.45}]
+set yVSl [expr {$YLN + 1.9}]
 # Each latch net's track: 0-9 under the P row (L0, downward), 10-19 in the
 # gap, 20 on over the N row (X); NET/P and NET/N where a clock reaches P gates
 # from below and N gates from above. M/MB, MBS/MS, SB/S, OP/ON and Q/QB sit
 # at equal heights on the two sides, as mirror images; MX and MBX, which cross
-# the axis, have a track each.
+# the axis, have a track each. CKB and CKD never share a neighbour track.
 set trk(L) [dict create \
-  OP 0 ON 0 QB 0 Q 0 ENB 1 CKB/P 2 CKD/P 3 SX 4 SBX 6 \
+  OP 0 ON 0 QB 0 Q 0 ENB/P 1 SX 2 CKB/P 3 SHIELD 4 SBX 5 CKD/P 6 \
   M 10 MB 10 SB 10 S 10 MX 11 MBS 11 MS 11 MBX 12 \
-  CKB/N 20 CKD/N 21 PC 22 EN 23]
+  CKB/N 20 EN 21 CKD/N 22 PC 23 ENB 24]
+# tracks drawn as one piece on each side of the axis, each fed by its own drop
+set split {CKD/P ENB/P}
 proc ytrk {blk net} {
   global trk YLP yX0 y0
   set i [dict get $trk($blk) $net]
@@ -315,37 +321,39 @@ proc ytrk {blk net} {
   if {$i < 20} { return [expr {$YLP + 0.9 + 0.7 * ($i - 10)}] }
   return [expr {$yX0 + 0.7 * ($i - 20)}]
 }
-# Clock tracks, N side first; net3 above PC (the NOR's middle column).
+# Clock tracks: a P device's net lies above an N device's where they share a
+# column; CKB and CKD, and CK2B and CK2D, are not neighbours.
 set y0 [expr {$YCN + 1.2}]
-set trk(C) [dict create CKDB 0 EN 0 PC 0 net1 1 CK2D 1 ENB 2 CKD 3 CKB 4 net2 4 CK2 5 \
-  CK2B 6 CK 7 net3 7]
+set trk(C) [dict create PC 0 CK2 0 CKDB 1 Z 1 net2 1 CKB 2 Y1 2 net1 2 net3 3 \
+  CK2B 3 CKD 4 EN 4 PCB 5 CK 5 ENB 5 CK2D 6]
 # One side of the latches (side A: OP, M, ...), from the axis outward:
 #   name type w row xc c0 c1 gate slot
 set latchA {
-  FMP1 pmos 0.42 P -1.0   MX  M    CKB R
-  FMN1 nmos 0.42 N -1.0   MX  M    CKD R
-  IMAP pmos 0.84 P -2.44  MBX VDDD M   R
-  IMAN nmos 0.42 N -2.44  MBX VSSA M   R
-  TMP1 pmos 0.42 P -3.88  M   OP   ENB R
-  TMN1 nlvt 0.42 N -3.88  M   OP   EN  R
-  PC1  nmos 0.42 N -5.32  M   VSSA PC  R
-  IBAP pmos 0.84 P -6.76  MBS VDDD M   R
-  IBAN nmos 0.42 N -6.76  MBS VSSA M   R
-  TSP2 pmos 0.42 P -8.2   SB  MBS  CKB R
-  TSN2 nmos 0.42 N -8.2   SB  MBS  CKD R
-  ISBP pmos 0.84 P -9.64  SX  VDDD SB  R
-  ISBN nmos 0.42 N -9.64  SX  VSSA SB  R
-  FSP2 pmos 0.42 P -11.08 SBX SB   CKD R
-  FSN2 nmos 0.42 N -11.08 SBX SB   CKB R
-  OQBPa pmos 0.84 P -12.52 QB VDDD SX  R
-  OQBN nmos 0.84 N -12.52 QB  VSSA SX  R
-  OQBPb pmos 0.84 P -13.96 QB VDDD SX  R
+  FMP1  pmos 0.84 P -1.0   MX   M    CKB R
+  FMN1  nlvt 0.84 N -1.0   MX   M    CKD R
+  IMAPa pmos 0.84 P -2.44  MBX  VDDD M   R
+  IMAN  nlvt 1.26 N -2.44  MBX  VSSA M   R
+  IMAPb pmos 0.84 P -3.88  MBX  VDDD M   R
+  PC1   nmos 0.42 N -3.88  VSSA M    PC  R
+  TMP1  pmos 0.42 P -5.32  M    OP   ENB R
+  TMN1  nlvt 0.42 N -5.32  M    OP   EN  R
+  IBAP  pmos 0.84 P -6.76  MBS  VDDD M   R
+  IBAN  nmos 0.42 N -6.76  MBS  VSSA M   R
+  TSP2  pmos 0.42 P -8.2   SB   MBS  CKB R
+  TSN2  nmos 0.42 N -8.2   SB   MBS  CKD R
+  ISBP  pmos 0.84 P -9.64  SX   VDDD SB  R
+  ISBN  nmos 0.42 N -9.64  SX   VSSA SB  R
+  FSP2  pmos 0.42 P -11.08 SBX  SB   CKD R
+  FSN2  nmos 0.42 N -11.08 SBX  SB   CKB R
+  OQBPa pmos 0.84 P -12.52 QB   VDDD SX  R
+  OQBN  nmos 0.84 N -12.52 QB   VSSA SX  R
+  OQBPb pmos 0.84 P -13.96 QB   VDDD SX  R
 }
 # side B is side A mirrored about the axis, with these names exchanged
 set swap {OP ON M MB MBX MX MX MBX MBS MS SB S SX SBX SBX SX QB Q
-          TMP1 TMP2 TMN1 TMN2 PC1 PC2 IMAP IMBP IMAN IMBN FMP1 FMP2 FMN1 FMN2
-          IBAP IBBP IBAN IBBN TSP2 TSP1 TSN2 TSN1 ISBP ISAP ISBN ISAN FSP2 FSP1
-          FSN2 FSN1 OQBPa OQPa OQBN OQN OQBPb OQPb}
+          TMP1 TMP2 TMN1 TMN2 PC1 PC2 IMAPa IMBPa IMAPb IMBPb IMAN IMBN
+          FMP1 FMP2 FMN1 FMN2 IBAP IBBP IBAN IBBN TSP2 TSP1 TSN2 TSN1 ISBP ISAP
+          ISBN ISAN FSP2 FSP1 FSN2 FSN1 OQBPa OQPa OQBN OQN OQBPb OQPb}
 set latch {}
 foreach {n t w row x a b gn sl} $latchA {
   lappend latch $n $t $w $row $x $a $b $gn $sl
@@ -354,48 +362,56 @@ foreach {n t w row x a b gn sl} $latchA {
   lassign $m n2 a2 b2 g2
   lappend latch $n2 $t $w $row [expr {-$x}] $a2 $b2 $g2 $sl
 }
+# The clock block: the latch clocks, their precharge pulse and its delay on
+# the left; the CK2 inverters and the master's gate on the right. The clock
+# inverters' P devices are single tall devices (W 3.36).
 set clock {
-  ICPa   pmos 0.84 P -10.8 CKB  VDDD CK   R
-  ICN    nmos 0.84 N -10.8 CKB  VSSA CK   R
-  ICPb   pmos 0.84 P -9.36 CKB  VDDD CK   R
-  ICDPa  pmos 0.84 P -7.92 CKD  VDDD CKB  R
-  ICDN   nmos 0.84 N -7.92 CKD  VSSA CKB  R
-  ICDPb  pmos 0.84 P -6.48 CKD  VDDD CKB  R
-  ICBP   pmos 0.84 P -5.04 CKDB VDDD CKD  R
-  ICBN   nmos 0.42 N -5.04 CKDB VSSA CKD  R
-  ENP2   pmos 0.84 P -3.6  ENB  VDDD CKDB R
-  ENN2   nmos 0.84 N -3.6  VSSA net1 CKDB R
-  ENP1   pmos 0.84 P -2.16 ENB  VDDD CK2  R
-  ENN1   nmos 0.84 N -2.16 ENB  net1 CK2  R
-  IENPa  pmos 0.84 P -0.72 EN   VDDD ENB  R
-  IENN   nmos 0.84 N -0.72 EN   VSSA ENB  R
-  IENPb  pmos 0.84 P 0.72  EN   VDDD ENB  R
-  PCP1   pmos 1.26 P 2.16  net2 VDDD CK   R
-  PCN1   nmos 0.42 N 2.16  VSSA PC   CK   R
-  PCP2   pmos 1.26 P 3.6   net2 net3 CKD  R
-  PCN2   nmos 0.42 N 3.6   VSSA PC   CKD  R
-  PCP3   pmos 1.26 P 5.04  net3 PC   CK2D R
-  PCN3   nmos 0.42 N 5.04  VSSA PC   CK2D R
-  IC2Pa  pmos 0.84 P 6.48  CK2B VDDD CK2  R
-  IC2N   nmos 0.84 N 6.48  CK2B VSSA CK2  R
-  IC2Pb  pmos 0.84 P 7.92  CK2B VDDD CK2  R
-  IC2DPa pmos 0.84 P 9.36  CK2D VDDD CK2B R
-  IC2DN  nmos 0.84 N 9.36  CK2D VSSA CK2B R
-  IC2DPb pmos 0.84 P 10.8  CK2D VDDD CK2B R
+  D2P    pmos 0.84 P -13.18 Z    VDDD Y1   R
+  D2N    nmos 0.42 N -13.18 Z    VSSA Y1   R
+  D1P    pmos 0.84 P -11.54 Y1   VDDD CKD  R
+  D1N    nmos 0.42 N -11.54 Y1   VSSA CKD  R
+  IPCP   pmos 1.68 P -10.0  PC   VDDD PCB  R
+  IPCN   nmos 0.84 N -10.0  PC   VSSA PCB  R
+  PGP3   pmos 0.84 P -8.56  PCB  VDDD Z    R
+  PGN3   nmos 0.84 N -8.56  VSSA net3 Z    R
+  PGP2   pmos 0.84 P -7.12  PCB  VDDD CK2B R
+  PGN2   nmos 0.84 N -7.12  net3 net2 CK2B R
+  PGP1   pmos 0.84 P -5.68  PCB  VDDD CKB  R
+  PGN1   nmos 0.84 N -5.68  PCB  net2 CKB  R
+  ICBP   pmos 1.68 P -4.24  CKDB VDDD CKD  R
+  ICBN   nmos 0.84 N -4.24  CKDB VSSA CKD  R
+  ICDP   pmos 3.36 P -2.8   CKD  VDDD CKB  R
+  ICDN   nmos 1.68 N -2.8   CKD  VSSA CKB  R
+  ICP    pmos 3.36 P -1.36  CKB  VDDD CK   R
+  ICN    nmos 1.68 N -1.36  CKB  VSSA CK   R
+  IC2P   pmos 3.36 P 1.0    CK2B VDDD CK2  R
+  IC2N   nmos 1.68 N 1.0    CK2B VSSA CK2  R
+  IC2DP  pmos 3.36 P 2.44   CK2D VDDD CK2B R
+  IC2DN  nmos 1.68 N 2.44   CK2D VSSA CK2B R
+  ENP2   pmos 1.68 P 3.88   ENB  VDDD CKDB R
+  ENN2   nmos 1.68 N 3.88   VSSA net1 CKDB R
+  ENP1   pmos 1.68 P 5.32   ENB  VDDD CK2  R
+  ENN1   nmos 1.68 N 5.32   ENB  net1 CK2  R
+  IENP   pmos 1.68 P 6.76   EN   VDDD ENB  R
+  IENN   nmos 0.84 N 6.76   EN   VSSA ENB  R
 }
+# gate lengths other than 0.15 (the one-shot's delay inverters)
+set gl [dict create D1P 0.35 D1N 0.35 D2P 0.35 D2N 0.35]
 # Draw a block: devices, gate jogs, metal2 columns to the tracks, sources to
 # the rails (yVDD, yVSS): on metal1 beside the unused far gate contact when
 # rail = m1 (signals then cross the rails on metal2), else by metal2.
 proc block {blk devs yP yN yVDD yVSS mirror rail} {
-  global nmos nlvt pmos g trk
+  global nmos nlvt pmos g trk gl
   set ter {}
   foreach {n t w row x a b gn sl} $devs {
-    set Y [expr {$row eq "P" ? $yP : $yN}]
+    set l [expr {[dict exists $gl $n] ? [dict get $gl $n] : 0.15}]
     set toward [expr {(($row eq "P") == ($yP < $yN)) ? 1 : -1}]
-    dev $n [set $t] $x $Y 0 w $w l 0.15 nf 1 {*}$g
+    set Y [expr {($row eq "P" ? $yP : $yN) - $toward * max(0.0, $w - 0.84) / 2.0}]
+    dev $n [set $t] $x $Y 0 w $w l $l nf 1 {*}$g
     set f [expr {($mirror && $x > 0) ? -1 : 1}]
     set yp [expr {$Y + $toward * ($w / 2.0 + 0.275)}]
-    set xs [expr {$x + ($sl eq "R" ? 0.72 : -0.72) * $f}]
+    set so [expr {0.72 + ($l - 0.15) / 2.0}]
+    set xs [expr {$x + ($sl eq "R" ? $so : -$so) * $f}]
     r m1 [expr {min($x, $xs) - 0.145}] [expr {$yp - 0.115}] [expr {max($x, $xs) + 0.145}] [expr {$yp + 0.115}]
     v1h $xs $yp
     set key [expr {[dict exists $trk($blk) $gn/$row] ? "$gn/$row" : $gn}]
@@ -408,7 +424,8 @@ proc block {blk devs yP yN yVDD yVSS mirror rail} {
     } else {
       r m1 [expr {$x - 0.185}] [expr {$yo - 0.115}] [expr {$x + 0.185}] [expr {$yo + 0.115}]
     }
-    foreach {dx net} [list -0.22 $a 0.22 $b] {
+    set dc [expr {$l / 2.0 + 0.145}]
+    foreach {dx net} [list -$dc $a $dc $b] {
       set xc [expr {$x + $dx * $f}]
       if {$net eq "VDDD" || $net eq "VSSA"} {
         set yr [expr {$net eq "VDDD" ? $yVDD : $yVSS}]
@@ -438,11 +455,22 @@ proc block {blk devs yP yN yVDD yVSS mirror rail} {
   }
   return $xs
 }
+# metal3 tracks from each net's leftmost to its rightmost point; a split net
+# is drawn as one piece on each side of the axis
 proc tracks {blk xs extra} {
+  global split
   dict for {net l} $extra { foreach x $l { dict lappend xs $net $x } }
   dict for {net l} $xs {
     set y [ytrk $blk $net]
-    m3 [tcl::mathfunc::min {*}$l] $y [tcl::mathfunc::max {*}$l] $y
+    if {$blk eq "L" && $net in $split} {
+      foreach side {-1 1} {
+        set p {}
+        foreach x $l { if {$x * $side > 0} { lappend p $x } }
+        if {[llength $p]} { m3 [tcl::mathfunc::min {*}$p] $y [tcl::mathfunc::max {*}$p] $y }
+      }
+    } else {
+      m3 [tcl::mathfunc::min {*}$l] $y [tcl::mathfunc::max {*}$l] $y
+    }
   }
 }
 # rails: a tap strip on metal1, with metal2 over it and via1 every 2 um if m2
@@ -456,38 +484,50 @@ proc rail {kind x1 x2 y {metal m2}} {
 
 # ---- latch block ---------------------------------------------------------------
 set xl [block L $latch $YLP $YLN $yVDl $yVSl 1 m1]
-# clocks arrive on metal4 from the clock channel, OP/ON from the front end
-set mL {OP -3.2 ON 3.2 CKB/P -2.4 CKB/N -2.4 CKD/P 2.4 CKD/N 2.4 EN -1.6 ENB -0.8 PC 1.6}
+# clocks arrive on metal4 drops from the clock channel, OP/ON from the front end
+set mL {OP -3.2 ON 3.2 CKB/N {-3.2 -2.4 2.4} CKB/P {-2.4 2.4} CKD/N {-6.0 -7.5 7.5}
+        CKD/P {-7.5 7.5} ENB {5.0 -4.0 4.0} ENB/P {-4.0 4.0} EN 5.8 PC -5.0}
 tracks L $xl $mL
 rail n -16.0 16.0 $yVDl m1
 r nwell -16.2 [expr {$yVDl - 0.45}] 16.2 [expr {$YLP + 1.0}]
 rail p -16.0 16.0 $yVSl m1
 # SX and SBX swing against each other across the whole block: a VDDD track
 # between them, tied at both ends to the VDDD risers
-set y [expr {$YLP - 2.0 - 0.7 * 5}]
+set y [ytrk L SHIELD]
 m3 -14.9 $y 14.9 $y
 pin Q m3 14.0 [ytrk L Q]
 pin QB m3 -14.0 [ytrk L QB]
 
 # ---- clock block ---------------------------------------------------------------
 set xc [block C $clock $YCP $YCN $yVDc $yVSc 0 m2]
-set mC {CKB -2.4 EN -1.6 ENB -0.8 CK2D 0 CK2B 0.8 PC 1.6 CKD 2.4}
+set mC {CKB -3.2 CKD -6.0 ENB 5.0 EN 5.8 PC -5.0 CK2B {-1.2 1.2} CK2D 0 CK -1.0 CK2 3.0}
 tracks C $xc $mC
 rail n -16.0 16.0 $yVDc
 r nwell -16.2 [expr {$YCP - 1.6}] 16.2 [expr {$yVDc + 0.5}]
-rail p -16.0 16.0 $yVSc
-pin CK m3 -10.0 [ytrk C CK]
-pin CK2 m3 8.0 [ytrk C CK2]
+rail p -17.0 16.0 $yVSc
+pin CK m3 -1.0 [ytrk C CK]
+pin CK2 m3 3.0 [ytrk C CK2]
 pin VDDD m2 -14.5 $yVDc
 
 # ---- between the blocks and the front end -----------------------------------------
-# Clocks down on metal4 to the latch tracks; CK2B and CK2D on to the front end.
-foreach {net x to} {CKB -2.4 CKB/P EN -1.6 EN ENB -0.8 ENB PC 1.6 PC CKD 2.4 CKD/P} {
+# Clock drops on metal4: one from the clock channel to each latch clock's X
+# track; from there a mirrored pair across the latches to its L0 track.
+foreach {net x} {CKB -3.2 CKD -6.0 ENB 5.0 EN 5.8 PC -5.0} {
+  set to [expr {$net in {CKB CKD} ? "$net/N" : $net}]
   v3 $x [ytrk C $net]; m4 $x [ytrk C $net] $x [ytrk L $to]; v3 $x [ytrk L $to]
 }
-foreach {x to} {-2.4 CKB/N 2.4 CKD/N} { v3 $x [ytrk L $to] }
+foreach {from to x} {CKB/N CKB/P 2.4 ENB ENB/P 4.0 CKD/N CKD/P 7.5} {
+  foreach xx [list -$x $x] {
+    v3 $xx [ytrk L $from]; m4 $xx [ytrk L $from] $xx [ytrk L $to]; v3 $xx [ytrk L $to]
+  }
+}
+# CK2D down the axis, CK2B as a mirrored pair 1.2 from it, to the front end
 v3 0 [ytrk C CK2D]; m4 0 [ytrk C CK2D] 0 $yck
-v3 0.8 [ytrk C CK2B]; m4 0.8 [ytrk C CK2B] 0.8 [expr {$ylg + 0.045}]
+foreach s {-1 1} {
+  set y [expr {$ylg + 0.045}]
+  v3 [expr {$s * 1.2}] [ytrk C CK2B]; m4 [expr {$s * 1.2}] [ytrk C CK2B] [expr {$s * 1.2}] $y
+  v3 [expr {$s * 1.2}] $y; m3 [expr {$s * 1.2}] $y [expr {$s * 0.8}] $y
+}
 # OP and ON step out from the front end's risers to the latch inputs.
 foreach s {1 -1} {
   set y [expr {$yvdda + 1.0}]
@@ -503,7 +543,7 @@ foreach s {1 -1} {
   via $x $yVSc 2 4; via $x $yVSl 1 4
   set x [expr {$s * 14.9}]
   via $x $yVDl 1 4; m4 $x $yVDl $x $yVDc; via $x $yVDc 2 4
-  m4 $x $yVDl $x [expr {$YLP - 5.5}]; v3 $x [expr {$YLP - 5.5}]
+  m4 $x $yVDl $x [ytrk L SHIELD]; v3 $x [ytrk L SHIELD]
 }
 
 # ==== write ===================================================================

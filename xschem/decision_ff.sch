@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 180 -1810 3080 -1810 {}
-L 4 180 380 3080 380 {}
+L 4 180 460 3080 460 {}
 T {------------------------------------------------------------------------} 200 -1780 0 0 0.4 0.4 {}
 T {decision_ff.sch: decision flip-flop with clock current control} 200 -1750 0 0 0.4 0.4 {}
 T {------------------------------------------------------------------------} 200 -1720 0 0 0.4 0.4 {}
@@ -99,7 +99,7 @@ ff_tran, tt, reads 100-110 uA while evaluating: the switching tail
 lifts VBN by up to 70 mV through its gate capacitance} 1240 -670 0 0 0.18 0.18 {}
 
 T {Clock inverters (VDDD)} 860 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 -320 0 0 {name=IC2N L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 980 -440 980 -380 {lab=CK2}
 N 980 -380 980 -320 {lab=CK2}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l18 lab=VDDD}
 C {lab_pin.sym} 1020 -290 0 1 {name=l19 lab=VSSA}
 N 1020 -380 1140 -380 {lab=CK2B}
 C {lab_wire.sym} 1090 -380 0 0 {name=l20 lab=CK2B}
-C {sky130_fd_pr/pfet3_01v8.sym} 1160 -440 0 0 {name=IC2DP L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -440 0 0 {name=IC2DP L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1160 -320 0 0 {name=IC2DN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1140 -440 1140 -380 {lab=CK2B}
 N 1140 -380 1140 -320 {lab=CK2B}
@@ -128,7 +128,7 @@ XIC2P: twice the nfet, centred trip point} 940 -260 0 0 0.15 0.15 {}
 T {XIC2DN: CK2 in phase for the
 drain switches; as XIC2N
 XIC2DP: twice the nfet} 1120 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1420 -440 0 0 {name=ICP L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1420 -440 0 0 {name=ICP L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1420 -320 0 0 {name=ICN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 -440 1400 -380 {lab=CK}
 N 1400 -380 1400 -320 {lab=CK}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1440 -470 0 1 {name=l25 lab=VDDD}
 C {lab_pin.sym} 1440 -290 0 1 {name=l26 lab=VSSA}
 N 1440 -380 1560 -380 {lab=CKB}
 C {lab_wire.sym} 1510 -380 0 0 {name=l27 lab=CKB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1580 -440 0 0 {name=ICDP L=0.15 W=3.36 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1580 -440 0 0 {name=ICDP L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1580 -320 0 0 {name=ICDN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1560 -440 1560 -380 {lab=CKB}
 N 1560 -380 1560 -320 {lab=CKB}
@@ -159,8 +159,8 @@ the latches; as XICN
 XICDP: twice the nfet} 1540 -260 0 0 0.15 0.15 {}
 
 T {Master clock gate (VDDD)} 860 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -100 0 0 {name=ICBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 20 0 0 {name=ICBN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -100 0 0 {name=ICBP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 20 0 0 {name=ICBN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 980 -100 980 -40 {lab=CKD}
 N 980 -40 980 20 {lab=CKD}
 N 1020 -70 1020 -40 {lab=CKDB}
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l88 lab=VDDD}
 C {lab_pin.sym} 1020 50 0 1 {name=l89 lab=VSSA}
 N 1020 -40 1080 -40 {lab=CKDB}
 C {lab_pin.sym} 1080 -40 0 1 {name=l90 lab=CKDB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1120 -90 0 0 {name=ENP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 -90 0 1 {name=ENP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1120 -90 0 0 {name=ENP1 L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -90 0 1 {name=ENP2 L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1140 -120 1280 -120 {lab=VDDD}
 C {lab_pin.sym} 1140 -120 0 0 {name=l91 lab=VDDD}
 C {lab_pin.sym} 1100 -90 0 0 {name=l92 lab=CK2}
@@ -182,15 +182,15 @@ N 1280 -60 1280 -40 {lab=ENB}
 N 1140 -40 1200 -40 {lab=ENB}
 N 1200 -40 1280 -40 {lab=ENB}
 N 1200 -40 1200 -10 {lab=ENB}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 20 0 0 {name=ENN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 20 0 0 {name=ENN1 L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 20 0 0 {name=l94 lab=CK2}
 N 1200 50 1200 70 {lab=NX}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 100 0 0 {name=ENN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 100 0 0 {name=ENN2 L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 100 0 0 {name=l95 lab=CKDB}
 C {lab_pin.sym} 1200 130 0 1 {name=l96 lab=VSSA}
 N 1280 -40 1400 -40 {lab=ENB}
 C {lab_wire.sym} 1340 -40 0 0 {name=l97 lab=ENB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1420 -100 0 0 {name=IENP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1420 -100 0 0 {name=IENP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1420 20 0 0 {name=IENN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 -100 1400 -40 {lab=ENB}
 N 1400 -40 1400 20 {lab=ENB}
@@ -223,26 +223,34 @@ C {lab_pin.sym} 1840 -70 0 1 {name=l116 lab=VDDD}
 C {lab_pin.sym} 1840 110 0 1 {name=l117 lab=VSSA}
 N 1840 20 1900 20 {lab=Z}
 C {lab_pin.sym} 1900 20 0 1 {name=l118 lab=Z}
-C {sky130_fd_pr/pfet3_01v8.sym} 1980 -30 0 0 {name=PGP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2160 -30 0 1 {name=PGP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2000 -60 2140 -60 {lab=VDDD}
-C {lab_pin.sym} 2000 -60 0 0 {name=l119 lab=VDDD}
-C {lab_pin.sym} 1960 -30 0 0 {name=l120 lab=CKDB}
-C {lab_pin.sym} 2180 -30 0 1 {name=l121 lab=Z}
-N 2000 0 2000 20 {lab=PCB}
-N 2140 0 2140 20 {lab=PCB}
-N 2000 20 2060 20 {lab=PCB}
-N 2060 20 2140 20 {lab=PCB}
+C {sky130_fd_pr/pfet3_01v8.sym} 1960 -30 0 0 {name=PGP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2080 -30 0 0 {name=PGP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -30 0 1 {name=PGP3 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1980 -60 2100 -60 {lab=VDDD}
+N 2100 -60 2180 -60 {lab=VDDD}
+C {lab_pin.sym} 1980 -60 0 0 {name=l119 lab=VDDD}
+C {lab_pin.sym} 1940 -30 0 0 {name=l120 lab=CKB}
+C {lab_pin.sym} 2060 -30 0 0 {name=l129 lab=CK2B}
+C {lab_pin.sym} 2220 -30 0 1 {name=l121 lab=Z}
+N 1980 0 1980 20 {lab=PCB}
+N 2100 0 2100 20 {lab=PCB}
+N 2180 0 2180 20 {lab=PCB}
+N 1980 20 2060 20 {lab=PCB}
+N 2060 20 2100 20 {lab=PCB}
+N 2100 20 2180 20 {lab=PCB}
 N 2060 20 2060 50 {lab=PCB}
 C {sky130_fd_pr/nfet3_01v8.sym} 2040 80 0 0 {name=PGN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 80 0 0 {name=l122 lab=CKDB}
-N 2060 110 2060 130 {lab=NP}
+C {lab_pin.sym} 2020 80 0 0 {name=l122 lab=CKB}
+N 2060 110 2060 130 {lab=NP1}
 C {sky130_fd_pr/nfet3_01v8.sym} 2040 160 0 0 {name=PGN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 160 0 0 {name=l123 lab=Z}
-C {lab_pin.sym} 2060 190 0 1 {name=l124 lab=VSSA}
-N 2140 20 2260 20 {lab=PCB}
-C {lab_wire.sym} 2200 20 0 0 {name=l125 lab=PCB}
-C {sky130_fd_pr/pfet3_01v8.sym} 2280 -40 0 0 {name=IPCP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 160 0 0 {name=l123 lab=CK2B}
+N 2060 190 2060 210 {lab=NP2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2040 240 0 0 {name=PGN3 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 240 0 0 {name=l130 lab=Z}
+C {lab_pin.sym} 2060 270 0 1 {name=l124 lab=VSSA}
+N 2180 20 2260 20 {lab=PCB}
+C {lab_wire.sym} 2220 20 0 0 {name=l125 lab=PCB}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -40 0 0 {name=IPCP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2280 80 0 0 {name=IPCN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2260 -40 2260 20 {lab=PCB}
 N 2260 20 2260 80 {lab=PCB}
@@ -252,16 +260,15 @@ C {lab_pin.sym} 2300 -70 0 1 {name=l126 lab=VDDD}
 C {lab_pin.sym} 2300 110 0 1 {name=l127 lab=VSSA}
 N 2300 20 2360 20 {lab=PC}
 C {lab_pin.sym} 2360 20 0 1 {name=l128 lab=PC}
-T {PC: high from CKD's fall for two delays of XD1, XD2 (Z = CKD delayed), so M and MB are
-cleared only after the slave has closed, and never between CK2's fall and CK's rise
-XD1N, XD1P, XD2N, XD2P: L 0.35: the pulse lasts two of their delays,
-0.25 ns ss_cold, 0.1 ns ff_hot (schematic); pfet twice the nfet
-XPGN1, XPGN2, XPGP1, XPGP2: PCB = NAND(CKDB, Z);
-series nfets twice the latch inverter's nfet
-XIPCN, XIPCP: PC, driving both precharge gates
-and the wire: a full-swing pulse at every corner} 1600 220 0 0 0.15 0.15 {}
-T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; latch-inverter sizes
-XENN1, XENN2, XENP1, XENP2: ENB = NAND(CK2, CKDB); series nfets twice the latch inverter's nfet
+T {PC: high from CK's fall (CKB) until Z, CKD two slow inverters later, has fallen, and only while CK2 is low
+(CK2B): M and MB are cleared in the low phase of CK2 that follows CK's fall, however late CK comes against CK2,
+and never between CK2's fall and CK's rise
+XD1N, XD1P, XD2N, XD2P: L 0.35: Z falls 0.3-0.7 ns after CK, well before CK2 falls at 3.5 ns with CK 0.6 ns late
+XPGN1-3, XPGP1-3: PCB = NAND(CKB, CK2B, Z); CKB, the last to rise, next to PCB
+XIPCN, XIPCP: PC, driving both precharge gates and the wire: a full-swing pulse at every corner} 1600 320 0 0 0.15 0.15 {}
+T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; twice the latch inverter, for the NAND's W 1.68
+XENN1, XENN2, XENP1, XENP2: ENB = NAND(CK2, CKDB); W 1.68: ENB's drawn wiring and gates made its edges 0.5 ns long at ss_cold,
+and the master stayed open 0.5 ns after CK2 fell
 XIENN, XIENP: EN for the master's input gates; clock-inverter sizes} 860 170 0 0 0.15 0.15 {}
 
 T {Master latch (VDDD): EN, PC} 1900 -1560 0 0 0.3 0.3 {}
@@ -274,7 +281,7 @@ on while CK is low; minimum size} 2460 -1490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 -1300 0 0 {name=l31 lab=MBX}
 N 1960 -1300 2010 -1300 {lab=MBX}
 C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1380 1 0 {name=FMP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 -1400 0 1 {name=l32 lab=CKB}
 C {lab_pin.sym} 2040 -1200 0 1 {name=l33 lab=CKD}
 N 2010 -1360 2010 -1300 {lab=MBX}
@@ -285,7 +292,7 @@ N 2070 -1300 2200 -1300 {lab=MB}
 N 2200 -1300 2260 -1300 {lab=MB}
 N 2200 -1300 2200 -1000 {lab=MB}
 C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1360 0 0 {name=IMBP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 -1240 0 0 {name=IMBN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 -1240 0 0 {name=IMBN L=0.15 W=1.26 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2260 -1360 2260 -1300 {lab=MB}
 N 2260 -1300 2260 -1240 {lab=MB}
 N 2300 -1330 2300 -1300 {lab=MX}
@@ -453,7 +460,7 @@ output, equal load on the slave} 2870 -500 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 -280 0 0 {name=l72 lab=MX}
 N 1960 -280 2010 -280 {lab=MX}
 C {sky130_fd_pr/pfet3_01v8.sym} 2040 -360 1 0 {name=FMP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 -380 0 1 {name=l73 lab=CKB}
 C {lab_pin.sym} 2040 -180 0 1 {name=l74 lab=CKD}
 N 2010 -340 2010 -280 {lab=MX}
@@ -463,7 +470,7 @@ N 2070 -280 2070 -220 {lab=M}
 N 2070 -280 2200 -280 {lab=M}
 N 2200 -280 2260 -280 {lab=M}
 C {sky130_fd_pr/pfet3_01v8.sym} 2280 -340 0 0 {name=IMAP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=1.26 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2260 -340 2260 -280 {lab=M}
 N 2260 -280 2260 -220 {lab=M}
 N 2300 -310 2300 -280 {lab=MBX}
@@ -483,10 +490,10 @@ N 2530 -280 2530 -220 {lab=SBX}
 N 2590 -340 2590 -280 {lab=SB}
 N 2590 -280 2590 -220 {lab=SB}
 N 2590 -280 2620 -280 {lab=SB}
-T {XFMN1, XFMP1: master feedback gate, on while CK is high;
-W 0.84 with the inverter, for the loop's gain over its wiring
-XIMAN, XIMAP: master inverter, W 0.84: at ss_cold the master
-starts regenerating from tens of mV at 0.75 V, and
-the minimum inverter missed Q's read at 25 mV with
-the drawn wiring on M and MB; pfet twice} 1940 -170 0 0 0.15 0.15 {}
+T {XFMN1, XFMP1: master feedback gate, on while CK is high; W 0.84;
+lvt nfet: at ss_cold the loop regenerates from M and MB near 0.8 V,
+where a regular nfet gate passes little (X 25 -> 12 mV, extracted)
+XIMAN: master inverter, lvt W 1.26 for the same reason: gm at
+the 0.7-0.9 V common mode over M's drawn wiring (about 7 fF)
+XIMAP: its pfet, W 1.68} 1940 -170 0 0 0.15 0.15 {}
 T {XFSN2, XFSP2: as XFSN1, XFSP1} 2460 -150 0 0 0.15 0.15 {}
