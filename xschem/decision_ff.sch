@@ -121,9 +121,9 @@ N 1180 -380 1240 -380 {lab=CK2D}
 C {lab_pin.sym} 1240 -380 0 1 {name=l21 lab=CK2D}
 C {lab_pin.sym} 1180 -470 0 1 {name=l22 lab=VDDD}
 C {lab_pin.sym} 1180 -290 0 1 {name=l23 lab=VSSA}
-T {XIC2N: twice the first cut's: the drawn
-wiring on CK2B (both load gates) made
-CK2D 0.34 ns late at ss_cold
+T {XIC2N: twice the first cut's: with the
+drawn wiring CK2D followed CK2 by 0.34 ns
+at ss_cold; now 0.22 ns (extracted)
 XIC2P: twice the nfet, centred trip point} 940 -260 0 0 0.15 0.15 {}
 T {XIC2DN: CK2 in phase for the
 drain switches; as XIC2N
@@ -151,8 +151,9 @@ C {lab_pin.sym} 1660 -380 0 1 {name=l28 lab=CKD}
 C {lab_pin.sym} 1600 -470 0 1 {name=l29 lab=VDDD}
 C {lab_pin.sym} 1600 -290 0 1 {name=l30 lab=VSSA}
 T {XICN: latch clocks; twice the first
-cut's: the drawn wiring on CKB and CKD
-made CKD 0.48 ns late at ss_cold
+cut's: with the drawn wiring CKD followed
+CK by 0.48 ns at ss_cold; now 0.27 ns
+(extracted)
 XICP: twice the nfet} 1360 -260 0 0 0.15 0.15 {}
 T {XICDN: CK in phase for
 the latches; as XICN
@@ -224,46 +225,45 @@ C {lab_pin.sym} 1840 110 0 1 {name=l117 lab=VSSA}
 N 1840 20 1900 20 {lab=Z}
 C {lab_pin.sym} 1900 20 0 1 {name=l118 lab=Z}
 C {sky130_fd_pr/pfet3_01v8.sym} 1960 -30 0 0 {name=PGP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2080 -30 0 0 {name=PGP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2200 -30 0 1 {name=PGP3 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1980 -60 2100 -60 {lab=VDDD}
-N 2100 -60 2180 -60 {lab=VDDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 2120 -30 0 0 {name=PGP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -30 0 0 {name=PGP3 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1980 -60 2140 -60 {lab=VDDD}
+N 2140 -60 2300 -60 {lab=VDDD}
 C {lab_pin.sym} 1980 -60 0 0 {name=l119 lab=VDDD}
 C {lab_pin.sym} 1940 -30 0 0 {name=l120 lab=CKB}
-C {lab_pin.sym} 2060 -30 0 0 {name=l129 lab=CK2B}
-C {lab_pin.sym} 2220 -30 0 1 {name=l121 lab=Z}
+C {lab_pin.sym} 2100 -30 0 0 {name=l129 lab=CK2B}
+C {lab_pin.sym} 2260 -30 0 0 {name=l121 lab=Z}
 N 1980 0 1980 20 {lab=PCB}
-N 2100 0 2100 20 {lab=PCB}
-N 2180 0 2180 20 {lab=PCB}
-N 1980 20 2060 20 {lab=PCB}
-N 2060 20 2100 20 {lab=PCB}
-N 2100 20 2180 20 {lab=PCB}
-N 2060 20 2060 50 {lab=PCB}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 80 0 0 {name=PGN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 80 0 0 {name=l122 lab=CKB}
-N 2060 110 2060 130 {lab=NP1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 160 0 0 {name=PGN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 160 0 0 {name=l123 lab=CK2B}
-N 2060 190 2060 210 {lab=NP2}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 240 0 0 {name=PGN3 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 240 0 0 {name=l130 lab=Z}
-C {lab_pin.sym} 2060 270 0 1 {name=l124 lab=VSSA}
-N 2180 20 2260 20 {lab=PCB}
-C {lab_wire.sym} 2220 20 0 0 {name=l125 lab=PCB}
-C {sky130_fd_pr/pfet3_01v8.sym} 2280 -40 0 0 {name=IPCP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 80 0 0 {name=IPCN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2260 -40 2260 20 {lab=PCB}
-N 2260 20 2260 80 {lab=PCB}
-N 2300 -10 2300 20 {lab=PC}
-N 2300 20 2300 50 {lab=PC}
-C {lab_pin.sym} 2300 -70 0 1 {name=l126 lab=VDDD}
-C {lab_pin.sym} 2300 110 0 1 {name=l127 lab=VSSA}
-N 2300 20 2360 20 {lab=PC}
-C {lab_pin.sym} 2360 20 0 1 {name=l128 lab=PC}
+N 2140 0 2140 20 {lab=PCB}
+N 2300 0 2300 20 {lab=PCB}
+N 1980 20 2140 20 {lab=PCB}
+N 2140 20 2300 20 {lab=PCB}
+N 2140 20 2140 50 {lab=PCB}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 80 0 0 {name=PGN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 80 0 0 {name=l122 lab=CKB}
+N 2140 110 2140 130 {lab=NP1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 160 0 0 {name=PGN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 160 0 0 {name=l123 lab=CK2B}
+N 2140 190 2140 210 {lab=NP2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 240 0 0 {name=PGN3 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 240 0 0 {name=l130 lab=Z}
+C {lab_pin.sym} 2140 270 0 1 {name=l124 lab=VSSA}
+N 2300 20 2400 20 {lab=PCB}
+C {lab_wire.sym} 2350 20 0 0 {name=l125 lab=PCB}
+C {sky130_fd_pr/pfet3_01v8.sym} 2420 -40 0 0 {name=IPCP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2420 80 0 0 {name=IPCN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2400 -40 2400 20 {lab=PCB}
+N 2400 20 2400 80 {lab=PCB}
+N 2440 -10 2440 20 {lab=PC}
+N 2440 20 2440 50 {lab=PC}
+C {lab_pin.sym} 2440 -70 0 1 {name=l126 lab=VDDD}
+C {lab_pin.sym} 2440 110 0 1 {name=l127 lab=VSSA}
+N 2440 20 2500 20 {lab=PC}
+C {lab_pin.sym} 2500 20 0 1 {name=l128 lab=PC}
 T {PC: high from CK's fall (CKB) until Z, CKD two slow inverters later, has fallen, and only while CK2 is low
 (CK2B): M and MB are cleared in the low phase of CK2 that follows CK's fall, however late CK comes against CK2,
 and never between CK2's fall and CK's rise
-XD1N, XD1P, XD2N, XD2P: L 0.35: Z falls 0.3-0.7 ns after CK, well before CK2 falls at 3.5 ns with CK 0.6 ns late
+XD1N, XD1P, XD2N, XD2P: L 0.35: Z falls 0.38-0.75 ns after CK (extracted), well before CK2 falls at 3.5 ns with CK 0.6 ns late
 XPGN1-3, XPGP1-3: PCB = NAND(CKB, CK2B, Z); CKB, the last to rise, next to PCB
 XIPCN, XIPCP: PC, driving both precharge gates and the wire: a full-swing pulse at every corner} 1600 320 0 0 0.15 0.15 {}
 T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; twice the latch inverter, for the NAND's W 1.68
@@ -492,8 +492,8 @@ N 2590 -280 2590 -220 {lab=SB}
 N 2590 -280 2620 -280 {lab=SB}
 T {XFMN1, XFMP1: master feedback gate, on while CK is high; W 0.84;
 lvt nfet: at ss_cold the loop regenerates from M and MB near 0.8 V,
-where a regular nfet gate passes little (X 25 -> 12 mV, extracted)
-XIMAN: master inverter, lvt W 1.26 for the same reason: gm at
-the 0.7-0.9 V common mode over M's drawn wiring (about 7 fF)
+where a regular nfet passes little
+XIMAN: master inverter, lvt W 1.26 for the same reason (gm over
+M's drawn 7 fF): with both, X at ss_cold 70 -> 12 mV (extracted)
 XIMAP: its pfet, W 1.68} 1940 -170 0 0 0.15 0.15 {}
 T {XFSN2, XFSP2: as XFSN1, XFSP1} 2460 -150 0 0 0.15 0.15 {}

@@ -236,7 +236,9 @@ cx = 1 adds 2 fF on OP and ON and 1 fF on M and MB, the capacitance that a layou
      X = 4 mV at tt, at most 2 mV at ss_cold, 2.8 mV at ff_hot, with and without cx; the sweep
      has no noise and no mismatch. Clock current control is unchanged: tail_ratio_pct 0.56 %
      (tt), 0.18 % (ss_cold), 0.37 % (ff_hot) at 100 mV. The flip-flop's mean current at 100 mV
-     rose from 85.5 to 98.4 uA at tt (the gate and the precharge, on VDDD).
+     rose from 85.5 to 98.4 uA at tt (the gate and the precharge, on VDDD). (Changed in the second
+     pass, below: PC is now a pulse from CK's fall, gated by CK2B; the NOR lost data with CK late
+     against CK2.)
 
 ## Decision flip-flop layout
 
@@ -276,7 +278,8 @@ marked "scratch" ran such a run folder's deck in ngspice with a copy of its cell
   x0.5 and x0.7 give 8; the feedback gates XFMN/XFMP or the lvt input gates XTMN at W 0.84 give
   15; the master inverters' nfets XIMAN/XIMBN at W 0.84 give 0 (15 at 25 mV), a schematic change
   that is not made here. The pass at 100 mV is narrow: with only the 3.7 fF between CK2B and
-  CK2D removed (scratch, ss_cold, 100 mV) 15 bits fail.
+  CK2D removed (scratch, ss_cold, 100 mV) 15 bits fail. (The second pass, below, brings X to
+  8, 12 and 8 mV at tt, ss_cold and ff_hot, extracted.)
 - **Clock wiring moves the tail's timing and power.** CK2D, CK2B, CKD, CKB and ENB carry 12.5
   to 26 fF of wiring each. ff_tran at ss_cold, 100 mV: CK2D rises at 2.84 ns of the frame
   (2.63 on the schematic) and CKD falls 0.48 ns after CK (0.13); the flip-flop's mean current
@@ -284,4 +287,68 @@ marked "scratch" ran such a run folder's deck in ngspice with a copy of its cell
   schematic, the front end's 69.7 / 46.7 / 99.3 against 62.8 / 44.0 / 90.6. In rx_prbs the
   front-end charge near the crossings rose to tail_ratio_pct 2.67 % tt, 1.30 % ss_cold, 3.19 %
   ff_hot (0.68, 0.90, 0.48 % with the schematic flip-flop; limit 5 %), and supply_power to
-  2.45 mW at tt (2.28 mW).
+  2.45 mW at tt (2.28 mW). (Second pass, below: CKD 0.27 ns after CK at ss_cold, tail_ratio_pct
+  1.68 / 0.65 / 2.19 %, 2.51 mW.)
+
+## Decision flip-flop, second pass
+
+Figures below are from the extracted layout (`make layout`, extracted by signoff) in
+`signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=... --at ckskew=...`, from the
+schematic where a line says so (`--schematic`), and from rx_prbs (`signoff sim
+signoff/wigdec.toml rx_prbs --corner C`, extracted flip-flop). X is the smallest step of 100, 70,
+50, 35, 25, 18, 12, 8, 5.5, 4, 2.8, 2 mV with no error at it and above (no noise, no mismatch).
+Lines marked "scratch" ran such a run folder's deck in ngspice with its extracted decision_ff
+changed (device widths, gate nets or models); no file of the tree changed. ckskew delays CK's
+source against CK2's (benches/ff_tran.sp); a CK divided from CK2 lags it by 0.25 to 0.56 ns.
+
+- **Precharge that waits for CK lost data with a late CK (M1).** PC = NOR(CK, CKD, CK2D) also
+  rises between CK2's fall at 3.5 ns and a late CK's rise, and wipes the master before the slave
+  has taken it. The new row ff_decision_ck_late (100 mV, ckskew 0.6 ns) on the first layout:
+  0 / 21 / 21 errors of 40 at tt / ss_cold / ff_hot (extracted), 19 / 21 / 19 on the schematic.
+- **Attempt 1: one-shot from CKD, master and clock inverters doubled.** PC = CKDB and Z (a NAND
+  and an inverter), Z = CKD through two L 0.35 inverters; master inverters 0.84 / 1.68 and
+  feedback gates 0.84 (M2); the four clock inverters 1.68 / 3.36; layout: each latch clock
+  crosses the latches as a mirrored pair of metal4 drops, CK2B as a pair around CK2D on the axis.
+  Schematic: 0 errors at 100 mV with ckskew -0.3, 0, 0.245, 0.559 and 0.6 ns at every corner.
+  Extracted: X 18 mV tt, 2.8 mV ff_hot, but 19 to 21 errors at every amplitude at ss_cold,
+  100 mV too. Cause: CKDB, from the minimum XICB through 9.8 fF of wiring, rose in 0.4 ns at
+  ss_cold while Z fell, so PC peaked at 0.89 V and MB kept its old 1.6 V; at tt the short pulse
+  left memory (OP-ON at 3.45 ns 4.4 mV after a change, 78 mV after a repeat, 18 mV in). The drops at
+  0.8 um pitch also put 5.5 fF between CK2B and CK2D; 1.2 um gave 4.2 fF.
+- **Attempt 2: pulse from CK's fall, cut by EN.** PC = CKB and Z and ENB (NAND3 and an
+  inverter), so it starts one inverter after CK and never overlaps EN; clock block reordered
+  with single tall P devices (CKDB 9.8 -> 5.7 fF). X 5.5 mV tt, 50 mV ss_cold, 5.5 mV ff_hot;
+  CK late: 0 / 7 / 0 errors. Cause: ENB, from the minimum NAND through 18 fF, had 0.5 ns edges at
+  ss_cold, so PC ended late and the master stayed open 0.5 ns after CK2 fell.
+- **Attempt 3: PC gated by CK2B, stronger enable gate.** CK2B (from the strong XIC2) ends the
+  pulse instead of ENB (ENB wiring 18 -> 14.5 fF); XENN1/2, XENP1/2 W 1.68, XICB 0.84 / 1.68.
+  X 8 mV tt, 70 mV ss_cold, 8 mV ff_hot; CK late 0 / 15 / 0. Cause: at ss_cold the master
+  regenerates from M and MB at 0.7 to 0.9 V, where regular-Vt gates pass little: at 50 mV all
+  7 errors were zeros after a one, whose M-MB grew from 57 to 455 mV in the 1 ns after CKD rose,
+  and Q was still high at the read. Scratch (ss_cold, 25 mV, this cell):
+  feedback gates W 1.68: 7 errors; feedback nfets lvt: 7; master inverter nfets lvt: 7; both
+  lvt: 0 (11 at 12 mV); both lvt and the inverters x1.5: 0 at 12 mV; both lvt and XIMAN/XIMBN
+  lvt W 1.26 alone: 0 at 12 mV (21 at 8 mV), and 0 errors with CK 0.6 ns late at every corner.
+- **Kept: lvt master loop.** XFMN1/2 nfet_01v8_lvt W 0.84, XIMAN/XIMBN nfet_01v8_lvt W 1.26,
+  XIMAP/XIMBP 1.68. Extracted X: 8 mV tt, 12 mV ss_cold, 8 mV ff_hot (schematic 4 / 5.5 /
+  5.5 mV). ff_decision and ff_decision_ck_late: 0 errors at every corner; CK 0.6 ns late with the
+  old cell failed, as above. ckskew -0.3, 0.245, 0.4, 0.559 ns at 100 mV: 0 errors at every corner.
+  CKD follows CK's fall by 0.18 / 0.27 / 0.14 ns (first layout 0.31 / 0.48 / 0.24), CK2D follows
+  CK2 by 0.14 / 0.22 / 0.11 ns (0.22 / 0.34 / 0.17). PC rises 0.21 to 0.46 ns after CK falls and
+  lasts 0.33 to 0.66 ns; at ss_cold it ends 0.11 ns before EN rises, and with CK 0.6 ns late it
+  overlaps EN by 0.17 ns (CK2B cuts it). Starting at CKB, it clears M only after CKD has closed
+  the slave (ff_hot, 8 mV, one bit printed: MBS rises 0.17 ns after CKD's fall, SB moves by at
+  most 38 mV). Wiring 220.5 fF (200.4), area 2210.3 um2
+  (2033.9), SIGNOFF PASS of signoff/decision_ff.toml in a copy of the tree without the two
+  pending rows of the flip-flop (DRC, LVS, spec, fault pair_gates_uncrossed). The flip-flop's
+  mean current at 100 mV rose to 225.4 / 178.0 / 318.3 uA (189.8 / 151.9 / 251.9): the larger
+  clock inverters and enable gate and the lvt master. rx_prbs: 0 errors of 127 at tt, ss_cold
+  and ff_hot, tail_ratio_pct 1.68 / 0.65 / 2.19 % (2.67 / 1.30 / 3.19), supply_power 2.51 mW at tt.
+  Left: below X at tt and ff_hot 10 of 40 bits fail, all zeros (at 5.5 mV, tt, M-MB at 3.45 ns
+  reads -3.5 mV for zeros and +7 mV for ones: about 1.7 mV of offset at M-MB); not pursued.
+- **ck2_inverted patched the schematic only.** With the layout key, the patched copy failed LVS
+  (the old patch on a copy of this tree: unmatched nets ck2b and ck2d), and rx_prbs would have
+  simulated the unpatched layout. The patch now swaps the two clock
+  nets at the switches in both views (in the layout, the drop down the axis starts on CK2B and
+  the mirrored pair on CK2D); build "make -B netlists layout". On a patched copy: LVS match,
+  rx_prbs at tt 0 errors of 127, 2.51 mW, tail_ratio_pct 637.9.
