@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 L 4 180 -1810 3080 -1810 {}
-L 4 180 260 3080 260 {}
+L 4 180 460 3080 460 {}
 T {------------------------------------------------------------------------} 200 -1780 0 0 0.4 0.4 {}
 T {decision_ff.sch: decision flip-flop with clock current control} 200 -1750 0 0 0.4 0.4 {}
 T {------------------------------------------------------------------------} 200 -1720 0 0 0.4 0.4 {}
 T {Q = 1 when INP > INN was decided. VDDA feeds the clocked front end alone, VDDD the clocks, latches and outputs.
 Front end: current flows only while CK2 is high (drain switches on CK2D, load switches on CK2B); while CK2 is low it holds OP and ON.
-Master: holds while CK is high; precharged to VSSA while CK, CKD and CK2D are low (PC); transparent while CK2 is high and CK is low (EN), the second evaluation.
+Master: holds while CK is high; precharged to VSSA by PC, a short pulse after CK falls; transparent while CK2 is high and CK is low (EN), the second evaluation.
 Slave: transparent while CK is high.} 200 -1640 0 0 0.25 0.25 {}
 C {iopin.sym} 220 -1500 0 0 {name=p1 lab=INP}
 C {iopin.sym} 220 -1470 0 0 {name=p2 lab=INN}
@@ -99,8 +99,8 @@ ff_tran, tt, reads 100-110 uA while evaluating: the switching tail
 lifts VBN by up to 70 mV through its gate capacitance} 1240 -670 0 0 0.18 0.18 {}
 
 T {Clock inverters (VDDD)} 860 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 -320 0 0 {name=IC2N L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -440 0 0 {name=IC2P L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -320 0 0 {name=IC2N L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 980 -440 980 -380 {lab=CK2}
 N 980 -380 980 -320 {lab=CK2}
 N 1020 -410 1020 -380 {lab=CK2B}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l18 lab=VDDD}
 C {lab_pin.sym} 1020 -290 0 1 {name=l19 lab=VSSA}
 N 1020 -380 1140 -380 {lab=CK2B}
 C {lab_wire.sym} 1090 -380 0 0 {name=l20 lab=CK2B}
-C {sky130_fd_pr/pfet3_01v8.sym} 1160 -440 0 0 {name=IC2DP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1160 -320 0 0 {name=IC2DN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 -440 0 0 {name=IC2DP L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 -320 0 0 {name=IC2DN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1140 -440 1140 -380 {lab=CK2B}
 N 1140 -380 1140 -320 {lab=CK2B}
 N 1180 -410 1180 -380 {lab=CK2D}
@@ -121,15 +121,15 @@ N 1180 -380 1240 -380 {lab=CK2D}
 C {lab_pin.sym} 1240 -380 0 1 {name=l21 lab=CK2D}
 C {lab_pin.sym} 1180 -470 0 1 {name=l22 lab=VDDD}
 C {lab_pin.sym} 1180 -290 0 1 {name=l23 lab=VSSA}
-T {XIC2N: drives both load gates
-and the next inverter
-XIC2P: twice the nfet,
-centred trip point} 940 -260 0 0 0.15 0.15 {}
-T {XIC2DN: CK2 in phase for
-the drain switches
+T {XIC2N: twice the first cut's: with the
+drawn wiring CK2D followed CK2 by 0.34 ns
+at ss_cold; now 0.22 ns (extracted)
+XIC2P: twice the nfet, centred trip point} 940 -260 0 0 0.15 0.15 {}
+T {XIC2DN: CK2 in phase for the
+drain switches; as XIC2N
 XIC2DP: twice the nfet} 1120 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1420 -440 0 0 {name=ICP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1420 -320 0 0 {name=ICN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1420 -440 0 0 {name=ICP L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 -320 0 0 {name=ICN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 -440 1400 -380 {lab=CK}
 N 1400 -380 1400 -320 {lab=CK}
 N 1440 -410 1440 -380 {lab=CKB}
@@ -140,8 +140,8 @@ C {lab_pin.sym} 1440 -470 0 1 {name=l25 lab=VDDD}
 C {lab_pin.sym} 1440 -290 0 1 {name=l26 lab=VSSA}
 N 1440 -380 1560 -380 {lab=CKB}
 C {lab_wire.sym} 1510 -380 0 0 {name=l27 lab=CKB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1580 -440 0 0 {name=ICDP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1580 -320 0 0 {name=ICDN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1580 -440 0 0 {name=ICDP L=0.15 W=3.36 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1580 -320 0 0 {name=ICDN L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1560 -440 1560 -380 {lab=CKB}
 N 1560 -380 1560 -320 {lab=CKB}
 N 1600 -410 1600 -380 {lab=CKD}
@@ -150,16 +150,18 @@ N 1600 -380 1660 -380 {lab=CKD}
 C {lab_pin.sym} 1660 -380 0 1 {name=l28 lab=CKD}
 C {lab_pin.sym} 1600 -470 0 1 {name=l29 lab=VDDD}
 C {lab_pin.sym} 1600 -290 0 1 {name=l30 lab=VSSA}
-T {XICN: latch clocks, the same
-delay as the CK2 chain
+T {XICN: latch clocks; twice the first
+cut's: with the drawn wiring CKD followed
+CK by 0.48 ns at ss_cold; now 0.27 ns
+(extracted)
 XICP: twice the nfet} 1360 -260 0 0 0.15 0.15 {}
 T {XICDN: CK in phase for
-the latches
+the latches; as XICN
 XICDP: twice the nfet} 1540 -260 0 0 0.15 0.15 {}
 
 T {Master clock gate (VDDD)} 860 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -100 0 0 {name=ICBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 20 0 0 {name=ICBN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -100 0 0 {name=ICBP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 20 0 0 {name=ICBN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 980 -100 980 -40 {lab=CKD}
 N 980 -40 980 20 {lab=CKD}
 N 1020 -70 1020 -40 {lab=CKDB}
@@ -170,8 +172,8 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l88 lab=VDDD}
 C {lab_pin.sym} 1020 50 0 1 {name=l89 lab=VSSA}
 N 1020 -40 1080 -40 {lab=CKDB}
 C {lab_pin.sym} 1080 -40 0 1 {name=l90 lab=CKDB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1120 -90 0 0 {name=ENP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 -90 0 1 {name=ENP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1120 -90 0 0 {name=ENP1 L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 -90 0 1 {name=ENP2 L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1140 -120 1280 -120 {lab=VDDD}
 C {lab_pin.sym} 1140 -120 0 0 {name=l91 lab=VDDD}
 C {lab_pin.sym} 1100 -90 0 0 {name=l92 lab=CK2}
@@ -181,15 +183,15 @@ N 1280 -60 1280 -40 {lab=ENB}
 N 1140 -40 1200 -40 {lab=ENB}
 N 1200 -40 1280 -40 {lab=ENB}
 N 1200 -40 1200 -10 {lab=ENB}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 20 0 0 {name=ENN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 20 0 0 {name=ENN1 L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 20 0 0 {name=l94 lab=CK2}
 N 1200 50 1200 70 {lab=NX}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 100 0 0 {name=ENN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 100 0 0 {name=ENN2 L=0.15 W=1.68 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 100 0 0 {name=l95 lab=CKDB}
 C {lab_pin.sym} 1200 130 0 1 {name=l96 lab=VSSA}
 N 1280 -40 1400 -40 {lab=ENB}
 C {lab_wire.sym} 1340 -40 0 0 {name=l97 lab=ENB}
-C {sky130_fd_pr/pfet3_01v8.sym} 1420 -100 0 0 {name=IENP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1420 -100 0 0 {name=IENP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1420 20 0 0 {name=IENN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 -100 1400 -40 {lab=ENB}
 N 1400 -40 1400 20 {lab=ENB}
@@ -199,34 +201,75 @@ N 1440 -40 1500 -40 {lab=EN}
 C {lab_pin.sym} 1500 -40 0 1 {name=l98 lab=EN}
 C {lab_pin.sym} 1440 -130 0 1 {name=l99 lab=VDDD}
 C {lab_pin.sym} 1440 50 0 1 {name=l100 lab=VSSA}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 -160 0 0 {name=PCP1 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -160 0 0 {name=l101 lab=CK}
-C {lab_pin.sym} 1660 -190 0 1 {name=l102 lab=VDDD}
-N 1660 -130 1660 -110 {lab=NY1}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 -80 0 0 {name=PCP2 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -80 0 0 {name=l103 lab=CKD}
-N 1660 -50 1660 -30 {lab=NY2}
-C {sky130_fd_pr/pfet3_01v8.sym} 1640 0 0 0 {name=PCP3 L=0.15 W=1.26 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 0 0 0 {name=l104 lab=CK2D}
-N 1660 30 1660 50 {lab=PC}
-N 1660 50 1740 50 {lab=PC}
-N 1740 50 1900 50 {lab=PC}
-N 1900 50 2060 50 {lab=PC}
-C {lab_wire.sym} 1700 50 0 0 {name=l105 lab=PC}
-C {sky130_fd_pr/nfet3_01v8.sym} 1720 80 0 0 {name=PCN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1880 80 0 0 {name=PCN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 80 0 0 {name=PCN3 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 80 0 0 {name=l106 lab=CK}
-C {lab_pin.sym} 1860 80 0 0 {name=l107 lab=CKD}
-C {lab_pin.sym} 2020 80 0 0 {name=l108 lab=CK2D}
-C {lab_pin.sym} 1740 110 0 1 {name=l109 lab=VSSA}
-C {lab_pin.sym} 1900 110 0 1 {name=l110 lab=VSSA}
-C {lab_pin.sym} 2060 110 0 1 {name=l111 lab=VSSA}
-T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; latch-inverter sizes
-XENN1, XENN2, XENP1, XENP2: ENB = NAND(CK2, CKDB); series nfets twice the latch inverter's nfet
-XIENN, XIENP: EN for the master's input gates; clock-inverter sizes
-XPCN1-3, XPCP1-3: PC = NOR(CK, CKD, CK2D): rises only after CKD has closed the slave, and not at 3.5 ns, where CK rises
-before CK2D falls; series pfets three times the nfet} 860 170 0 0 0.15 0.15 {}
+T {Precharge pulse (VDDD)} 1600 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1680 -40 0 0 {name=D1P L=0.35 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1680 80 0 0 {name=D1N L=0.35 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1660 -40 1660 20 {lab=CKD}
+N 1660 20 1660 80 {lab=CKD}
+N 1700 -10 1700 20 {lab=Y1}
+N 1700 20 1700 50 {lab=Y1}
+N 1620 20 1660 20 {lab=CKD}
+C {lab_pin.sym} 1620 20 0 0 {name=l112 lab=CKD}
+C {lab_pin.sym} 1700 -70 0 1 {name=l113 lab=VDDD}
+C {lab_pin.sym} 1700 110 0 1 {name=l114 lab=VSSA}
+N 1700 20 1800 20 {lab=Y1}
+C {lab_wire.sym} 1750 20 0 0 {name=l115 lab=Y1}
+C {sky130_fd_pr/pfet3_01v8.sym} 1820 -40 0 0 {name=D2P L=0.35 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1820 80 0 0 {name=D2N L=0.35 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1800 -40 1800 20 {lab=Y1}
+N 1800 20 1800 80 {lab=Y1}
+N 1840 -10 1840 20 {lab=Z}
+N 1840 20 1840 50 {lab=Z}
+C {lab_pin.sym} 1840 -70 0 1 {name=l116 lab=VDDD}
+C {lab_pin.sym} 1840 110 0 1 {name=l117 lab=VSSA}
+N 1840 20 1900 20 {lab=Z}
+C {lab_pin.sym} 1900 20 0 1 {name=l118 lab=Z}
+C {sky130_fd_pr/pfet3_01v8.sym} 1960 -30 0 0 {name=PGP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2120 -30 0 0 {name=PGP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -30 0 0 {name=PGP3 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1980 -60 2140 -60 {lab=VDDD}
+N 2140 -60 2300 -60 {lab=VDDD}
+C {lab_pin.sym} 1980 -60 0 0 {name=l119 lab=VDDD}
+C {lab_pin.sym} 1940 -30 0 0 {name=l120 lab=CKB}
+C {lab_pin.sym} 2100 -30 0 0 {name=l129 lab=CK2B}
+C {lab_pin.sym} 2260 -30 0 0 {name=l121 lab=Z}
+N 1980 0 1980 20 {lab=PCB}
+N 2140 0 2140 20 {lab=PCB}
+N 2300 0 2300 20 {lab=PCB}
+N 1980 20 2140 20 {lab=PCB}
+N 2140 20 2300 20 {lab=PCB}
+N 2140 20 2140 50 {lab=PCB}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 80 0 0 {name=PGN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 80 0 0 {name=l122 lab=CKB}
+N 2140 110 2140 130 {lab=NP1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 160 0 0 {name=PGN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 160 0 0 {name=l123 lab=CK2B}
+N 2140 190 2140 210 {lab=NP2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2120 240 0 0 {name=PGN3 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 240 0 0 {name=l130 lab=Z}
+C {lab_pin.sym} 2140 270 0 1 {name=l124 lab=VSSA}
+N 2300 20 2400 20 {lab=PCB}
+C {lab_wire.sym} 2350 20 0 0 {name=l125 lab=PCB}
+C {sky130_fd_pr/pfet3_01v8.sym} 2420 -40 0 0 {name=IPCP L=0.15 W=1.68 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2420 80 0 0 {name=IPCN L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2400 -40 2400 20 {lab=PCB}
+N 2400 20 2400 80 {lab=PCB}
+N 2440 -10 2440 20 {lab=PC}
+N 2440 20 2440 50 {lab=PC}
+C {lab_pin.sym} 2440 -70 0 1 {name=l126 lab=VDDD}
+C {lab_pin.sym} 2440 110 0 1 {name=l127 lab=VSSA}
+N 2440 20 2500 20 {lab=PC}
+C {lab_pin.sym} 2500 20 0 1 {name=l128 lab=PC}
+T {PC: high from CK's fall (CKB) until Z, CKD two slow inverters later, has fallen, and only while CK2 is low
+(CK2B): M and MB are cleared in the low phase of CK2 that follows CK's fall, however late CK comes against CK2,
+and never between CK2's fall and CK's rise
+XD1N, XD1P, XD2N, XD2P: L 0.35: Z falls 0.38-0.75 ns after CK (extracted), well before CK2 falls at 3.5 ns with CK 0.6 ns late
+XPGN1-3, XPGP1-3: PCB = NAND(CKB, CK2B, Z); CKB, the last to rise, next to PCB
+XIPCN, XIPCP: PC, driving both precharge gates and the wire: a full-swing pulse at every corner} 1600 320 0 0 0.15 0.15 {}
+T {XICBN, XICBP: CKDB is CK after three inverters, so EN cannot rise at 1.5 ns before CK2 has fallen; twice the latch inverter, for the NAND's W 1.68
+XENN1, XENN2, XENP1, XENP2: ENB = NAND(CK2, CKDB); W 1.68: ENB's drawn wiring and gates made its edges 0.5 ns long at ss_cold,
+and the master stayed open 0.5 ns after CK2 fell
+XIENN, XIENP: EN for the master's input gates; clock-inverter sizes} 860 170 0 0 0.15 0.15 {}
 
 T {Master latch (VDDD): EN, PC} 1900 -1560 0 0 0.3 0.3 {}
 T {Slave latch and outputs (VDDD)} 2440 -1560 0 0 0.3 0.3 {}
@@ -237,8 +280,8 @@ T {XFSN1, XFSP1: slave feedback gate,
 on while CK is low; minimum size} 2460 -1490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 -1300 0 0 {name=l31 lab=MBX}
 N 1960 -1300 2010 -1300 {lab=MBX}
-C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1380 1 0 {name=FMP2 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1380 1 0 {name=FMP2 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 -1220 3 0 {name=FMN2 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 -1400 0 1 {name=l32 lab=CKB}
 C {lab_pin.sym} 2040 -1200 0 1 {name=l33 lab=CKD}
 N 2010 -1360 2010 -1300 {lab=MBX}
@@ -248,8 +291,8 @@ N 2070 -1300 2070 -1240 {lab=MB}
 N 2070 -1300 2200 -1300 {lab=MB}
 N 2200 -1300 2260 -1300 {lab=MB}
 N 2200 -1300 2200 -1000 {lab=MB}
-C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1360 0 0 {name=IMBP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 -1240 0 0 {name=IMBN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1360 0 0 {name=IMBP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 -1240 0 0 {name=IMBN L=0.15 W=1.26 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2260 -1360 2260 -1300 {lab=MB}
 N 2260 -1300 2260 -1240 {lab=MB}
 N 2300 -1330 2300 -1300 {lab=MX}
@@ -416,8 +459,8 @@ output, equal load on the slave} 2870 -500 0 0 0.15 0.15 {}
 
 C {lab_pin.sym} 1960 -280 0 0 {name=l72 lab=MX}
 N 1960 -280 2010 -280 {lab=MX}
-C {sky130_fd_pr/pfet3_01v8.sym} 2040 -360 1 0 {name=FMP1 L=0.15 W=0.42 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -360 1 0 {name=FMP1 L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 -200 3 0 {name=FMN1 L=0.15 W=0.84 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 -380 0 1 {name=l73 lab=CKB}
 C {lab_pin.sym} 2040 -180 0 1 {name=l74 lab=CKD}
 N 2010 -340 2010 -280 {lab=MX}
@@ -426,8 +469,8 @@ N 2070 -340 2070 -280 {lab=M}
 N 2070 -280 2070 -220 {lab=M}
 N 2070 -280 2200 -280 {lab=M}
 N 2200 -280 2260 -280 {lab=M}
-C {sky130_fd_pr/pfet3_01v8.sym} 2280 -340 0 0 {name=IMAP L=0.15 W=0.84 nf=1 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=0.42 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -340 0 0 {name=IMAP L=0.15 W=1.68 nf=2 body=VDDD ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 -220 0 0 {name=IMAN L=0.15 W=1.26 nf=1 body=VSSA ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2260 -340 2260 -280 {lab=M}
 N 2260 -280 2260 -220 {lab=M}
 N 2300 -310 2300 -280 {lab=MBX}
@@ -447,8 +490,10 @@ N 2530 -280 2530 -220 {lab=SBX}
 N 2590 -340 2590 -280 {lab=SB}
 N 2590 -280 2590 -220 {lab=SB}
 N 2590 -280 2620 -280 {lab=SB}
-T {XFMN1, XFMP1: master feedback gate,
-on while CK is high; minimum size
-XIMAN, XIMAP: master inverter,
-minimum nfet, pfet twice} 1940 -150 0 0 0.15 0.15 {}
+T {XFMN1, XFMP1: master feedback gate, on while CK is high; W 0.84;
+lvt nfet: at ss_cold the loop regenerates from M and MB near 0.8 V,
+where a regular nfet passes little
+XIMAN: master inverter, lvt W 1.26 for the same reason (gm over
+M's drawn 7 fF): with both, X at ss_cold 70 -> 12 mV (extracted)
+XIMAP: its pfet, W 1.68} 1940 -170 0 0 0.15 0.15 {}
 T {XFSN2, XFSP2: as XFSN1, XFSP1} 2460 -150 0 0 0.15 0.15 {}
