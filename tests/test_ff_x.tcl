@@ -13,6 +13,10 @@ test ffx-1 {X is the last error-free step from the top, in either order of the l
     set b [join [list [line 0.002 21] [line 0.01 0] [line 0.1 0] [line 0.005 3] [line 0.05 0]] \n]
     list [lrange [ffx::pick [ffx::parse $a tt]] 0 1] [lrange [ffx::pick [ffx::parse $b tt]] 0 1]
 } -result {{0.01 0} {0.01 0}}
+test ffx-1b {a line with more swept parameters than amp and cx reads the same} -body {
+    set rows [ffx::parse "ff_tran tt amp=0.05 cx=1.0 ckskew=0.0: errors=0, ff_uw=180\nff_tran tt amp=0.1 cx=1.0 ckskew=0.0: errors=0, ff_uw=177" tt]
+    lrange [ffx::pick $rows] 0 2
+} -result {0.05 1 0.000177}
 test ffx-2 {an error above an error-free step ends the run: X is the step above the first error} -body {
     lindex [ffx::pick [ffx::parse [join [list [line 0.1 0] [line 0.05 2] [line 0.01 0]] \n] tt]] 0
 } -result 0.1

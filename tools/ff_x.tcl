@@ -17,7 +17,7 @@ proc ffx::parse {text corner} {
     set rows {}
     foreach line [split $text \n] {
         if {![regexp "^ff_tran $corner (.*)\$" $line -> rest]} continue
-        if {![regexp {^amp=(\S+?)(?: cx=\S+?)?:\s*(.*)$} $rest -> amp figs]} { error "ff_x: garbled line '$line'" }
+        if {![regexp {^amp=([^\s:]+)((?: \w+=[^\s:]+)*):\s*(.*)$} $rest -> amp - figs]} { error "ff_x: garbled line '$line'" }
         set d [dict create amp $amp]
         foreach kv [split $figs ,] {
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $kv -> k v]} { error "ff_x: garbled figure '$kv' in '$line'" }
