@@ -236,3 +236,55 @@ doc/results/; "signoff run" is the run of both configurations in signoff/.
        lowered (L7, M2); the tester's k chosen per case as the least Ipp that keeps the zeros'
        margin (k = 2 at every case here).
      - BUDGET_L10
+
+Review of the flip-flop's master timing (M1 to M3)
+--------------------------------------------------
+
+The L7 fix changed the flip-flop's timing (master transparent over the second evaluation window
+only, precharged low before it), so a reader with no part in it worked cases through the changed
+cell from the specification, the plan and the cell alone, with scratch decks on its schematic
+netlist at the three corners (added capacitors standing in for the layout; no noise). Cases
+that held: 0 errors at 100 mV with +2/+1, +5/+3 and +10/+5 fF on OP/ON and M/MB; PRBS7 over 127
+bits at 10 mV; data 0.3 to 0.6 ns off its place; CK early by up to 0.5 ns; no DC path and no
+front-end current while CK2 is low; the planted fault ck2_inverted caught by the tail-charge row
+alone (ff_tran 410 to 487 %, rx_prbs at ss_cold 933 %, 0 errors); power-up from a 20 ns and a
+1 us ramp; input offset from three mismatch seeds at ss_cold no worse than the first cut's. Not
+worked: noise, supply bounce, the crossings, mismatch beyond three seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 25 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - loses the data with a divided CK
+     - PC = NOR(CK, CKD, CK2D) precharged the master after EN closed and before a late CK
+       rose: errors from CK 160-180 ps late at ff_hot, 200-250 ps at tt, 300-400 ps at
+       ss_cold; a CK divided from CK2 by a kit flip-flop lags by 245 to 559 ps and gave 19 to
+       22 errors of 41 at every corner (the first cut: 0); a CK2 duty cycle of 40 % the same.
+     - PC is a pulse from CK's fall (CKB), ended by CKD two L 0.35 inverters later and allowed
+       only while CK2 is low (CK2B), so it never waits for CK's rise.
+     - Own row ff_decision_ck_late (signoff/decision_ff.toml: CK 0.6 ns late, 100 mV, every
+       corner, extracted): 21 errors at ss_cold and ff_hot on the cell before the fix, 0 at all
+       three after; also 0 at -0.3, 0.245, 0.4 and 0.559 ns.
+   * - M2
+     - costs margin
+     - At ss_cold the master reached only 21 to 47 % of OP-ON by 3.45 ns after the precharge,
+       and its minimum inverters regenerated slowly: X was a clock-to-Q limit on a cliff
+       (errors at 8 mV with +3/+2 fF, at 25 mV with +5/+3 fF); extracted, X was 100 mV at
+       ss_cold.
+     - The master's feedback nfets lvt W 0.84, its inverter nfets lvt W 1.26 with pfets 1.68;
+       the clock inverters 1.68 / 3.36 so that CKD follows CK by 0.27 ns at ss_cold extracted
+       (0.48 before); the clocks relaid as mirrored drops.
+     - FF_X_M2
+   * - M3
+     - no fault
+     - EN and PC overlapped by 44 to 84 ps at 2.5 ns, pulling OP/ON down while the loads were
+       on.
+     - Gone with M1's pulse, which ends well before CK2 rises at nominal timing; with CK 0.6 ns
+       late at ss_cold, CK2B cuts the pulse 0.17 ns into EN.
+     - ff_decision_ck_late; ff_decision.
