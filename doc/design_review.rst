@@ -59,17 +59,20 @@ post-amplifier run in doc/results/postamp_ac.txt.
        to 19.1 dB, 1.9 to 2.1 GHz. The first cut missed gm/Id at ss_cold (18.9) with postamp1's
        tail in triode, because the plan's TIA trip point leaves too little headroom; see
        doc/failures.md for the attempts and the fix. Itail x RL misses its 0.4 V at tt and
-       ff_hot, and postamp1's tail is in triode at one crossing corner (signoff/pending:
-       review:R4:itail_rl, review:R4:crossing).
+       ff_hot (signoff/pending: review:R4:itail_rl). postamp1's tail, once in triode at ss, res
+       low, -40 C, is saturated there since a 16-unit VBNL diode and a 160-unit tail (make
+       crossings: Vds 0.074 V, Vdsat 0.054 V); the post-amplifier is now band-limited (L8):
+       make postamp_ac 18.5 to 19.1 dB, 503 to 799 MHz.
    * - R5
      - blocks trim_range
      - At ss_cold an Iu 25 % low gave a range under 20 uA, and the test-amplitude row capped Iu
        from above: the real window was 1.72 : 1.
      - Test leg of 16 units; Iu held within 0.70 to 1.16 uA.
      - trim_range and prbs_test_amplitude rows at all corners (signoff run); Iu printed by
-       bias_start: 0.935, 0.886 and 1.016 uA at tt, ss_cold and ff_hot. make crossings (outside
-       CI): Iu 1.21 uA at ss, res low, -40 C and 0.69 uA at ff, res high, 125 C, 1.62 V, outside
-       the window; still open in signoff/pending (review:R5:iu_crossing).
+       bias_start: 0.850, 0.731 and 1.042 uA at tt, ss_cold and ff_hot. The crossings missed the
+       window (1.21 uA at ss, res low, -40 C; 0.69 uA at ff, res high, 125 C, 1.62 V) until the
+       bias cell took an lvt share, a wider RC, a larger PTAT share and an L 2 mirror (four
+       attempts in doc/failures.md): make crossings 0.703 to 1.043 uA at all five.
    * - R6
      - can block bias_startup and hide it
      - The PTAT and CTAT loops behind Iu had no start-up, and a check against .op values can
@@ -122,8 +125,10 @@ post-amplifier run in doc/results/postamp_ac.txt.
        most 5 %, every corner. The flip-flop's clocked front end has its own supply pin, so
        the figure reads the tail and not the latches.
      - signoff run: clock_current_control met at all corners. The planted fault ck2_inverted
-       (tests/faults/ck2_inverted.patch) on a patched copy at tt gave 0 errors, 2.17 mW and
-       tail_ratio_pct 2458: only this row fails.
+       (tests/faults/ck2_inverted.patch, the two clock nets swapped at the switches in both the
+       schematic and the layout, so the patched copy stays LVS-clean) on a patched copy at tt,
+       extracted flip-flop: 0 errors, 2.51 mW and tail_ratio_pct 638; only this row fails, in
+       every signoff run.
    * - S4
      - miscounts errors
      - PRBS7 holds one run of six zeros; flipping the 1 before it makes seven zeros, which the
@@ -202,7 +207,10 @@ doc/results/; "signoff run" is the run of both configurations in signoff/.
        resistor at postamp2's output common mode, with its band-limit capacitor and the wire;
        rx_prbs carries the chain with the extracted flip-flop (layout key in
        signoff/wigdec.toml).
-     - FF_EXTRACTED_L6
+     - signoff run signoff/decision_ff.toml: SIGNOFF PASS (DRC 0 in the kit's KLayout deck and
+       Magic's rules, LVS match, wiring 220.5 fF, 2210 um2); ff_decision 0 errors of 40 at
+       100 mV at tt, ss_cold and ff_hot on the extracted cell; signoff run
+       signoff/wigdec.toml: rx_prbs with the extracted flip-flop 0 errors of 127 at all three.
    * - L7
      - blocks the drawn-core row
      - ss_cold, 100 mV pp: 12 errors of 40 once +2 fF sat on OP/ON and +1 fF on M/MB, because
@@ -211,7 +219,10 @@ doc/results/; "signoff run" is the run of both configurations in signoff/.
        and precharged low before it, with lvt input gates; the review of that change (M1 to
        M3 below) moved the precharge to a one-shot from CK's falling edge and widened the
        master's inverters.
-     - FF_EXTRACTED_L7
+     - ff_tran prints v(OP,ON) and v(M,MB) at 1.7 and 3.45 ns of the frame. Extracted: 0
+       errors at 100 mV at every corner; X (make ff_x) 8 / 12 / 8 mV at tt / ss_cold /
+       ff_hot, 18 mV at ss_cold with +2/+1 fF more; schematic 4 / 5.5 / 5.5 mV. rx_prbs with
+       the extracted flip-flop: clock_current_control 1.68 / 0.65 / 2.19 %.
    * - L8
      - costs sensitivity
      - The noise at the decision, postamp2's output noise over its whole band, is 2 to 2.9
@@ -235,7 +246,12 @@ doc/results/; "signoff run" is the run of both configurations in signoff/.
        0.69 to 1.27 over the crossings); sigma lowered by the band limit; the flip-flop's X
        lowered (L7, M2); the tester's k chosen per case as the least Ipp that keeps the zeros'
        margin (k = 2 at every case here).
-     - BUDGET_L10
+     - make budget (chain terms on the schematic netlists, X of the extracted flip-flop): Ipp
+       6.42 / 5.67 / 7.87 uA at tt / ss_cold / ff_hot, 7.83 and 5.37 uA at the two crossings,
+       k = 2 at each; worst 7.87 uA (ff_hot), under the 12 uA limit and the 8 uA stretch, with
+       zeros' margins of 0.14 to 0.51 uA. A budget by terms, not the model's figure: sigma is
+       from .noise of one static state and X has no noise or mismatch; the sensitivity rows
+       stay open until the model measures them (signoff/pending).
 
 Review of the flip-flop's master timing (M1 to M3)
 --------------------------------------------------
@@ -280,7 +296,8 @@ worked: noise, supply bounce, the crossings, mismatch beyond three seeds.
      - The master's feedback nfets lvt W 0.84, its inverter nfets lvt W 1.26 with pfets 1.68;
        the clock inverters 1.68 / 3.36 so that CKD follows CK by 0.27 ns at ss_cold extracted
        (0.48 before); the clocks relaid as mirrored drops.
-     - FF_X_M2
+     - make ff_x: X extracted 8 / 12 / 8 mV at tt / ss_cold / ff_hot (25 / 100 / 25 mV
+       before), schematic 4 / 5.5 / 5.5 mV; ff_decision 0 errors at every corner extracted.
    * - M3
      - no fault
      - EN and PC overlapped by 44 to 84 ps at 2.5 ns, pulling OP/ON down while the loads were

@@ -63,8 +63,8 @@ line says otherwise.
   resistors low at -40 C and 0.69 uA at ff with resistors high at 125 C and 1.62 V, against
   0.70 to 1.16 uA (make crossings, doc/results/crossings.txt). Cause: both of Iu's parts, Vgs/RC
   and the constant-gm copy, fall as the resistors rise, and the lock's corners pair ss with
-  resistors high and ff with resistors low, where the two effects cancel. No fix yet; listed in
-  signoff/pending (review:R5:iu_crossing).
+  resistors high and ff with resistors low, where the two effects cancel. [Later: mended in the
+  bias cell, section "Chain cells, crossings and the CTAT loop" below.]
 
 ## Benches and measurements
 
