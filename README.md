@@ -23,56 +23,122 @@ biases everything. Test-mode logic is synthesisable SystemVerilog.
 
 ## Results
 
-Figures from one `signoff run signoff/wigdec.toml` of this tree, all on the **schematic**
-netlists of the cells (transistors of the kit; no layout is drawn or extracted yet), read from
-build/signoff/wigdec/spec/values.csv. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low).
+Figures from `signoff run signoff/wigdec.toml` and `signoff run signoff/decision_ff.toml` of this
+tree (2026-12-25), read from build/signoff/NAME/spec/values.csv. The view column says what was
+simulated: **schematic** (the leaf cells' xschem netlists with junction areas and rx_top's
+estimated wire loads), **extracted** (the drawn flip-flop, Magic's C-only extraction of
+layout/decision_ff.tcl; every other cell on its schematic), or **model** (not built yet).
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
+125 C, res and cap low).
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| tia_transimpedance | >= 66 dBOhm | 70.63 | 71.50 | 69.21 | tia_ac |
-| tia_bandwidth | >= 170 MHz | 479.7 | 486.9 | 351.2 | tia_ac |
-| tia_phase_margin | >= 50 deg | 86.1 | 81.9 | 93.7 | tia_loop |
-| input_noise | <= 0.5 uA rms | 0.088 | 0.077 | 0.110 | rx_noise |
-| offset_residual (20 mismatch samples, tt) | <= 1.5 uA | worst 0.935 | | | rx_trim |
-| offset_before_trim (stretch, no limit) | | -6.65 to 5.44 | | | rx_trim |
-| trim_range | >= 20 uA | 29.06 | 27.49 | 31.63 | rx_trim |
-| prbs_typical (127 PRBS7 bits) | 0 errors | 0 | | | rx_prbs |
-| prbs_every_corner (schematic flip-flop) | 0 errors | 0 | 0 | 0 | rx_prbs |
-| prbs_bits_checked | >= 127 | 127 | 127 | 127 | rx_prbs |
-| prbs_test_amplitude | <= 20 uA pp | 16.96 | 14.97 | 18.67 | rx_prbs |
-| supply_power | <= 8 mW | 2.27 | | | rx_prbs |
-| bias_startup | started | 1 | 1 | 1 | bias_start |
-| clock_current_control (project row) | <= 5 % | 0.45 | 0.56 | 0.38 | rx_prbs |
+| row | limit | tt | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|
+| tia_transimpedance | >= 66 dBOhm | 70.63 | 71.50 | 69.21 | schematic | tia_ac |
+| tia_bandwidth | >= 170 MHz | 483.6 | 491.9 | 351.1 | schematic | tia_ac |
+| tia_phase_margin | >= 50 deg | 85.9 | 81.7 | 93.7 | schematic | tia_loop |
+| input_noise | <= 0.5 uA rms | 0.087 | 0.076 | 0.111 | schematic | rx_noise |
+| offset_residual, worst of 20 mismatch samples | <= 1.5 uA | 0.864 | 0.648 | 0.969 | schematic | rx_trim |
+| offset_before_trim (stretch, no limit), 20 samples | | -4.14 to 5.89 | -3.70 to 5.55 | -4.92 to 7.28 | schematic | rx_trim |
+| trim_range | >= 20 uA | 26.44 | 22.68 | 32.45 | schematic | rx_trim |
+| prbs_typical (127 PRBS7 bits) | 0 errors | 0 | | | extracted flip-flop | rx_prbs |
+| prbs_every_corner | 0 errors | 0 | 0 | 0 | extracted flip-flop | rx_prbs |
+| prbs_bits_checked | >= 127 | 127 | 127 | 127 | extracted flip-flop | rx_prbs |
+| prbs_test_amplitude | <= 20 uA pp | 15.66 | 12.57 | 19.07 | extracted flip-flop | rx_prbs |
+| supply_power | <= 8 mW | 2.51 | | | extracted flip-flop | rx_prbs |
+| bias_startup | started | 1 | 1 | 1 | schematic | bias_start |
+| clock_current_control (project row) | <= 5 % | 1.68 | 0.65 | 2.19 | extracted flip-flop | rx_prbs |
+| ctat_loop_phase_margin (project row) | >= 45 deg | 77.9 | 80.4 | 74.8 | schematic | bias_loop |
+| sensitivity, sensitivity_stretch | <= 12 (8) uA pp | | | | model | not built |
+| model_bandwidth_agreement | <= 10 % | | | | model | not built |
+| logic_bench, logic_single_flip, logic_reset, flow_* | | | | | | not built |
 
 clock_current_control is the project's own row: the charge of the flip-flop's clocked front end
 within +-0.25 ns of the data crossings over its charge in the evaluation windows. The planted
-fault ck2_inverted (one CK2 inversion too many) leaves every other row met and fails this one.
+fault ck2_inverted (the two CK2 nets swapped at the front end's switches, in the schematic and
+the layout alike) leaves every other row met and fails this one (tail_ratio_pct 638 % at tt).
+ctat_loop_phase_margin shows the bias cell's CTAT core (a Vgs/R loop closed by a follower)
+stable. prbs_test_amplitude is read at the test leg's own supply pin, an upper bound on its
+current into IN; dac_dc reads the current into IN itself (13.4 to 16.1 uA over the corners and
+crossings, doc/results/crossings.txt).
 
-Not built yet, and so not measured: the real-number model and tester (sensitivity,
-model_bandwidth_agreement), the checker and error counter (logic_bench, logic_single_flip,
-logic_reset), the flow of the test logic (flow_*), the drawn flip-flop, three of the four planted
-faults and the datasheet. signoff/pending lists each with its reason, and the project's own open
-findings (post-amplifier swing budget, Iu and postamp1's tail at crossing corners); doc/design_review.rst has the
-review's table and doc/failures.md the design failures met.
+### The drawn decision flip-flop
 
-Recorded make targets: `make postamp_ac` (post-amplifier gain, bandwidth, gm/Id and tail headroom
-per stage, doc/results/postamp_ac.txt) and `make crossings` (each block's shortest bench at
-crossing corners outside the lock, doc/results/crossings.txt); both on the schematic.
+layout/decision_ff.tcl draws the cell with the kit's device generators in Magic (`make layout`;
+the GDS stays in build/). Its own configuration, signoff/decision_ff.toml, feeds it alone as
+postamp2 does (postamp2's kit load resistor at its output common mode, its band-limit
+capacitor, the wire, kit clock buffers) and ends **SIGNOFF PASS**:
+
+| check or row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC (kit KLayout deck and Magic's rules) | 0 errors | 0 | | |
+| LVS (Magic and Netgen) | match | match | | |
+| wiring capacitance (C only) and area | | 220.5 fF, 2210 um2 | | |
+| ff_decision, 100 mV pp, extracted | 0 errors of 40 | 0 | 0 | 0 |
+| ff_decision_ck_late (project row: CK 0.6 ns late), extracted | 0 errors | 0 | 0 | 0 |
+| decision voltage X, extracted (make ff_x) | | 8 mV | 12 mV | 8 mV |
+| decision voltage X, schematic (make ff_x) | | 4 mV | 5.5 mV | 5.5 mV |
+| mean power W at 100 mV, extracted | | 406 uW | 288 uW | 630 uW |
+| index 20 log10(VDD/X) F/W, F = 250 MHz, extracted | | 2.9e13 | 3.7e13 | 1.9e13 dB Hz/W |
+
+X has no noise and no mismatch in it (the input pair's offset is trimmed with the rest). The
+planted layout fault pair_gates_uncrossed (the input pair's gates run straight instead of
+crossing) fails LVS and nothing else.
+
+![decision flip-flop schematic](doc/img/decision_ff_sch.png)
+![decision flip-flop layout](doc/img/decision_ff_layout.png)
+
+What changed with extraction: rx_prbs on the whole receiver with the final cell, schematic
+flip-flop (`signoff sim signoff/wigdec.toml rx_prbs --corner C --schematic`) against the
+extracted one (`signoff run signoff/wigdec.toml`); every other cell is on its schematic in both.
+Errors stay at 0; the tail charge near the crossings and the power rise with the layout's clock
+wiring, and the crossings stay centred in CK2's low phase.
+
+| figure | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext |
+|---|---|---|---|
+| errors of 127 | 0 / 0 | 0 / 0 | 0 / 0 |
+| tail_ratio_pct (clock_current_control) | 0.50 / 1.68 | 0.81 / 0.65 | 0.41 / 2.19 |
+| xoff_ns (mean crossing offset from CK2's low-phase centre) | 0.003 / -0.004 | -0.000 / -0.006 | 0.006 / 0.006 |
+| power_mw (all supplies) | 2.33 / 2.51 | 0.97 / 1.11 | 4.11 / 4.33 |
+
+### Sensitivity budget (by terms, not yet the model)
+
+`make budget` (doc/results/budget.txt) sums threshold + placement + 6 sigma + ISI + X/2 per case
+from dac_dc, rx_noise, rx_isi (schematic) and the extracted flip-flop's X: 6.42 / 5.67 /
+7.87 uA pp at tt / ss_cold / ff_hot and 7.83 / 5.37 uA at the ss res-low and ff res-high
+crossings, with the tester lowering the code by k = 2 steps after centring. The sensitivity rows
+themselves wait for the real-number model and tester (signoff/pending).
+
+### Open
+
+signoff/pending lists every row, part and fault not built yet, each with its reason: the
+real-number model and tester, the checker and error counter, the flow of the test logic, the
+planted circuit fault that moves a model figure and the logic fault, the datasheet; and the
+project's own open finding on the post-amplifier's swing budget (review:R4:itail_rl).
+doc/design_review.rst has the reviews' tables (R, S, L and M findings) and doc/failures.md the
+design failures met, with their attempts.
+
+Recorded make targets (not part of CI, results in doc/results/): `make postamp_ac`
+(post-amplifier gain, bandwidth, gm/Id and tail headroom per stage), `make crossings` (each
+block's shortest bench, the flip-flop alone among them, at five crossing corners outside the
+lock), `make ff_x` (the flip-flop's X, W and index, extracted and schematic), `make budget`;
+`make sch_png` and `make layout_png` draw the two pictures above.
 
 ## Commands
 
-    make          netlists of the cells (xschem) and the test logic (Icarus)
+    make          netlists of the cells (xschem), the test logic (Icarus) and the flip-flop's
+                  layout (Magic, build/gds/decision_ff.gds)
     make sim      the whole receiver on transistors at tt: trim, latency pre-run, 40-bit
                   preamble and 127 PRBS7 bits; prints the code, L, errors, tail ratio and power
     make test     the Tcl measurement and logic tests, then signoff run on each configuration
                   in signoff/ (the test command; .ci/run calls it)
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45, xschem,
-Icarus Verilog, tclsh 8.6 with tcltest and the sky130A kit under $PDK_ROOT. signoff judges the
-rows against the locked limits (signoff/wigdec.limits.toml); its last line is the verdict, and
-only SIGNOFF PASS is signed off. This tree ends SIGNOFF OPEN: all that fails is on
-signoff/pending.
+Magic, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcltest and the sky130A kit under
+$PDK_ROOT. signoff judges the rows against the locked limits (signoff/wigdec.limits.toml and
+signoff/decision_ff.limits.toml), runs DRC, LVS and extraction of the drawn flip-flop, and plants
+the faults; its last line is the verdict, and only SIGNOFF PASS is signed off. In this tree
+signoff/decision_ff.toml ends SIGNOFF PASS and signoff/wigdec.toml SIGNOFF OPEN: all that fails
+there is on signoff/pending.
 
 ## Ports (spice/rx_top.spice)
 
@@ -84,11 +150,13 @@ switching and the test current can each be read at their own pin.
 
 ## Layout of the tree
 
-- xschem/src/BLOCK.cir: the hand-written device lists of the leaf cells, with the reason for
-  each size beside the device; xschem/BLOCK.sch is generated from them by tools/cir2sch.tcl
-  (`make sch`), and build/netlist/BLOCK.spice by xschem.
-- spice/rx_top.spice: the receiver, with estimated wire loads.
+- xschem/BLOCK.sch: the seven leaf cells, each drawn as a circuit in xschem and its own source,
+  with the reason for each size beside the device; build/netlist/BLOCK.spice is xschem's netlist.
+- layout/decision_ff.tcl: the flip-flop's layout, a Magic script with the kit's generators.
+- spice/rx_top.spice: the receiver, with estimated wire loads between the blocks.
 - benches/: plain ngspice decks, and rx_prbs.tcl (the whole-circuit bench).
-- rtl/: test-mode logic. tools/: measurements (meas.tcl, post.tcl) and generators.
+- rtl/: test-mode logic. tools/: measurements (meas.tcl, post.tcl, budget.tcl, ff_x.tcl), the
+  crossing runner, the loop-break netlist writer and the layout picture.
 - tests/: tcltest cases (tests/cases: own inputs), planted faults (tests/faults).
-- signoff/: the configuration, the locked limits and the pending list.
+- signoff/: the two configurations, the locked limits and the pending list.
+- doc/: design review, failure notes, recorded results (doc/results) and pictures (doc/img).
