@@ -1,13 +1,11 @@
 postamp_ac: post-amplifier gain and bandwidth, each stage loaded by its real next stage
-* Input common mode from the TIA itself: the main TIA (OUTM -> INN) and its replica (OUTR -> INP),
-* each with the 0.5 pF photodiode model, self-biased at their trip point. The AC stimulus is a
-* photocurrent into the main TIA's input; every gain below is a ratio of node voltages, so the
-* TIA's own response drops out of it. postamp1 drives postamp2, postamp2 drives decision_ff with
-* CK2 and CK held high (its tail on: the input pair's gate load while it evaluates).
-* VBN from the bias cell, as in the receiver. The .op before the .ac reads the common modes and,
-* per stage, the input device's gm/Id (budget: at most 15 at every corner, R4), the tail current
-* and the tail's Vds against its Vdsat. The device figures read kit device names, so this bench
-* runs with signoff sim --schematic (make postamp_ac).
+*----------------------------------------------------------------------------------------------
+* postamp_ac.sp: post-amplifier gain and bandwidth per stage
+*----------------------------------------------------------------------------------------------
+* Driven from the two TIAs at their trip point; each gain is a ratio of node voltages, so the
+* TIA's response drops out. postamp2 drives decision_ff held evaluating (its heaviest load).
+* The .op reads per stage gm/Id (at most 15, R4), the tail current and its Vds against Vdsat;
+* those read kit device names, so the bench runs with signoff sim --schematic (make postamp_ac).
 VDD vdda 0 {vdd}
 XB vbn vbnl vbp vbd vdda 0 bias
 IPD 0 inm dc 0 ac 1u

@@ -1,4 +1,7 @@
 rx_trim: input offset before and after trim, over the 32 codes of the trim DAC (one mismatch sample a run)
+*----------------------------------------------------------------------------------------------
+* rx_trim.sp: input offset before and after trim, 32 codes
+*----------------------------------------------------------------------------------------------
 * The receiver in a static state (benches/rx_static.inc) with the test leg off (TEN = 0). For each code, two operating points: no photocurrent, and 0.5 uA into IN (the ruler). Codes change by alter on the code
 * sources, with no re-parse, so the sample's mismatch stays. benches/rx_trim_post.tcl turns the
 * printed rows into the figures with meas::trim_figures.

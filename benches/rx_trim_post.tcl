@@ -1,4 +1,7 @@
-# rx_trim's figures from the rows that benches/rx_trim.sp printed in $SIGNOFF_DIR/run.log.
+#----------------------------------------------------------------------------------------------
+# rx_trim_post.tcl: rx_trim's figures from its printed rows
+#----------------------------------------------------------------------------------------------
+# Reads the rows that benches/rx_trim.sp printed in $SIGNOFF_DIR/run.log.
 set root [pwd]
 source [file join $root tools meas.tcl]
 if {![info exists env(SIGNOFF_DIR)]} { puts stderr "rx_trim_post: SIGNOFF_DIR is not set"; exit 1 }

@@ -1,4 +1,7 @@
 tia_ac: transimpedance and -3 dB bandwidth of the main TIA in the receiver
+*----------------------------------------------------------------------------------------------
+* tia_ac.sp: transimpedance and bandwidth of the main TIA
+*----------------------------------------------------------------------------------------------
 * The receiver (benches/rx_static.inc: spice/rx_top.spice, so the main TIA is loaded by postamp1
 * and the replica side, with the trim DAC and test leg on IN), driven by the photodiode model.
 * Prints zt_dbohm, 20 log10 |v(OUTM) / i(IPD)| at 1 kHz in dBOhm; tools/post.tcl prints bw_mhz,

@@ -1,4 +1,7 @@
-# Tests of tools/meas.tcl: known answers tight enough to catch a factor of 2 or a swapped edge or
+#----------------------------------------------------------------------------------------------
+# test_meas.tcl: tests of the bench measurements in meas.tcl
+#----------------------------------------------------------------------------------------------
+# Known answers tight enough to catch a factor of 2 or a swapped edge or
 # sign, unequal values in both orders wherever a worst or best is picked, and missing or garbled
 # input, which must fail.
 package require tcltest 2.5

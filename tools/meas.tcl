@@ -1,5 +1,6 @@
-# meas.tcl: the measurements that Wigdec's benches make on ngspice's output.
-#
+#----------------------------------------------------------------------------------------------
+# meas.tcl: measurements on ngspice's output for the benches
+#----------------------------------------------------------------------------------------------
 # Product code with its own tests (tests/test_meas.tcl). Every procedure raises an error on a
 # missing, short or garbled input, or where the answer does not exist (no crossing, no lock,
 # a window outside the record): a measurement that can't be made is never a zero or a pass.
