@@ -11,6 +11,7 @@ rx_noise: input-referred noise to 200 MHz, and noise at the decision referred to
 * 3. .ac at 1 kHz: zt_kohm = |v(P2P) - v(P2N)| / i(IPD), the DC transimpedance from IN to
 *    postamp2's differential output (the flip-flop's input).
 * sigma_ua = vn_dec / zt: the noise at the decision referred to IN, in uA rms.
+* Writes the input noise density of analysis 1 to rx_noise_spectrum.txt (frequency, A^2/Hz).
 * ngspice has no periodic noise analysis and its devices are silent in transient: these are the
 * small-signal noise of one static state, an estimate for a clocked circuit.
 * The poly resistors must make noise: the main TIA's RF sits across the input, so its share of
@@ -23,6 +24,8 @@ set sqrnoise
 * ngspice keeps a vector only in the plot where it was made: results that cross an analysis are
 * carried in shell variables.
 noise v(x1.p2p,x1.p2n) ipd dec 20 1k 200meg 1
+* the input noise spectrum (A^2/Hz, with sqrnoise) for the datasheet's plot
+wrdata rx_noise_spectrum.txt noise1.inoise_spectrum
 let irn2 = inoise_total
 let rf2 = inoise_total_r.x1.xtia.xrf.rbody_thermal + inoise_total_r.x1.xtia.xrf.rhead_thermal
 let rb = @r.x1.xtia.xrf.rbody[p]/@r.x1.xtia.xrf.rbody[i]^2

@@ -352,3 +352,14 @@ source against CK2's (benches/ff_tran.sp); a CK divided from CK2 lags it by 0.25
   nets at the switches in both views (in the layout, the drop down the axis starts on CK2B and
   the mirrored pair on CK2D); build "make -B netlists layout". On a patched copy: LVS match,
   rx_prbs at tt 0 errors of 127, 2.51 mW, tail_ratio_pct 637.9.
+
+## Datasheet runs and plots
+
+Figures from `make datasheet_data` (doc/results/datasheet.txt) and the plots of `make plots`
+(tools/plots.py).
+
+- **Corner colours merged in the PNG8 plots.** Median-cut reduction to 32 colours drew tt's blue
+  in ss_cold's teal in the first ds_noise.png and in the error-ratio plot of the made-up file, so
+  two corners could not be told apart; octree reduction with dithering then broke the grid lines
+  into dots. Fix: octree reduction with no dithering; each PNG was looked at after the change and
+  its three corner colours are distinct.
