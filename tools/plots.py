@@ -24,8 +24,7 @@ from PIL import Image  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
 T_BIT = 4e-9          # bit period at 250 Mb/s
-T_RESET = 20e-9       # reset release in rx_prbs (benches/rx_prbs.tcl: trel)
-PREAMBLE = 40         # rx_prbs's preamble bits before the counted ones
+COUNTED = 127         # rx_prbs's counted bits, the last of its record, with 3 bits after them
 TRIM_STEP_A = 0.5e-6  # rx_trim's photocurrent ruler (benches/rx_trim.sp)
 VIEW_RX = "cells on their schematics, decision_ff extracted"
 
@@ -331,7 +330,7 @@ def plot_eye(runs, img, corner="tt"):
     vdd = max(ck2)
     if vdd < 1.0:
         raise InputError(f"{path}: CK2 never rises above 1 V")
-    t_from = T_RESET + PREAMBLE * T_BIT
+    t_from = t[-1] - (COUNTED + 3) * T_BIT   # the counted bits, whatever the preamble
     t0 = frame_zero(t, ck, ck2, vdd, t_from)
     t_to = t[-1]
     fig, axs = plt.subplots(3, 1, figsize=(6.4, 6.2), sharex=True, gridspec_kw={"height_ratios": [3, 1.2, 2]})
