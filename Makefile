@@ -152,3 +152,18 @@ doc/img/decision_ff_sch.png: xschem/decision_ff.sch
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile $(CURDIR)/build/img/decision_ff_sch.svg $<
 	rsvg-convert -w 1600 -b white build/img/decision_ff_sch.svg -o build/img/decision_ff_sch.png
 	convert build/img/decision_ff_sch.png -colors 32 PNG8:$@
+
+# ---- test-mode logic: the checker, counter and top with the generator; their benches ----------
+# make logic compiles tmode with its parts too, and fails on any iverilog warning. logic_tb,
+# logic_reset and flow run the three command benches outside signoff (folders in build/).
+TMODE_SV := $(addprefix rtl/,prbs7_gen.sv prbs7_check.sv err_count.sv tmode.sv)
+.PHONY: logic_tb logic_reset flow
+logic: build/rtl/tmode.vvp
+build/rtl/tmode.vvp: $(TMODE_SV)
+	@mkdir -p build/rtl
+	@iverilog -g2012 -Wall -o $@ $(TMODE_SV) 2> build/rtl/tmode.warn; s=$$?; cat build/rtl/tmode.warn; \
+	  test $$s = 0 && test ! -s build/rtl/tmode.warn || { rm -f $@; echo "iverilog: tmode is not -Wall clean"; exit 1; }
+logic_tb logic_reset: logic
+	tclsh benches/$@.tcl
+flow: logic
+	tclsh benches/flow/flow.tcl

@@ -352,3 +352,33 @@ source against CK2's (benches/ff_tran.sp); a CK divided from CK2 lags it by 0.25
   nets at the switches in both views (in the layout, the drop down the axis starts on CK2B and
   the mirrored pair on CK2D); build "make -B netlists layout". On a patched copy: LVS match,
   rx_prbs at tt 0 errors of 127, 2.51 mW, tail_ratio_pct 637.9.
+
+## Test-mode logic
+
+Figures from `tclsh benches/flow/flow.tcl` (the stock OpenROAD flow on sky130_fd_sc_hd and
+benches/flow/sta.tcl on the routed design, one Liberty corner at a time, 5 % derate) and
+`tclsh benches/logic_tb.tcl` (Icarus, RTL). The channel model used by logic_tb in these runs was a
+stand-in with the fixed ports (td delayed by LATENCY_NS = 0.75 ns, decided at ck), not the
+project's model.
+
+- **Error counter as a ripple of half adders.** First flow: the platform's adder map made
+  ERRCNT's +1 a chain of 16 sky130_fd_sc_hd__ha_4, 0.29 ns each; setup slack -2.96 ns at
+  ss_100C_1v60 (path count[1] to count[13], 7.14 ns). Fix: ADDER_MAP_FILE empty in
+  benches/flow/config.mk (ABC's own logic); the checker's error flag registered before the
+  counter, and DIN taken into a flop at the checker's input, so no counter path starts at DIN.
+- **TD's output budget.** The first SDC asked TD within 1 ns of CKT's edge; the generator's
+  set flop alone takes 1.18 ns at the slow corner (slack -0.92 ns). rx_prbs's latency pre-run
+  measures from TD's own edges and places CKT to suit, so only a settled TD within the bit
+  matters: the budget is now 3 ns after CKT's edge.
+- **The slower slow corner.** On one routed design, ss_100C_1v60 gave setup slack +0.29 ns and
+  ss_n40C_1v60 -0.54 ns: at 1.60 V the kit's cold slow Liberty is the slower one. The flow
+  (SLOW_LIB_FILES) and its timing run now use ss_n40C_1v60, which is also nearest the
+  receiver's ss_cold corner (ss, 1.62 V, -40 C).
+- **Saturation compare in the increment path.** At ss_n40C_1v60: -0.54 ns, count[7] through a
+  nand4, or3_4 (1.13 ns) and or4_4 (1.39 ns) to count[1]: the 16-input "count is 0xFFFF" test
+  gated every bit. Fix: a flop, full, set as the count reaches 0xFFFF.
+- **Prediction through an XOR3.** Then -0.006 ns: d, sr[6] and sr[5] through an xor3_2
+  (0.92 ns) and three more gates to ngood. Fix: the prediction sr[6] ^ sr[5] kept in its own
+  flop, so a wrong bit is one XOR2 of two flops; SETUP_SLACK_MARGIN 0.1 ns. Now setup
+  +0.066 ns at ss_n40C_1v60 (nload[0] through an or4_2 of 2.0 ns), hold +0.050 ns at
+  ff_n40C_1v95, no routing violation, 107 s for the flow and both timing runs.
