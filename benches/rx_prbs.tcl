@@ -3,9 +3,12 @@
 #----------------------------------------------------------------------------------------------
 # A signoff command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, works in
 # SIGNOFF_DIR, prints "name = number". Three ngspice passes (trim, latency, prbs), each below;
-# any failed run, missing vector or unmeasurable figure exits 1.
+# any failed run, missing vector or unmeasurable figure exits 1. The test-mode logic (rtl/tmode.sv)
+# runs in d_cosim: its generator drives TD, and its checker and counter read DOUT behind its
+# buffer; lock and errcnt are their state at the end, beside the Tcl count (errors).
 set root [pwd]
 source [file join $root tools meas.tcl]
+source [file join $root benches rx_prbs_logic.tcl]
 
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($v)]} { puts stderr "rx_prbs: $v is not set (run it through signoff)"; exit 1 }
@@ -14,13 +17,15 @@ set dir $env(SIGNOFF_DIR)
 set vdd [meas::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set T 4e-9
 set trel 20e-9
-set preamble 40
+set preamble 64
 set counted 127
 set maxlag 8
 
 # The test logic, compiled from source into this run's folder (ngspice lowers the case of a
 # path in sim_args, so the file has a plain lower-case name in the working folder).
-exec iverilog -g2012 -o [file join $dir prbs7_gen.vvp] [file join $root rtl prbs7_gen.sv]
+set rtl {}
+foreach f {prbs7_gen prbs7_check err_count tmode} { lappend rtl [file join $root rtl $f.sv] }
+exec iverilog -g2012 -o [file join $dir tmode.vvp] {*}$rtl
 
 proc ngspice {name params body} {
     global dir root env
@@ -96,23 +101,40 @@ meas::figure pa_on_mv [expr {1e3 * $lev($code,1)}]
 meas::figure test_pp_ua [expr {1e6 * ($leg($code,1) - $leg($code,0))}]
 
 # ---- the logic, bridged ------------------------------------------------------------------
-proc logic_body {tckt tend saves wrfile wrvecs} {
+# tmode in d_cosim (Icarus): one input vector CKT CK RST_N DIN, one output vector TD ERRCNT[15:0]
+# (most significant bit first) LOCK, in the order of its ports. CKT, CK and RST_N come from the
+# bench's nodes, DIN from DOUT behind its kit buffer (doutl), each through an adc_bridge at
+# VDD/2 with 1 ps delays; TD leaves through a dac_bridge with 100 ps edges into the kit buffer
+# of rx_prbs.inc. LOCK and ERRCNT are bridged to 0 / 1 V nodes and measured at tmeas.
+proc logic_body {tckt tend saves wrfile wrvecs {tmeas ""}} {
     global vdd trel
     set h [expr {$vdd / 2}]
+    set ec {}
+    set ecv {}
+    for {set b 15} {$b >= 0} {incr b -1} { lappend ec ec$b }
+    for {set b 0} {$b < 16} {incr b} { lappend ecv ecv$b }
+    set meas {}
+    if {$tmeas ne ""} {
+        append meas "meas tran lock_end find v(lockv) at=$tmeas\n"
+        for {set b 0} {$b < 16} {incr b} { append meas "meas tran ec${b}_end find v(ecv$b) at=$tmeas\n" }
+        append saves " v(lockv) [join [lmap n $ecv {string cat v( $n )}]]"
+    }
     return "VRST rstn 0 pwl(0 0 $trel 0 [expr {$trel + 100e-12}] $vdd)
 .model adcb adc_bridge(in_low=$h in_high=$h rise_delay=1e-12 fall_delay=1e-12)
 .model dacb dac_bridge(out_low=0 out_high=$vdd t_rise=100e-12 t_fall=100e-12)
-.model prbsgen d_cosim simulation=\"ivlng\" sim_args=\[\"./prbs7_gen.vvp\"\]
-AADC \[ckt rstn\] \[ckt_d rstn_d\] adcb
-AGEN \[ckt_d rstn_d\] \[td_d\] prbsgen
+.model dacr dac_bridge(out_low=0 out_high=1 t_rise=100e-12 t_fall=100e-12)
+.model tmode d_cosim simulation=\"ivlng\" sim_args=\[\"./tmode.vvp\"\]
+AADC \[ckt ck rstn doutl\] \[ckt_d ck_d rstn_d din_d\] adcb
+ALOG \[ckt_d ck_d rstn_d din_d\] \[td_d $ec lock_d\] tmode
 ADAC \[td_d\] \[tdl\] dacb
+AOUT \[lock_d [lreverse $ec]\] \[lockv $ecv\] dacr
 .control
 set num_threads=1
 save $saves
 tran 5p $tend 0 20p
 let vd = v(x1.p2p) - v(x1.p2n)
 wrdata $wrfile $wrvecs
-.endc"
+${meas}.endc"
 }
 
 # ---- latency pre-run: the first TD edges give the latency L from TD to the zero crossing at the
@@ -158,8 +180,8 @@ meas::figure ckt_delay_ns [expr {$tckt * 1e9}]
 set nbits [expr {$preamble + $counted}]
 set tend [expr {$trel + ($nbits + 3) * $T}]
 set saves {v(doutl) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}
-set body [logic_body $tckt $tend $saves prbs.txt {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}]
-ngspice prbs [concat [code_params $code 1] [list tckt $tckt]] $body
+set body [logic_body $tckt $tend $saves prbs.txt {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)} [expr {$tend - 1e-9}]]
+set ptext [ngspice prbs [concat [code_params $code 1] [list tckt $tckt]] $body]
 set d [meas::read_wrdata [file join $dir prbs.txt] 8]
 set t [dict get $d x]
 set ckr {}
@@ -174,6 +196,10 @@ set res [meas::count_errors $rx [meas::prbs7 $nbits] $preamble $counted $maxlag]
 meas::figure lag [dict get $res lag]
 meas::figure errors [dict get $res errors]
 meas::figure bits [dict get $res bits]
+# The checker's own verdict at the end of the run (rows prbs_checker_lock, prbs_checker_errcnt).
+set lg [rx_logic::read_end $ptext]
+meas::figure lock [dict get $lg lock]
+meas::figure errcnt [dict get $lg errcnt]
 
 # Clock current control: the charge of the flip-flop's clocked front end (its own supply VDDF,
 # which carries all of the tail's current) within +-0.25 ns of each data crossing against its
