@@ -219,3 +219,18 @@ plot_ber: $(VENV)/.done
 
 plots_test: $(VENV)/.done
 	$(DS_PY) -m unittest -v tests/test_plots.py
+
+# ---- test-mode logic: the checker, counter and top with the generator; their benches ----------
+# make logic compiles tmode with its parts too, and fails on any iverilog warning. logic_tb,
+# logic_reset and flow run the three command benches outside signoff (folders in build/).
+TMODE_SV := $(addprefix rtl/,prbs7_gen.sv prbs7_check.sv err_count.sv tmode.sv)
+.PHONY: logic_tb logic_reset flow
+logic: build/rtl/tmode.vvp
+build/rtl/tmode.vvp: $(TMODE_SV)
+	@mkdir -p build/rtl
+	@iverilog -g2012 -Wall -o $@ $(TMODE_SV) 2> build/rtl/tmode.warn; s=$$?; cat build/rtl/tmode.warn; \
+	  test $$s = 0 && test ! -s build/rtl/tmode.warn || { rm -f $@; echo "iverilog: tmode is not -Wall clean"; exit 1; }
+logic_tb logic_reset: logic
+	tclsh benches/$@.tcl
+flow: logic
+	tclsh benches/flow/flow.tcl
