@@ -1,0 +1,333 @@
+#----------------------------------------------------------------------------------------------
+# model.tcl: the channel model fitted at a corner, its tester and sensitivity
+#----------------------------------------------------------------------------------------------
+# A signoff command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, works in
+# SIGNOFF_DIR, prints "name = number". At the run's corner it simulates, on the netlist that
+# signoff gives (schematic cells, the extracted flip-flop):
+#   model_ac    the receiver held static (benches/rx_static.inc): .ac of the TIA (OUTR - OUTM)
+#               and of the chain to the flip-flop input, and a .dc sweep of the photocurrent
+#   model_noise benches/rx_noise.sp: sigma at the decision and the DC transimpedance (L8)
+#   model_dac   benches/dac_dc.sp with each code's current printed: Iu, DNL, Idac(code), the leg
+#   model_ff_*  benches/ff_tran.sp at falling amplitudes: the flip-flop's decision voltage X
+# fits the channel (model/fit.tcl), writes its parameters (channel_params.svh) and runs the
+# model (model/channel.sv, benches/model_tb.sv in Icarus): its latency, its TIA bandwidth
+# against the transistors', the tester (model/tester.tcl) over the 32 codes with the leg running,
+# and PRBS7 records of light at the held code with the leg off. Q comes from each record's
+# inner eye (v_lin at the sampling instant, referred to IN by the DC transimpedance) with the
+# threshold placed at the worst point within +-(2 Iu + DNL) (L9), sigma and X/2.
+# Any failed simulation or figure that can't be measured exits 1.
+set root [pwd]
+source [file join $root tools meas.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model tester.tcl]
+
+proc fail {msg} { puts stderr "model: $msg"; exit 1 }
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($v)]} { fail "$v is not set (run it through signoff)" }
+}
+set dir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+# The tester's target photocurrent (S1, L10): the specification's stretch, 8 uA pp; the
+# threshold is placed nearest its half.
+set target_ua 8.0
+set ipp_curve {4 6 8 10 12 14 16}
+set ff_amps {0.1 0.07 0.05 0.035 0.025 0.018 0.012 0.008 0.0055 0.004 0.0028 0.002}
+
+proc readfile {path} {
+    if {[catch {open $path r} f]} { fail "can't read $path" }
+    set t [read $f]; close $f; return $t
+}
+
+# One ngspice run of a deck made of the header, the netlist, rx_top and BODY; returns stdout.
+proc ngspice {name body} {
+    global dir root env
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f "* model: $name"
+    puts $f ".include \"$env(SIGNOFF_HEADER)\""
+    puts $f ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $f $body
+    puts $f ".end"
+    close $f
+    set log [file join $dir $name.log]
+    set err [file join $dir $name.err]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck > $log 2> $err} msg]
+    cd $here
+    if {$failed} { fail "ngspice $name failed: $msg; see $log" }
+    set text [readfile $log]
+    foreach line [split "$text\n[readfile $err]" \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|measure.*failed|unable to open|cannot open|mismatched} $line]} {
+            fail "ngspice $name: '$line'; see $log"
+        }
+    }
+    return $text
+}
+
+# "name = number" lines of a run's output.
+proc printed {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> v] || ![string is double -strict $v]} {
+        fail "no figure $name in the run's output"
+    }
+    expr {double($v)}
+}
+
+# A bench deck without its title line (the first line, when it is not a comment).
+proc bench_body {file} {
+    set lines [split [readfile $file] \n]
+    if {![string match "\\**" [lindex $lines 0]]} { set lines [lrange $lines 1 end] }
+    join $lines \n
+}
+set static [string map [list ".include ../spice/rx_top.spice" ".include \"[file join $root spice rx_top.spice]\""] \
+    [readfile [file join $root benches rx_static.inc]]]
+if {![string match "*[file join $root spice rx_top.spice]*" $static]} { fail "rx_static.inc no longer includes ../spice/rx_top.spice" }
+proc with_static {body} {
+    global static
+    if {![string match "*.include rx_static.inc*" $body]} { fail "a bench no longer includes rx_static.inc" }
+    string map [list ".include rx_static.inc" $static] $body
+}
+
+# ---- transistors: AC, DC transfer, noise, DAC and leg, flip-flop -----------------------------
+ngspice model_ac "$static
+.control
+set num_threads=1
+save v(x1.outr) v(x1.outm) v(x1.p2p) v(x1.p2n)
+ac dec 20 1k 10g
+let htr = real(v(x1.outr) - v(x1.outm))
+let hti = imag(v(x1.outr) - v(x1.outm))
+let hcr = real(v(x1.p2p) - v(x1.p2n))
+let hci = imag(v(x1.p2p) - v(x1.p2n))
+wrdata model_ac.txt htr hti hcr hci
+dc ipd -60u 60u 0.5u
+let vd = v(x1.p2p) - v(x1.p2n)
+wrdata model_dc.txt vd
+.endc"
+if {[catch {
+    set d [meas::read_wrdata [file join $dir model_ac.txt] 4]
+    set f [dict get $d x]
+    set tia [fit::lp2 $f [dict get $d y1] [dict get $d y2]]
+    set mag {}
+    foreach a [dict get $d y1] b [dict get $d y2] { lappend mag [expr {20 * log10(hypot($a, $b))}] }
+    set bw_tr_mhz [expr {1e-6 * [meas::bandwidth $f $mag]}]
+    lassign [fit::cdiv [dict get $d y3] [dict get $d y4] [dict get $d y1] [dict get $d y2]] pr pi
+    set pa [fit::lp2 $f $pr $pi]
+    set d [meas::read_wrdata [file join $dir model_dc.txt] 1]
+    set ii {}
+    foreach x [dict get $d x] { lappend ii [expr {1e6 * $x}] }
+    set vv {}
+    foreach x [dict get $d y1] { lappend vv [expr {1e3 * $x}] }
+    set lim [fit::limiter $ii $vv]
+} msg]} { fail $msg }
+
+set text [ngspice model_noise [with_static [bench_body [file join $root benches rx_noise.sp]]]]
+set sigma_ua [printed $text sigma_ua]
+set zt_noise_kohm [printed $text zt_kohm]
+
+set body [bench_body [file join $root benches dac_dc.sp]]
+set anchor "  let d = (i(vinr) - i(vin))/2\n"
+if {[string first $anchor $body] < 0} { fail "dac_dc.sp no longer computes d as (i(vinr) - i(vin))/2" }
+set body [string map [list $anchor "$anchor  echo \"dac_code \$c \$&d\"\n"] $body]
+set text [ngspice model_dac $body]
+set iu_ua [printed $text iu_ua]
+set dnl_ua [printed $text dnl_ua]
+set leg_on_ua [printed $text leg_on_ua]
+set leg_off_ua [printed $text leg_off_ua]
+foreach line [split $text \n] {
+    if {[regexp {^dac_code (\d+) (\S+)\s*$} $line -> c v]} { set idac($c) [expr {2e6 * [fit::num $v dac_code]}] }
+}
+for {set c 0} {$c < 32} {incr c} { if {![info exists idac($c)]} { fail "no current printed for code $c" } }
+set ileg_ua [expr {$leg_on_ua - $leg_off_ua}]
+
+# X: the smallest of ff_x's amplitudes with no error whose next larger step has none either,
+# searched from 8 mV down, or up where 8 mV has errors (as make ff_x, assuming that errors
+# do not come back at larger amplitudes).
+set ffbody [bench_body [file join $root benches ff_tran.sp]]
+if {![regexp -line {^\.param amp=\S+$} $ffbody]} { fail "ff_tran.sp has no '.param amp=' line" }
+proc ff_errors {amp} {
+    global ffbody
+    set text [ngspice model_ff_$amp [regsub -line {^\.param amp=\S+$} $ffbody ".param amp=$amp"]]
+    set e [printed $text errors]
+    set b [printed $text bits]
+    if {$b < 40} { fail "ff_tran at $amp V checked $b bits" }
+    return $e
+}
+set i [lsearch -exact $ff_amps 0.008]
+if {[ff_errors [lindex $ff_amps $i]] == 0} {
+    while {$i + 1 < [llength $ff_amps] && [ff_errors [lindex $ff_amps [expr {$i + 1}]]] == 0} { incr i }
+    set x_v [lindex $ff_amps $i]
+} else {
+    while {1} {
+        incr i -1
+        if {$i < 0} { fail "the flip-flop has errors at every amplitude up to [lindex $ff_amps 0] V" }
+        if {[ff_errors [lindex $ff_amps $i]] == 0} break
+    }
+    set x_v [lindex $ff_amps $i]
+}
+set x_mv [expr {1e3 * $x_v}]
+
+# ---- the fit --------------------------------------------------------------------------------
+set zt_kohm [expr {1e-3 * [dict get $tia h0]}]
+set apa [dict get $pa h0]
+set zdc_kohm [expr {$zt_kohm * $apa}]
+# the chain's DC slope from the sweep (mV / uA = kOhm) against the AC fit's
+if {abs([dict get $lim slope] / $zdc_kohm - 1) > 0.05} {
+    fail [format "DC slope %.3f kOhm against the AC fit's %.3f kOhm" [dict get $lim slope] $zdc_kohm]
+}
+set ioff_ua [expr {$idac(16) - [dict get $lim i0]}]
+set xh_ua [expr {$x_mv / 2.0 / $zdc_kohm}]
+set params [list DT_NS 0.01 ZT_KOHM $zt_kohm F1_GHZ [expr {1e-9 * [dict get $tia f0_hz]}] Q1 [dict get $tia q] \
+    APA $apa F2_GHZ [expr {1e-9 * [dict get $pa f0_hz]}] Q2 [dict get $pa q] VLIM_MV [dict get $lim vlim] \
+    IOFF_UA $ioff_ua SIGMA_UA $sigma_ua X_MV $x_mv ILEG_UA $ileg_ua]
+for {set c 0} {$c < 32} {incr c} { lappend params [format IDAC_%02d $c] $idac($c) }
+
+proc write_params {params} {
+    global dir
+    set f [open [file join $dir channel_params.svh] w]
+    puts $f "// channel_params.svh: the channel's parameters at this corner, written by benches/model.tcl"
+    set items {}
+    foreach {k v} $params { lappend items [format ".%s(%.6g)" $k $v] }
+    puts $f "`define CHANNEL_PARAMS [join $items {, }]"
+    close $f
+}
+proc compile {} {
+    global dir root
+    if {[catch {exec iverilog -g2012 -DCHANNEL_PARAMS_FILE -I $dir -o [file join $dir model_tb.vvp] \
+            [file join $root model channel.sv] [file join $root benches model_tb.sv] 2>@1} msg]} {
+        fail "iverilog: $msg"
+    }
+}
+proc model {name args} {
+    global dir
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec vvp -n model_tb.vvp {*}$args > $name.txt 2>@1} msg]
+    cd $here
+    if {$failed} { fail "vvp $name: $msg" }
+    set text [readfile [file join $dir $name.txt]]
+    if {![regexp -line {^done$} $text]} { fail "model record $name did not run to its end: see $name.txt" }
+    return $text
+}
+# "bit CODE J SENT DOUT VLIN" lines -> dict code -> {sent dout vlin} lists.
+proc bits {text} {
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^bit (\d+) (\d+) ([01]) ([01x]) (\S+)\s*$} $line -> c j s o v]} {
+            if {$o eq "x"} { fail "the model's dout is unknown at code $c bit $j" }
+            dict lappend out $c [list $s $o [fit::num $v vlin]]
+        }
+    }
+    return $out
+}
+
+# ---- the model: latency, then everything else with it -------------------------------------
+write_params [concat $params [list LATENCY_NS 1.0]]
+compile
+set text [model model_lat +mode=lat +trim=19]
+if {![regexp -line {^lat r (\S+)$} $text -> lr] || ![regexp -line {^lat f (\S+)$} $text -> lf]} { fail "no latency in model_lat.txt" }
+set lat_ns [expr {([fit::num $lr lat] + [fit::num $lf lat]) / 2}]
+lappend params LATENCY_NS $lat_ns
+write_params $params
+compile
+
+# TIA bandwidth measured on the model (a sine into IN, the TIA's output), against the transistors'.
+set text [model model_ac +mode=ac +nf=30 +f_lo_mhz=30 +f_hi_mhz=2000]
+set mf {}; set mm {}
+foreach line [split $text \n] {
+    if {[regexp {^ac (\S+) (\S+)\s*$} $line -> a b]} { lappend mf [fit::num $a ac]; lappend mm [expr {20 * log10([fit::num $b ac])}] }
+}
+if {[catch {set bw_model_mhz [expr {1e-6 * [meas::bandwidth $mf $mm]}]} msg]} { fail "model bandwidth: $msg" }
+set bw_err_pct [expr {100 * abs($bw_model_mhz - $bw_tr_mhz) / $bw_tr_mhz}]
+
+# The tester: the leg running PRBS7 at every code, one 127-bit record each.
+set recs [bits [model model_codes +mode=codes +code_lo=0 +code_hi=31 +nbits=127]]
+set rows {}
+for {set c 0} {$c < 32} {incr c} {
+    if {![dict exists $recs $c] || [llength [dict get $recs $c]] != 127} { fail "code $c: no 127-bit record" }
+    set e 0
+    foreach r [dict get $recs $c] { if {[lindex $r 0] != [lindex $r 1]} { incr e } }
+    lappend rows [list $c [expr {$idac($c) - $ioff_ua}] $e]
+}
+if {[catch {
+    set cen [tester::centre $rows]
+    set k [tester::choose_k $iu_ua $ileg_ua $target_ua]
+    set hold [tester::hold $cen $k]
+} msg]} { fail "tester: $msg" }
+set t_held [expr {$idac($hold) - $ioff_ua}]
+set t_ideal [expr {$ileg_ua / 2.0 - 2 * $k * $iu_ua}]
+set place_ua [expr {2 * $iu_ua + $dnl_ua}]
+if {abs($t_held - $t_ideal) > $place_ua} {
+    fail [format "the held threshold %.3f uA lies outside the swept placement %.3f +- %.3f uA" $t_held $t_ideal $place_ua]
+}
+
+# Light at the held code, leg off: the eye in uA about the ideal threshold at each Ipp.
+proc light_eye {ipp} {
+    global hold zdc_kohm t_held t_ideal
+    set r [dict get [bits [model model_light_$ipp +mode=light +trim=$hold +ipp_ua=$ipp +nbits=127]] $hold]
+    if {[llength $r] != 127} { fail "light record at $ipp uA: [llength $r] bits" }
+    set s {}; set v {}
+    foreach b $r { lappend s [lindex $b 0]; lappend v [expr {[lindex $b 2] / $zdc_kohm + $t_held - $t_ideal}] }
+    fit::eye $s $v
+}
+set curve {}
+foreach ipp $ipp_curve {
+    set e [light_eye $ipp]
+    dict set eyes $ipp $e
+    set q [dict get [fit::q_worst $e $sigma_ua $xh_ua $place_ua] q]
+    lappend curve [list $ipp $q [fit::ber $q]]
+}
+if {[catch {set s [fit::sens [lindex $ipp_curve 0] [dict get $eyes [lindex $ipp_curve 0]] \
+        [lindex $ipp_curve end] [dict get $eyes [lindex $ipp_curve end]] $sigma_ua $xh_ua $place_ua 6.0]} msg]} {
+    fail $msg
+}
+set sens [dict get $s ipp]
+# The figure checked on a record of its own at that Ipp.
+set e [light_eye [format %.4f $sens]]
+set qs [fit::q_worst $e $sigma_ua $xh_ua $place_ua]
+if {abs([dict get $qs q] - 6.0) > 0.05} { fail [format "Q at the computed sensitivity %.3f uA is %.3f, not 6" $sens [dict get $qs q]] }
+# ISI at the sensitivity: the lowest 1's closure, Ipp less its level above the threshold's zero.
+set isi_ua [expr {$sens - ([dict get $e m1] + $t_ideal)}]
+
+set f [open [file join $dir ber_curve.txt] w]
+puts $f "# ipp_ua q ber: channel model at $corner (model.tcl), threshold at the worst placement within +-(2 Iu + DNL), code $hold held"
+foreach r $curve { puts $f [format "%g %.4f %.4e" {*}$r] }
+close $f
+
+# ---- figures ----------------------------------------------------------------------------------
+meas::figure sens_uapp $sens
+meas::figure bw_err_pct $bw_err_pct
+meas::figure bw_model_mhz $bw_model_mhz
+meas::figure bw_tia_mhz $bw_tr_mhz
+meas::figure thr_ua $t_ideal
+meas::figure place_ua $place_ua
+meas::figure six_sigma_ua [expr {6 * $sigma_ua}]
+meas::figure isi_ua $isi_ua
+meas::figure xhalf_ua $xh_ua
+meas::figure q_sens [dict get $qs q]
+meas::figure k $k
+meas::figure code_centre [dict get $cen code]
+meas::figure code_held $hold
+meas::figure window_lo [dict get $cen lo]
+meas::figure window_hi [dict get $cen hi]
+meas::figure thr_held_ua $t_held
+meas::figure iu_ua $iu_ua
+meas::figure dnl_ua $dnl_ua
+meas::figure ileg_ua $ileg_ua
+meas::figure sigma_ua $sigma_ua
+meas::figure x_mv $x_mv
+meas::figure zt_kohm $zt_kohm
+meas::figure zdc_kohm $zdc_kohm
+meas::figure zt_noise_kohm $zt_noise_kohm
+meas::figure apa $apa
+meas::figure f1_ghz [expr {1e-9 * [dict get $tia f0_hz]}]
+meas::figure q1 [dict get $tia q]
+meas::figure f2_ghz [expr {1e-9 * [dict get $pa f0_hz]}]
+meas::figure q2 [dict get $pa q]
+meas::figure vlim_mv [dict get $lim vlim]
+meas::figure ioff_ua $ioff_ua
+meas::figure latency_ns $lat_ns
+foreach r $curve {
+    lassign $r ipp q b
+    meas::figure q_at_${ipp}ua $q
+    meas::figure ber_at_${ipp}ua $b
+}

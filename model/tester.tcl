@@ -1,0 +1,92 @@
+#----------------------------------------------------------------------------------------------
+# tester.tcl: the trim tester, centre of the error-free codes less k steps
+#----------------------------------------------------------------------------------------------
+# Product code with its tests (tests/test_model.tcl). The procedure, as a tester runs it on the
+# part (here on the channel model, benches/model.tcl):
+#   1. with the test leg running PRBS7 (TEN = 1), step the trim pins over the codes and keep the
+#      codes whose record has no error (tester::window);
+#   2. keep the centre of that window (tester::centre): where the window holds an even count of
+#      codes, its midpoint lies between two codes, and the one with the lower threshold is kept;
+#   3. lower the code by k steps of 2 Iu (S1), k chosen from the measured Iu and leg current so
+#      that the threshold lands nearest half the target photocurrent (tester::choose_k, L10);
+#   4. hold that code (tester::hold).
+# Thresholds are photocurrents into IN, in uA; a code's threshold rises with the code.
+package require Tcl 8.6
+namespace eval tester {}
+
+proc tester::num {w what} {
+    if {![string is double -strict $w]} { error "$what: '$w' is not a number" }
+    expr {double($w)}
+}
+
+# rows: {code threshold_ua errors} for the codes stepped. Returns the error-free codes, which
+# must be one unbroken run of codes: {code ...} in code order. No error-free code, a code twice,
+# a hole in the run or a garbled row is an error.
+proc tester::window {rows} {
+    if {![llength $rows]} { error "window: no code was stepped" }
+    set seen [dict create]
+    foreach r $rows {
+        if {[llength $r] != 3} { error "window: row '$r' is not {code threshold errors}" }
+        lassign $r c t e
+        if {![string is integer -strict $c] || $c < 0 || $c > 31} { error "window: '$c' is not a 5-bit code" }
+        num $t window
+        if {![string is integer -strict $e] || $e < 0} { error "window: '$e' is not an error count" }
+        if {[dict exists $seen $c]} { error "window: code $c stepped twice" }
+        dict set seen $c [list $t $e]
+    }
+    set ok {}
+    foreach c [lsort -integer [dict keys $seen]] {
+        if {[lindex [dict get $seen $c] 1] == 0} { lappend ok $c }
+    }
+    if {![llength $ok]} { error "window: no code is free of errors" }
+    for {set j 1} {$j < [llength $ok]} {incr j} {
+        if {[lindex $ok $j] != [lindex $ok [expr {$j - 1}]] + 1} {
+            error "window: the error-free codes are not one run ([join $ok { }])"
+        }
+    }
+    return $ok
+}
+
+# The window's centre. Returns dict: lo, hi (the window's codes), mid_ua (midpoint of the
+# thresholds of its end codes), code (the kept code), code_ua (its threshold), between (1 where
+# the midpoint lies between two codes).
+proc tester::centre {rows} {
+    set ok [window $rows]
+    foreach r $rows { dict set thr [lindex $r 0] [num [lindex $r 1] centre] }
+    set lo [lindex $ok 0]; set hi [lindex $ok end]
+    set mid [expr {([dict get $thr $lo] + [dict get $thr $hi]) / 2.0}]
+    if {[llength $ok] % 2} {
+        set c [lindex $ok [expr {[llength $ok] / 2}]]
+        set between 0
+    } else {
+        set a [lindex $ok [expr {[llength $ok] / 2 - 1}]]
+        set b [lindex $ok [expr {[llength $ok] / 2}]]
+        set c [expr {[dict get $thr $a] <= [dict get $thr $b] ? $a : $b}]
+        set between 1
+    }
+    dict create lo $lo hi $hi mid_ua $mid code $c code_ua [dict get $thr $c] between $between
+}
+
+# k: of k = 0 .. kmax, the one whose threshold after centring, Ileg/2 - 2 k Iu (the centre sits
+# at the leg's mean), lies nearest target/2; the smaller k of two equally near.
+proc tester::choose_k {iu_ua ileg_ua target_ua {kmax 3}} {
+    foreach {w n} [list $iu_ua Iu $ileg_ua "leg current" $target_ua target] {
+        if {[num $w choose_k] <= 0} { error "choose_k: $n '$w' must be positive" }
+    }
+    set best {}
+    for {set k 0} {$k <= $kmax} {incr k} {
+        set t [expr {$ileg_ua / 2.0 - 2 * $k * $iu_ua}]
+        if {$t <= 0} break
+        set d [expr {abs($t - $target_ua / 2.0)}]
+        if {$best eq "" || $d < [lindex $best 1] - 1e-12} { set best [list $k $d] }
+    }
+    if {$best eq ""} { error "choose_k: no k leaves a positive threshold" }
+    lindex $best 0
+}
+
+# The held code: the centre lowered by k codes (each code moves the threshold by 2 Iu).
+proc tester::hold {centre k} {
+    set c [expr {[dict get $centre code] - $k}]
+    if {$c < 0} { error "hold: the centre [dict get $centre code] less $k steps is below code 0" }
+    return $c
+}
