@@ -7,7 +7,8 @@
 #   model_ac    the receiver held static (benches/rx_static.inc): .ac of the TIA (OUTR - OUTM)
 #               and of the chain to the flip-flop input, and a .dc sweep of the photocurrent
 #   model_noise benches/rx_noise.sp: sigma at the decision and the DC transimpedance (L8)
-#   model_dac   benches/dac_dc.sp with each code's current printed: Iu, DNL, Idac(code), the leg
+#   model_dac   benches/dac_dc.sp with each code's current printed: Iu, DNL, Idac(code), the leg;
+#               and at ten fixed mismatch seeds, for the worst DNL
 #   model_ff_*  benches/ff_tran.sp at falling amplitudes: the flip-flop's decision voltage X
 # fits the channel (model/fit.tcl), writes its parameters (channel_params.svh) and runs the
 # model (model/channel.sv, benches/model_tb.sv in Icarus): its latency, its TIA bandwidth
@@ -39,12 +40,13 @@ proc readfile {path} {
 }
 
 # One ngspice run of a deck made of the header, the netlist, rx_top and BODY; returns stdout.
-proc ngspice {name body} {
+proc ngspice {name body {header {}}} {
     global dir root env
+    if {$header eq ""} { set header $env(SIGNOFF_HEADER) }
     set deck [file join $dir $name.sp]
     set f [open $deck w]
     puts $f "* model: $name"
-    puts $f ".include \"$env(SIGNOFF_HEADER)\""
+    puts $f ".include \"$header\""
     puts $f ".include \"$env(SIGNOFF_NETLIST)\""
     puts $f $body
     puts $f ".end"
@@ -138,6 +140,20 @@ foreach line [split $text \n] {
 }
 for {set c 0} {$c < 32} {incr c} { if {![info exists idac($c)]} { fail "no current printed for code $c" } }
 set ileg_ua [expr {$leg_on_ua - $leg_off_ua}]
+# DNL with mismatch (L9's placement): the same deck at ten fixed seeds, the kit's mismatch on
+# (the run's header with MC_MM_SWITCH=1 and .option seed=N); the worst of the ten.
+set htext [readfile $env(SIGNOFF_HEADER)]
+if {![regexp -line {^\.param MC_MM_SWITCH=0\s*$} $htext] || ![regexp -line {^\.option seed=\d+\s*$} $htext]} {
+    fail "the header has no '.param MC_MM_SWITCH=0' or '.option seed=' line"
+}
+set dnl_mm_ua 0.0
+for {set seed 1} {$seed <= 10} {incr seed} {
+    set h [file join $dir header_mm$seed.spice]
+    set f [open $h w]
+    puts $f [regsub -line {^\.option seed=\d+\s*$} [regsub -line {^\.param MC_MM_SWITCH=0\s*$} $htext ".param MC_MM_SWITCH=1"] ".option seed=$seed"]
+    close $f
+    set dnl_mm_ua [expr {max($dnl_mm_ua, [printed [ngspice model_dac_mm$seed $body $h] dnl_ua])}]
+}
 
 # X: the smallest of ff_x's amplitudes with no error whose next larger step has none either,
 # searched from 8 mV down, or up where 8 mV has errors (as make ff_x, assuming that errors
@@ -255,7 +271,7 @@ if {[catch {
 } msg]} { fail "tester: $msg" }
 set t_held [expr {$idac($hold) - $ioff_ua}]
 set t_ideal [expr {$ileg_ua / 2.0 - 2 * $k * $iu_ua}]
-set place_ua [expr {2 * $iu_ua + $dnl_ua}]
+set place_ua [expr {2 * $iu_ua + max($dnl_ua, $dnl_mm_ua)}]
 if {abs($t_held - $t_ideal) > $place_ua} {
     fail [format "the held threshold %.3f uA lies outside the swept placement %.3f +- %.3f uA" $t_held $t_ideal $place_ua]
 }
@@ -276,34 +292,20 @@ foreach ipp $ipp_curve {
     set q [dict get [fit::q_worst $e $sigma_ua $xh_ua $place_ua] q]
     lappend curve [list $ipp $q [fit::ber $q]]
 }
-if {[catch {set s [fit::sens [lindex $ipp_curve 0] [dict get $eyes [lindex $ipp_curve 0]] \
-        [lindex $ipp_curve end] [dict get $eyes [lindex $ipp_curve end]] $sigma_ua $xh_ua $place_ua 6.0]} msg]} {
-    fail $msg
-}
-set sens [dict get $s ipp]
-# The figure checked on a record of its own at that Ipp.
-set e [light_eye [format %.4f $sens]]
-set qs [fit::q_worst $e $sigma_ua $xh_ua $place_ua]
-if {abs([dict get $qs q] - 6.0) > 0.05} { fail [format "Q at the computed sensitivity %.3f uA is %.3f, not 6" $sens [dict get $qs q]] }
-# ISI at the sensitivity: the lowest 1's closure, Ipp less its level above the threshold's zero.
-set isi_ua [expr {$sens - ([dict get $e m1] + $t_ideal)}]
-
+# ---- figures: the terms and the curve first, so that a corner whose Q never reaches 6 still
+# shows them before the bench exits 1 ----------------------------------------------------------
 set f [open [file join $dir ber_curve.txt] w]
 puts $f "# ipp_ua q ber: channel model at $corner (model.tcl), threshold at the worst placement within +-(2 Iu + DNL), code $hold held"
 foreach r $curve { puts $f [format "%g %.4f %.4e" {*}$r] }
 close $f
 
-# ---- figures ----------------------------------------------------------------------------------
-meas::figure sens_uapp $sens
 meas::figure bw_err_pct $bw_err_pct
 meas::figure bw_model_mhz $bw_model_mhz
 meas::figure bw_tia_mhz $bw_tr_mhz
 meas::figure thr_ua $t_ideal
 meas::figure place_ua $place_ua
 meas::figure six_sigma_ua [expr {6 * $sigma_ua}]
-meas::figure isi_ua $isi_ua
 meas::figure xhalf_ua $xh_ua
-meas::figure q_sens [dict get $qs q]
 meas::figure k $k
 meas::figure code_centre [dict get $cen code]
 meas::figure code_held $hold
@@ -312,6 +314,7 @@ meas::figure window_hi [dict get $cen hi]
 meas::figure thr_held_ua $t_held
 meas::figure iu_ua $iu_ua
 meas::figure dnl_ua $dnl_ua
+meas::figure dnl_mm_ua $dnl_mm_ua
 meas::figure ileg_ua $ileg_ua
 meas::figure sigma_ua $sigma_ua
 meas::figure x_mv $x_mv
@@ -331,3 +334,21 @@ foreach r $curve {
     meas::figure q_at_${ipp}ua $q
     meas::figure ber_at_${ipp}ua $b
 }
+
+# ---- the sensitivity: the least Ipp with Q 6 at the worst placement ---------------------------
+if {[catch {set s [fit::sens [lindex $ipp_curve 0] [dict get $eyes [lindex $ipp_curve 0]] \
+        [lindex $ipp_curve end] [dict get $eyes [lindex $ipp_curve end]] $sigma_ua $xh_ua $place_ua 6.0]} msg]} {
+    fail $msg
+}
+set sens [dict get $s ipp]
+# The figure checked on a record of its own at that Ipp.
+set e [light_eye [format %.4f $sens]]
+set qs [fit::q_worst $e $sigma_ua $xh_ua $place_ua]
+if {abs([dict get $qs q] - 6.0) > 0.05} { fail [format "Q at the computed sensitivity %.3f uA is %.3f, not 6" $sens [dict get $qs q]] }
+# ISI at the sensitivity: the lowest 1's closure, Ipp less its level above the threshold's zero.
+set isi_ua [expr {$sens - ([dict get $e m1] + $t_ideal)}]
+
+meas::figure sens_uapp $sens
+meas::figure q_sens [dict get $qs q]
+meas::figure isi_ua $isi_ua
+meas::figure q0_sens [dict get $qs q0]

@@ -352,3 +352,40 @@ source against CK2's (benches/ff_tran.sp); a CK divided from CK2 lags it by 0.25
   nets at the switches in both views (in the layout, the drop down the axis starts on CK2B and
   the mirrored pair on CK2D); build "make -B netlists layout". On a patched copy: LVS match,
   rx_prbs at tt 0 errors of 127, 2.51 mW, tail_ratio_pct 637.9.
+
+## Channel model
+
+Figures below are from the model bench (benches/model.tcl: the receiver's schematic cells, the
+extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wigdec.toml model
+--corner C`, or from `tclsh tests/test_model.tcl`.
+
+- **Icarus has no unpacked array parameters.** `parameter real T [0:31] = '{...}` stops iverilog
+  13 ("sorry: unpacked array parameters are not supported yet"). Fix: the DAC's 32 measured
+  currents are 32 real parameters IDAC_00 .. IDAC_31, read by a case function idac(code).
+- **A record that never ended.** The latency record waited with `wait ($realtime > t0)`, which no
+  event ever wakes; vvp ran until it was stopped (10 minutes). Fix: a delay of t0 - $realtime;
+  the bench's vvp runs end with "done", which the bench requires.
+- **Limiting fit short of the limits at ff_hot.** The first DC sweep of the photocurrent (+-40 uA)
+  ended at 0.43 of the crossing's slope at ff_hot (Zdc 25.5 kOhm, the post-amplifier limits near
+  +-0.9 V), and the fit, which took half the output's full range, stopped the bench. Fix: a
+  +-60 uA sweep, and Vlim as the least-squares level of Vlim tanh(Zdc (i - i0) / Vlim) over the
+  sweep; the sweep must end below half the crossing's slope.
+- **Over the CPU budget.** The first run at tt took 2 min 10 s: 5 ps steps, 60 frequencies with six
+  periods to settle in the model's sine sweep (29 s), 32 code records (30 s). Fix: 10 ps steps
+  (the biquads are prewarped bilinear transforms, so the step moves no pole), 30 frequencies with
+  20 ns and one period to settle, .ac at 20 points a decade: 1 min 29 s at tt with the mismatch
+  DNL below, 1 min 37 s at ss_cold.
+- **Placement from the nominal DNL.** The first figures used the nominal DAC's DNL (0.011 to
+  0.015 uA), while L9's placement is 2 Iu + DNL with mismatch; sens_uapp 6.06 / 6.77 / 7.41 uA at
+  tt / ss_cold / ff_hot. Fix: the bench runs dac_dc at ten fixed mismatch seeds and takes the
+  worst DNL (0.143, 0.166 uA at tt and ss_cold, the worst of make budget's 20 samples too):
+  6.19 / 6.92 / 7.52 uA at tt / ss_cold / ff_hot (0.125 uA worst DNL at ff_hot).
+- **Planted fault rf_half_length moves the model's figure out of reach.** RF at half its length
+  (tests/faults/rf_half_length.patch) on a patched copy: tia_ac zt_dbohm 64.55 / 65.27 / 63.10
+  dBOhm at tt / ss_cold / ff_hot (70.63 / 71.50 / 69.21 unpatched), caught by
+  tia_transimpedance at every corner. The model bench at tt on that copy: Zdc 30.8 -> 15.3 kOhm,
+  sigma at the decision 0.170 -> 0.264 uA, X/2 0.130 -> 0.262 uA, TIA bandwidth 482 -> 623 MHz;
+  the tester still keeps code 19 and holds 17 (k = 2 from Iu alone), so the zeros reach only
+  Q 4.09 at the worst placement and no Ipp gives Q 6: sens_uapp is not measured and the bench
+  exits 1 (the ones alone would need 6.89 uA). Not a design failure; recorded as the fault's
+  figure.
