@@ -236,15 +236,16 @@ flow: logic
 	tclsh benches/flow/flow.tcl
 
 # ---- the real-number channel model and its tester ----------------------------------------------
-# The model compiled alone (Icarus lint of model/channel.sv with its records' bench).
+# The model compiled alone (Icarus lint of model/channel.sv with the test-mode logic and its
+# records' bench).
 # make model: the model bench (benches/model.tcl) at the three corners, its rows and every
 # figure it printed recorded in doc/results/model.txt and each corner's Q against Ipp in doc/results/ber_curve_C.txt
 # (the datasheet's curve); a failed run stops the target. Not part of CI (signoff run runs it).
 .PHONY: model model_lint
 model_lint: build/model/model_tb.vvp
-build/model/model_tb.vvp: model/channel.sv benches/model_tb.sv
+build/model/model_tb.vvp: model/channel.sv $(TMODE_SV) benches/model_tb.sv
 	@mkdir -p build/model
-	iverilog -g2012 -Wall -o $@ model/channel.sv benches/model_tb.sv
+	iverilog -g2012 -Wall -o $@ model/channel.sv $(TMODE_SV) benches/model_tb.sv
 model: all model_lint
 	@mkdir -p doc/results
 	@set -e -o pipefail; out=doc/results/model.txt; \

@@ -5,7 +5,8 @@
 // channel's decision comes back to DIN through a bench stage that adds 0 to 3 CK cycles of
 // latency, flips chosen bits or holds DIN stuck. Every CK edge, LOCK and ERRCNT are compared
 // with a reference of the checker's rules kept in this bench; each case adds its own checks.
-// A second tmode, fed its own TD through one CK stage, runs the counter into saturation.
+// A second tmode, fed its own TD through one stage on clocks of its own, runs the counter into
+// saturation.
 // Prints "flip_errors = N" for each of the 127 positions of a locked record and, last,
 // "failures = N" (every failed check); anything that stops the bench ends in $fatal.
 `timescale 1ns / 1ps
@@ -49,7 +50,9 @@ module logic_tb;
   logic stuck = 1'b0, stuck_v = 1'b0;
   logic din;
 
-  channel u_ch (.ck(ck), .td(td), .ten(1'b1), .light(1'b0), .trim(5'd19), .dout(dout));
+  // The channel at a 50 ps step (80 a bit; 10 ps is its default): this bench needs its
+  // decisions, not its fine waveform, and Icarus runs the model at about 0.1 M steps a second.
+  channel #(.DT_NS(0.05)) u_ch (.ck(ck), .td(td), .ten(1'b1), .light(1'b0), .trim(5'd19), .dout(dout));
   always @(negedge ck) pipe <= {pipe[2:0], dout};
   assign din = stuck ? stuck_v : (pipe[lat_cyc] ^ flip);
   tmode dut (.CKT(ckt), .CK(ck), .RST_N(rst_n), .DIN(din), .TD(td), .ERRCNT(errcnt), .LOCK(lock));
@@ -263,27 +266,37 @@ module logic_tb;
     $finish;
   end
 
-  // ---- saturation: a second tmode reads its own TD through one CK stage; once locked, every
+  // ---- saturation: a second tmode reads its own TD through one stage; once locked, every
   // fifth bit is flipped (at most 7 errors in any 32 bits, so LOCK holds) until 65535 + 500
-  // errors have gone in; ERRCNT must reach 0xFFFF exactly, never fall, and stay there.
-  always @(negedge ck) s_pipe <= s_td;
-  tmode sat (.CKT(ckt), .CK(ck), .RST_N(s_rst_n), .DIN(s_pipe ^ s_flip), .TD(s_td), .ERRCNT(s_cnt), .LOCK(s_lock));
+  // errors have gone in; ERRCNT must reach 0xFFFF exactly, never fall, and stay there. It needs
+  // about 330,000 bits and no channel, so it runs on clocks of its own, 0.2 ns a bit (the RTL
+  // has no delays): CKS rises at 0, CKTS at 0.05 ns, the stage samples TD at CKS's fall.
+  localparam real TS = 0.2;
+  logic cks = 1'b0, ckts = 1'b0;
+  initial begin
+    fork
+      forever begin cks = 1'b1; #(TS / 2); cks = 1'b0; #(TS / 2); end
+      begin #(TS / 4); forever begin ckts = 1'b1; #(TS / 2); ckts = 1'b0; #(TS / 2); end end
+    join
+  end
+  always @(negedge cks) s_pipe <= s_td;
+  tmode sat (.CKT(ckts), .CK(cks), .RST_N(s_rst_n), .DIN(s_pipe ^ s_flip), .TD(s_td), .ERRCNT(s_cnt), .LOCK(s_lock));
   int s_sent = 0, s_prev = 0, s_back = 0;
   initial begin
-    wait (ck === 1'b1);
-    bits(4);
+    wait (cks === 1'b1);
+    repeat (4) @(negedge cks);
     s_rst_n = 1'b1;
     wait_sat_lock();
     for (int i = 0; s_sent < 65535 + 500; i++) begin
-      @(negedge ck);
+      @(negedge cks);
       if (s_flip && s_lock !== 1'b1) check(1'b0, "saturation: LOCK fell");
       s_flip = (i % 5 == 0);
       if (s_flip) s_sent++;
       if (s_cnt < s_prev) s_back++;
       s_prev = s_cnt;
     end
-    @(negedge ck); s_flip = 1'b0;
-    bits(8);
+    @(negedge cks); s_flip = 1'b0;
+    repeat (8) @(negedge cks);
     check(s_cnt === 16'hffff && s_back == 0 && s_lock === 1'b1,
           $sformatf("saturation: ERRCNT %h after %0d errors, fell %0d times, LOCK %b", s_cnt, s_sent, s_back, s_lock));
     $display("case saturation: %0d errors sent while locked, ERRCNT %h", s_sent, s_cnt);
@@ -291,7 +304,7 @@ module logic_tb;
   end
   task automatic wait_sat_lock;
     for (int i = 0; i < PRE + 8; i++) begin
-      @(negedge ck);
+      @(negedge cks);
       if (s_lock === 1'b1) return;
     end
     check(1'b0, "saturation: no LOCK");

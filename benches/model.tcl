@@ -208,8 +208,10 @@ proc write_params {params} {
 }
 proc compile {} {
     global dir root
+    set rtl {}
+    foreach f {prbs7_gen prbs7_check err_count tmode} { lappend rtl [file join $root rtl $f.sv] }
     if {[catch {exec iverilog -g2012 -DCHANNEL_PARAMS_FILE -I $dir -o [file join $dir model_tb.vvp] \
-            [file join $root model channel.sv] [file join $root benches model_tb.sv] 2>@1} msg]} {
+            [file join $root model channel.sv] {*}$rtl [file join $root benches model_tb.sv] 2>@1} msg]} {
         fail "iverilog: $msg"
     }
 }
@@ -255,14 +257,22 @@ foreach line [split $text \n] {
 if {[catch {set bw_model_mhz [expr {1e-6 * [meas::bandwidth $mf $mm]}]} msg]} { fail "model bandwidth: $msg" }
 set bw_err_pct [expr {100 * abs($bw_model_mhz - $bw_tr_mhz) / $bw_tr_mhz}]
 
-# The tester: the leg running PRBS7 at every code, one 127-bit record each.
-set recs [bits [model model_codes +mode=codes +code_lo=0 +code_hi=31 +nbits=127]]
+# The tester: the leg running PRBS7 at every code, one 127-bit record each after the checker's
+# 64-bit preamble. A code counts as error-free when the checker's LOCK is high and its ERRCNT 0
+# at the record's end (R3), as a tester reads them at the pins; the errors against the sent
+# bits, counted here, must be 0 at every such code too, or the run fails.
+set text [model model_codes +mode=codes +code_lo=0 +code_hi=31 +nbits=127]
+set recs [bits $text]
 set rows {}
+set nlocked 0
 for {set c 0} {$c < 32} {incr c} {
     if {![dict exists $recs $c] || [llength [dict get $recs $c]] != 127} { fail "code $c: no 127-bit record" }
+    if {![regexp -line "^chk $c (\[01\]) (\\d+)\\s*\$" $text -> lock cnt]} { fail "code $c: no checker line" }
     set e 0
     foreach r [dict get $recs $c] { if {[lindex $r 0] != [lindex $r 1]} { incr e } }
-    lappend rows [list $c [expr {$idac($c) - $ioff_ua}] $e]
+    if {$lock && $cnt == 0 && $e != 0} { fail "code $c: the checker is locked with ERRCNT 0 but $e of 127 bits are wrong" }
+    incr nlocked $lock
+    lappend rows [list $c [expr {$idac($c) - $ioff_ua}] $cnt $lock]
 }
 if {[catch {
     set cen [tester::centre $rows]
@@ -307,6 +317,7 @@ meas::figure place_ua $place_ua
 meas::figure six_sigma_ua [expr {6 * $sigma_ua}]
 meas::figure xhalf_ua $xh_ua
 meas::figure k $k
+meas::figure codes_locked $nlocked
 meas::figure code_centre [dict get $cen code]
 meas::figure code_held $hold
 meas::figure window_lo [dict get $cen lo]

@@ -9,7 +9,9 @@
 //   lat    td steps 0 -> 1 -> 0 with ten = 1, light = 0, trim +trim=; prints
 //          "lat DIR NS": td edge to v_dec's zero crossing (DIR r or f)
 //   codes  td = PRBS7 with ten = 1, light = 0; for trim = +code_lo= .. +code_hi=, 8 bits to
-//          settle, then +nbits= decisions, each "bit CODE J SENT DOUT VLIN_MV"
+//          settle, the test-mode checker (rtl/tmode.sv on DOUT) reset and given a 64-bit
+//          preamble, then +nbits= decisions, each "bit CODE J SENT DOUT VLIN_MV", and
+//          "chk CODE LOCK ERRCNT", the checker's pins at the record's end
 //   light  light = PRBS7 at +ipp_ua=, ten = 0, trim = +trim=; the same lines (CODE = trim)
 //   ac     a sine of 1 uA into IN (the channel's probe i_ext_ua) at +nf= frequencies from
 //          +f_lo_mhz= to +f_hi_mhz=, geometric; "ac F_HZ AMP_MV" of the TIA's output v_tia
@@ -67,13 +69,26 @@ module model_tb;
     end
   end
 
+  // The test-mode logic's checker and counter on DOUT, as a tester reads them at the pins
+  // (its own generator's TD is left open: the bench's PRBS7 above drives td).
+  logic chk_rst_n = 1'b0, chk_lock, chk_td;
+  logic [15:0] chk_cnt;
+  tmode chk (.CKT(ckt), .CK(ck), .RST_N(chk_rst_n), .DIN(dout), .TD(chk_td), .ERRCNT(chk_cnt), .LOCK(chk_lock));
+
   task automatic run_record(input integer code);
     trim = code[4:0];
     repeat (8) @(posedge ck);
+    if (pattern_to_light == 1'b0) begin
+      chk_rst_n = 1'b0;
+      repeat (2) @(posedge ck);
+      chk_rst_n = 1'b1;
+      repeat (64) @(posedge ck);
+    end
     nrec = 0;
     record_code = code;
     wait (nrec == nbits);
     record_code = -1;
+    if (pattern_to_light == 1'b0) $display("chk %0d %b %0d", code, chk_lock, chk_cnt);
   endtask
 
   // The zero crossing of v_dec after time t0, interpolated within a step.

@@ -4,7 +4,7 @@
 # Product code with its tests (tests/test_model.tcl). The procedure, as a tester runs it on the
 # part (here on the channel model, benches/model.tcl):
 #   1. with the test leg running PRBS7 (TEN = 1), step the trim pins over the codes and keep the
-#      codes whose record has no error (tester::window);
+#      codes whose record has no error with the checker locked (tester::window; R3);
 #   2. keep the centre of that window (tester::centre): where the window holds an even count of
 #      codes, its midpoint lies between two codes, and the one with the lower threshold is kept;
 #   3. lower the code by k steps of 2 Iu (S1), k chosen from the measured Iu and leg current so
@@ -19,24 +19,28 @@ proc tester::num {w what} {
     expr {double($w)}
 }
 
-# rows: {code threshold_ua errors} for the codes stepped. Returns the error-free codes, which
-# must be one unbroken run of codes: {code ...} in code order. No error-free code, a code twice,
-# a hole in the run or a garbled row is an error.
+# rows: {code threshold_ua errors ?lock?} for the codes stepped (lock, the checker's LOCK pin at
+# the record's end, 1 where not given). Returns the error-free codes, those with no error and
+# LOCK high, which must be one unbroken run of codes: {code ...} in code order. No error-free
+# code, a code twice, a hole in the run or a garbled row is an error.
 proc tester::window {rows} {
     if {![llength $rows]} { error "window: no code was stepped" }
     set seen [dict create]
     foreach r $rows {
-        if {[llength $r] != 3} { error "window: row '$r' is not {code threshold errors}" }
-        lassign $r c t e
+        if {[llength $r] != 3 && [llength $r] != 4} { error "window: row '$r' is not {code threshold errors ?lock?}" }
+        lassign $r c t e l
+        if {[llength $r] == 3} { set l 1 }
         if {![string is integer -strict $c] || $c < 0 || $c > 31} { error "window: '$c' is not a 5-bit code" }
         num $t window
         if {![string is integer -strict $e] || $e < 0} { error "window: '$e' is not an error count" }
+        if {$l ne "0" && $l ne "1"} { error "window: '$l' is not a LOCK level" }
         if {[dict exists $seen $c]} { error "window: code $c stepped twice" }
-        dict set seen $c [list $t $e]
+        dict set seen $c [list $t $e $l]
     }
     set ok {}
     foreach c [lsort -integer [dict keys $seen]] {
-        if {[lindex [dict get $seen $c] 1] == 0} { lappend ok $c }
+        lassign [dict get $seen $c] t e l
+        if {$e == 0 && $l == 1} { lappend ok $c }
     }
     if {![llength $ok]} { error "window: no code is free of errors" }
     for {set j 1} {$j < [llength $ok]} {incr j} {

@@ -202,6 +202,13 @@ test tester-5 {two windows, no window, a code twice or a garbled row fail} -body
         [catch {tester::centre {{1 1 0} {1 3 0}}}] [catch {tester::centre {{1 x 0}}}] \
         [catch {tester::centre {{1 1 -1}}}] [catch {tester::centre {{32 1 0}}}] [catch {tester::centre {}}]
 } -result {1 1 1 1 1 1 1}
+test tester-8 {LOCK low: an end code with no error but LOCK low leaves the window, one inside splits it} -body {
+    set rows {{5 1.0 0 0} {6 3.0 0 1} {7 5.0 0 1} {8 7.0 0 1} {9 9.0 0 1} {10 11.0 0 1} {11 13.0 1 1}}
+    set a [tester::centre $rows]
+    set rows2 {{5 1.0 2 1} {6 3.0 0 1} {7 5.0 0 1} {8 7.0 0 0} {9 9.0 0 1} {10 11.0 0 1} {11 13.0 1 1}}
+    list [dict get $a lo] [dict get $a hi] [dict get $a code] [catch {tester::centre $rows2}] \
+        [catch {tester::centre {{5 1.0 0 2}}}] [catch {tester::centre {{5 1.0 0 1 1}}}]
+} -result {6 10 8 1 1 1}
 test tester-6 {k nearest half the target: L9's Iu, leg 16 Iu; tt's figures} -body {
     list [tester::choose_k 1.016 16.256 8] [tester::choose_k 1.016 16.256 12] \
         [tester::choose_k 0.853 13.21 8] [tester::choose_k 0.732 11.49 12]
@@ -237,16 +244,19 @@ proc model_eye {ipp trim} {
     if {[llength $s] != 127} { error "model record at $ipp uA: [llength $s] bits" }
     fit::eye $s $v
 }
+set rtl {}
+foreach f {prbs7_gen prbs7_check err_count tmode} { lappend rtl [file join $root rtl $f.sv] }
 set compiled [expr {![catch {exec iverilog -g2012 -o [file join $mdir model_tb.vvp] \
-    [file join $root model channel.sv] [file join $root benches model_tb.sv] 2>@1}]}]
-test model-1 {the defaults: a PRBS7 on td at trim 19 decides with no error} -body {
+    [file join $root model channel.sv] {*}$rtl [file join $root benches model_tb.sv] 2>@1}]}]
+test model-1 {the defaults: a PRBS7 on td at trim 19 decides with no error, the checker locked with none} -body {
     if {!$compiled} { error "iverilog failed" }
-    set n 0; set e 0
+    set n 0; set e 0; set chk {}
     foreach line [split [run_model +mode=codes +code_lo=19 +code_hi=19 +nbits=127] \n] {
         if {[regexp {^bit 19 \d+ ([01]) ([01]) } $line -> s o]} { incr n; if {$s != $o} { incr e } }
+        if {[regexp {^chk 19 ([01]) (\d+)} $line -> l c]} { set chk [list $l $c] }
     }
-    list $n $e
-} -result {127 0}
+    list $n $e $chk
+} -result {127 0 {1 0}}
 test model-2 {doubling sigma moves sens_uapp by about 6 sigma (L8)} -body {
     # trim 18 held, placement +-1.7 uA, sigma 0.17 then 0.34 uA: the ones bind, so the figure
     # moves by 6 x 0.17 uA over the lowest 1's slope (about 1)
