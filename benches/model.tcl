@@ -31,7 +31,7 @@ set corner $env(SIGNOFF_CORNER)
 # The tester's target photocurrent (S1, L10): the specification's stretch, 8 uA pp; the
 # threshold is placed nearest its half.
 set target_ua 8.0
-set ipp_curve {4 6 8 10 12 14 16}
+set ipp_curve {4 5 6 7 8 9 10 12 14 16}
 set ff_amps {0.1 0.07 0.05 0.035 0.025 0.018 0.012 0.008 0.0055 0.004 0.0028 0.002}
 
 proc readfile {path} {

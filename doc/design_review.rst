@@ -29,8 +29,9 @@ post-amplifier run in doc/results/postamp_ac.txt.
      - rx_prbs prints l_ns, ckt_delay_ns, xoff_ns (mean crossing offset from the low-phase
        centre) and tail_ratio_pct; the own row clock_current_control (at most 5 %, every
        corner) judges it, and the planted fault ck2_inverted shows that the row catches an
-       inverted CK2 that every other row passes (S3). Waveform plot for the datasheet: not
-       made yet (signoff/pending: datasheet).
+       inverted CK2 that every other row passes (S3). Waveform plot: doc/img/ds_eye_tt.png in
+       doc/datasheet.md (make plots from rx_prbs at tt, extracted flip-flop): the eye, CK2 and
+       the front end's current on one time axis.
    * - R2
      - blocks the PRBS rows
      - A trim by .op before the test leg was enabled nulled only the offset; with the leg on,
@@ -46,8 +47,14 @@ post-amplifier run in doc/results/postamp_ac.txt.
      - Refuse an all-zero seed, lock after 32 correct predictions, count only while locked,
        and keep codes only with LOCK high. The plan's "seven zeros count as an error" rule is
        dropped (S4).
-     - Not built yet: the checker and counter are in signoff/pending (checker_counter), with
-       the rules of R3, S2 and S4 in the row's description.
+     - logic_tb (RTL around the channel model): a clean record at added latencies of 0 to 3
+       cycles locks at bit 47 with 0 errors; each of the 127 single flips counts 1 (row
+       logic_single_flip); stuck-at-0 and stuck-at-1 from reset never lock; stuck after LOCK
+       counts exactly 8 and unlocks; a bit error in the seed load relocks in 38 to 44 bits;
+       saturation at 0xFFFF; a reference of the rules compared at every CK edge (logic_bench,
+       0 failures). The planted fault checker_self_sync (3 per flip) fails logic_single_flip.
+       The model's tester keeps a code only with the checker locked and ERRCNT 0
+       (benches/model.tcl, tester::window's LOCK column, tests/test_model.tcl tester-8).
    * - R4
      - costs margin (ISI)
      - A gain of 3.5 a stage at a 0.6 Vpp limit needed gm/Id near the weak-inversion ceiling,
@@ -56,7 +63,7 @@ post-amplifier run in doc/results/postamp_ac.txt.
        the next stage's load.
      - make postamp_ac prints per stage gain, bandwidth, input-device gm/Id, tail current and
        the tail's Vds against Vdsat at all corners: gm/Id 14.5 and 14.0 at ss_cold, gain 18.1
-       to 19.1 dB, 1.9 to 2.1 GHz. The first cut missed gm/Id at ss_cold (18.9) with postamp1's
+       to 19.1 dB, 1.9 to 2.1 GHz before the band limit of L8. The first cut missed gm/Id at ss_cold (18.9) with postamp1's
        tail in triode, because the plan's TIA trip point leaves too little headroom; see
        doc/failures.md for the attempts and the fix. Itail x RL misses its 0.4 V at tt and
        ff_hot (signoff/pending: review:R4:itail_rl). postamp1's tail, once in triode at ss, res
@@ -79,8 +86,9 @@ post-amplifier run in doc/results/postamp_ac.txt.
        pass at Iu = 0.
      - Every self-biased loop has a start-up or hangs from the started beta-multiplier; Iu and
        VBN are judged in absolute windows after 1 us and 100 us ramps.
-     - bias_startup row at all corners (signoff run). The planted fault that cuts a start-up
-       is not built yet (signoff/pending: fault_circuit_model).
+     - bias_startup row at all corners (signoff run). No planted fault cuts a start-up: the
+       circuit fault that moves a model figure is rf_half_length (the TIA's RF at half length:
+       tia_transimpedance 63.1 to 65.3 dBOhm, and the model finds no Ipp with Q 6).
    * - R7
      - costs margin
      - The transimpedance was taken three ways in the budget lines.
@@ -102,10 +110,12 @@ post-amplifier run in doc/results/postamp_ac.txt.
        assumes a centred threshold passes the row anyway.
      - After trimming, lower the code by one (threshold near 6 Iu), hold that code, and measure
        the sensitivity with a 0-to-Ipp photocurrent and the test leg off.
-     - Not built yet: the tester and model are in signoff/pending (model_tester, and the
-       sensitivity row), with this rule in the description. rx_prbs on transistors chooses
-       code 19 at all corners with the leg on: (2 x 19 - 31) Iu = 7 Iu net from IN, near the
-       leg's mean of 8 Iu, as this case says.
+     - The model's tester (model/tester.tcl on model/channel.sv, bench model): centre code 19
+       at every corner (windows 16-22, 16-23, 16-22), held 17 / 18 / 17 with k = 2 / 1 / 2
+       (threshold nearest half of 8 uA); sensitivity with the leg off and a 0-to-Ipp
+       photocurrent: 6.19 / 6.92 / 7.52 uA pp at tt / ss_cold / ff_hot (signoff run, model).
+       rx_prbs on transistors chooses code 19 at all corners with the leg on: (2 x 19 - 31) Iu
+       = 7 Iu net from IN, near the leg's mean of 8 Iu, as this case says.
    * - S2
      - blocks the tester
      - Reset holds TD, and so DOUT, at 1; the checker seeds on held ones and runs ahead of the
@@ -113,9 +123,10 @@ post-amplifier run in doc/results/postamp_ac.txt.
      - While LOCK is low, any wrong prediction restarts the seven-bit load; 32 consecutive
        correct predictions lock; a 64-bit preamble; rx_prbs fails unless LOCK is high and
        ERRCNT is 0 once the checker exists.
-     - Not built yet: checker and counter in signoff/pending (checker_counter), rule in the
-       description. rx_prbs still counts errors in Tcl (meas::count_errors) with a 40-bit
-       preamble.
+     - rx_prbs runs tmode (generator, checker and counter) in d_cosim with a 64-bit preamble;
+       the project's rows prbs_checker_lock and prbs_checker_errcnt read LOCK 1 and ERRCNT 0 at
+       every corner beside the Tcl count (0 errors of 127). logic_tb: relock 38 to 46 bits
+       after a loss.
    * - S3
      - hides a broken technique
      - With one CK2 inversion too many the tail conducts across every crossing, yet the
@@ -136,7 +147,8 @@ post-amplifier run in doc/results/postamp_ac.txt.
        times.
      - Drop the seven-zeros rule: the all-zero seed is refused already, and the running LFSR
        counts a stuck-at-0 input. logic_tb flips each of the 127 positions in turn.
-     - Not built yet: checker and logic_tb in signoff/pending (checker_counter), with the rule.
+     - rtl/prbs7_check.sv has no seven-zeros rule; logic_tb: flip_errors 1 at each of the 127
+       positions, and stuck-at-0 from reset never locks.
 
 Review of the first cut (L1 to L10)
 -----------------------------------
@@ -230,14 +242,16 @@ doc/results/; "signoff run" is the run of both configurations in signoff/.
      - rx_noise prints sigma_ua (1 kHz to 10 GHz over the DC transimpedance) beside irn_ua; a
        band-limit capacitor (kit MIM, 9.5 fF) across each post-amplifier stage's outputs.
      - rx_noise: sigma_ua 0.17 / 0.14 / 0.22 uA (0.26 / 0.23 / 0.30 before the band limit),
-       irn_ua 0.087 / 0.076 / 0.111; rx_prbs still 0 errors at every corner.
+       irn_ua 0.087 / 0.076 / 0.111; rx_prbs still 0 errors at every corner. The model's noise
+       is sigma_ua; tests/test_model.tcl: doubling sigma moves sens_uapp by 1.02 uA (6 x 0.17).
    * - L9
      - costs sensitivity
      - The tester's window centre is quantised twice, so the offset can sit up to 2 Iu + DNL
        off.
      - The budget's placement term is 2 Iu + DNL (DNL the worst of 20 mismatch samples).
-     - make budget; the tester and its centre-picking tcltest with L9's case and its mirror
-       are not built yet (signoff/pending: model_tester).
+     - make budget; the model bench sweeps the threshold over +-(2 Iu + DNL) (DNL the worst of
+       10 mismatch seeds: 1.85 / 1.63 / 2.22 uA); tests/test_model.tcl holds tester::centre to
+       L9's six-code case (keeps the code at 6.364 uA) and its mirror (7.864 uA).
    * - L10
      - can miss the sensitivity limit
      - Threshold 6 Iu + placement + 6 sigma + ISI + X/2 came to 10 to 11.5 uA at the corners
@@ -249,9 +263,10 @@ doc/results/; "signoff run" is the run of both configurations in signoff/.
      - make budget (chain terms on the schematic netlists, X of the extracted flip-flop): Ipp
        6.42 / 5.67 / 7.87 uA at tt / ss_cold / ff_hot, 7.83 and 5.37 uA at the two crossings,
        k = 2 at each; worst 7.87 uA (ff_hot), under the 12 uA limit and the 8 uA stretch, with
-       zeros' margins of 0.14 to 0.51 uA. A budget by terms, not the model's figure: sigma is
-       from .noise of one static state and X has no noise or mismatch; the sensitivity rows
-       stay open until the model measures them (signoff/pending).
+       zeros' margins of 0.14 to 0.51 uA. The model (bench model, signoff run) measures and
+       prints each term per corner: sens_uapp 6.19 / 6.92 / 7.52 uA pp, worst 7.52 at ff_hot,
+       under the limit and the stretch; k = 2 / 1 / 2. Sigma is from .noise of one static state
+       and X has no noise or mismatch.
 
 Review of the flip-flop's master timing (M1 to M3)
 --------------------------------------------------

@@ -52,6 +52,19 @@ class BerCurve(unittest.TestCase):
             with self.assertRaises(plots.InputError):
                 plots.read_ber_curve(p)
 
+    def test_header_with_text_after_the_names(self):
+        # the model bench's header: "# ipp_ua q ber: channel model at tt ..."; swapped names still fail
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "b.txt")
+            with open(p, "w") as f:
+                f.write("# ipp_ua q ber: channel model at tt, code 17 held\n4 -6.9 0.5\n6 4.86 5.9e-7\n")
+            ipp, q, ber = plots.read_ber_curve(p)
+            self.assertEqual((ipp, q), ([4.0, 6.0], [-6.9, 4.86]))
+            with open(p, "w") as f:
+                f.write("# ipp_ua ber q: text\n4 0.5 -6.9\n6 5.9e-7 4.86\n")
+            with self.assertRaises(plots.InputError):
+                plots.read_ber_curve(p)
+
     def test_ber_above_one_fails(self):
         with tempfile.TemporaryDirectory() as d:
             p = os.path.join(d, "b.txt")

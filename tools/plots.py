@@ -149,7 +149,8 @@ def read_ber_curve(path):
         if not s:
             continue
         if s.startswith("#"):
-            names = s.lstrip("#").split()
+            # the column names may end the header's first words ("# ipp_ua q ber: ...")
+            names = [w.rstrip(":") for w in s.lstrip("#").split()]
             if "ipp_ua" in names and names[:3] != ["ipp_ua", "q", "ber"]:
                 raise InputError(f"{path} line {n}: columns {names}, not ipp_ua q ber")
             continue

@@ -8,7 +8,10 @@ follows, and a decision flip-flop retimes the data. The flip-flop uses clock cur
 differential front end draws current only while CK2 (twice the bit rate) is high, and CK2 is
 phased so that no current flows while the data is in transition. A 5-bit trim DAC cancels the
 input offset, a switched test leg injects a test pattern, and a beta-multiplier with start-up
-biases everything. Test-mode logic is synthesisable SystemVerilog.
+biases everything. Test-mode logic (a PRBS7 generator for the test leg, an EX-OR checker and a
+16-bit error counter) is synthesisable SystemVerilog on sky130_fd_sc_hd, and a real-number
+SystemVerilog model of the channel, with a Tcl tester that trims on it, gives the sensitivity.
+The datasheet is doc/datasheet.md.
 
 ```
   photodiode on IN (0.5 pF)               VDDA ──┬──────────────────────────────┐
@@ -18,16 +21,21 @@ biases everything. Test-mode logic is synthesisable SystemVerilog.
  test_leg ─┤  trim_dac ─┐     [ postamp1 ]─[ postamp2 ]─[ decision_ff ]── DOUT / DOUTB
  (TD, TEN) │  T4..T0    │          │                  CK2 (500 MHz) ┘  └ CK (250 MHz)
         INR ┴──●──────[ tia ]── OUTR ┘  replica          VDDF (front end), VDDD (latches)
-          0.5 pF MIM                    test-mode logic: prbs7_gen on CKT -> TD
+          0.5 pF MIM                    test-mode logic: prbs7_gen (CKT) -> TD,
+                                        prbs7_check + err_count (CK) <- DOUT
 ```
 
 ## Results
 
 Figures from `signoff run signoff/wigdec.toml` and `signoff run signoff/decision_ff.toml` of this
-tree (2026-12-25), read from build/signoff/NAME/spec/values.csv. The view column says what was
-simulated: **schematic** (the leaf cells' xschem netlists with junction areas and rx_top's
-estimated wire loads), **extracted** (the drawn flip-flop, Magic's C-only extraction of
-layout/decision_ff.tcl; every other cell on its schematic), or **model** (not built yet).
+tree (2026-12-25, both SIGNOFF PASS), read from build/signoff/NAME/spec/values.csv. The view
+column says what was simulated: **schematic** (the leaf cells' xschem netlists with junction
+areas and rx_top's estimated wire loads), **extracted** (the drawn flip-flop, Magic's C-only
+extraction of layout/decision_ff.tcl; every other cell on its schematic), **model** (the
+real-number channel model, fitted at the corner to the cells' benches, schematic cells and the
+extracted flip-flop), **RTL**, **gate netlist** (Yosys on sky130_fd_sc_hd) or **routed** (the
+stock OpenROAD flow). signoff's own table labels the rx_prbs and model rows "met on the
+schematic"; the view column below is what the netlists held.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
 125 C, res and cap low).
 
@@ -46,16 +54,26 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot
 | prbs_test_amplitude | <= 20 uA pp | 15.66 | 12.57 | 19.07 | extracted flip-flop | rx_prbs |
 | supply_power | <= 8 mW | 2.51 | | | extracted flip-flop | rx_prbs |
 | bias_startup | started | 1 | 1 | 1 | schematic | bias_start |
-| clock_current_control (project row) | <= 5 % | 1.68 | 0.65 | 2.19 | extracted flip-flop | rx_prbs |
+| clock_current_control (project row) | <= 5 % | 1.68 | 0.65 | 2.17 | extracted flip-flop | rx_prbs |
+| prbs_checker_lock, prbs_checker_errcnt (project rows: tmode in d_cosim on DOUT) | 1; 0 | 1; 0 | 1; 0 | 1; 0 | extracted flip-flop, RTL | rx_prbs |
 | ctat_loop_phase_margin (project row) | >= 45 deg | 77.9 | 80.4 | 74.8 | schematic | bias_loop |
-| sensitivity, sensitivity_stretch | <= 12 (8) uA pp | | | | model | not built |
-| model_bandwidth_agreement | <= 10 % | | | | model | not built |
-| logic_bench, logic_single_flip, logic_reset, flow_* | | | | | | not built |
+| sensitivity, BER 1e-9 (and its stretch) | <= 12 (8) uA pp | 6.19 | 6.92 | 7.52 | model | model |
+| model_bandwidth_agreement (model / transistor TIA -3 dB) | <= 10 % | 0.31 (483.2 / 481.7 MHz) | 0.26 (487.0 / 485.7) | 0.66 (353.9 / 351.5) | model against schematic | model |
+| logic_bench (failures) | 0 | 0 | | | RTL around the model | logic_tb |
+| logic_single_flip (errors for one flipped bit, each of 127 positions) | 1 | 1 at all 127 | | | RTL around the model | logic_tb |
+| logic_reset (outputs unknown after reset) | 0 | 0 | | | gate netlist, Icarus | logic_reset |
+| flow_route (violations) | 0 | 0 | | | routed | flow |
+| flow setup / hold slack, slow (ss_n40C_1v60) and fast (ff_n40C_1v95), 5 % derate | >= 0 ns | slow 0.066 / 0.098, fast 2.039 / 0.050 | | | routed | flow |
 
 clock_current_control is the project's own row: the charge of the flip-flop's clocked front end
 within +-0.25 ns of the data crossings over its charge in the evaluation windows. The planted
 fault ck2_inverted (the two CK2 nets swapped at the front end's switches, in the schematic and
-the layout alike) leaves every other row met and fails this one (tail_ratio_pct 638 % at tt).
+the layout alike) leaves every other row met and fails this one (tail_ratio_pct 530 to 635 %).
+The other planted faults of signoff/wigdec.toml: rf_half_length (the TIA's feedback resistor
+drawn at half its length) fails tia_transimpedance at every corner (63.1 to 65.3 dBOhm) and
+leaves the model no Ipp at which Q reaches 6; checker_self_sync (the locked checker shifts in the
+received bits instead of its own prediction) counts one flipped bit three times and fails
+logic_single_flip.
 ctat_loop_phase_margin shows the bias cell's CTAT core (a Vgs/R loop closed by a follower)
 stable. prbs_test_amplitude is read at the test leg's own supply pin, an upper bound on its
 current into IN; dac_dc reads the current into IN itself (13.4 to 16.1 uA over the corners and
@@ -90,55 +108,83 @@ crossing) fails LVS and nothing else.
 What changed with extraction: rx_prbs on the whole receiver with the final cell, schematic
 flip-flop (`signoff sim signoff/wigdec.toml rx_prbs --corner C --schematic`) against the
 extracted one (`signoff run signoff/wigdec.toml`); every other cell is on its schematic in both.
+The schematic column was run before the checker joined rx_prbs (40-bit preamble), the extracted
+one with it (64 bits); the counted bits are the same 127.
 Errors stay at 0; the tail charge near the crossings and the power rise with the layout's clock
 wiring, and the crossings stay centred in CK2's low phase.
 
 | figure | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext |
 |---|---|---|---|
 | errors of 127 | 0 / 0 | 0 / 0 | 0 / 0 |
-| tail_ratio_pct (clock_current_control) | 0.50 / 1.68 | 0.81 / 0.65 | 0.41 / 2.19 |
-| xoff_ns (mean crossing offset from CK2's low-phase centre) | 0.003 / -0.004 | -0.000 / -0.006 | 0.006 / 0.006 |
+| tail_ratio_pct (clock_current_control) | 0.50 / 1.68 | 0.81 / 0.65 | 0.41 / 2.17 |
+| xoff_ns (mean crossing offset from CK2's low-phase centre) | 0.003 / 0.002 | -0.000 / -0.002 | 0.006 / 0.011 |
 | power_mw (all supplies) | 2.33 / 2.51 | 0.97 / 1.11 | 4.11 / 4.33 |
 
-### Sensitivity budget (by terms, not yet the model)
+### Sensitivity (model)
 
-`make budget` (doc/results/budget.txt) sums threshold + placement + 6 sigma + ISI + X/2 per case
-from dac_dc, rx_noise, rx_isi (schematic) and the extracted flip-flop's X: 6.42 / 5.67 /
-7.87 uA pp at tt / ss_cold / ff_hot and 7.83 / 5.37 uA at the ss res-low and ff res-high
-crossings, with the tester lowering the code by k = 2 steps after centring. The sensitivity rows
-themselves wait for the real-number model and tester (signoff/pending).
+The model bench (benches/model.tcl, bench model of signoff/wigdec.toml) simulates at each corner
+the TIA and the chain (.ac, .dc, .noise), the trim DAC's 32 codes and the test leg (.op, nominal
+and 10 mismatch seeds for the DNL) and the extracted flip-flop's X (ff_tran stepping the
+amplitude down), fits model/channel.sv (two second-order sections, a tanh limiter, the offset,
+each code's current, the leg, Gaussian noise of sigma at the decision, a decision at the
+sampling instant with X), and runs the tester (model/tester.tcl) on it: with the leg running
+PRBS7 it steps the 32 codes, keeps those with the test-mode checker locked and ERRCNT 0 after a
+64-bit preamble, takes the window's centre and lowers it by k steps, k chosen from the measured
+Iu and leg current so that the threshold lands nearest 4 uA (half the 8 uA stretch). With the leg
+off and a 0-to-Ipp PRBS7 photocurrent, the sensitivity is the least Ipp at which Q of the inner
+eye reaches 6 (BER 1e-9), the threshold swept over +-(2 Iu + DNL) about its ideal place. Terms as
+the model printed them (signoff run, 2026-12-25; doc/results/model.txt):
+
+| term (uA pp at IN) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| window of error-free codes (checker locked, ERRCNT 0), centre, k, held code | 16-22, 19, 2, 17 | 16-23, 19, 1, 18 | 16-22, 19, 2, 17 |
+| threshold, leg mean - 2k Iu | 3.19 | 4.28 | 3.84 |
+| placement, 2 Iu + DNL | 1.85 | 1.63 | 2.22 |
+| 6 sigma (sigma at the decision, rx_noise's .noise to 10 GHz) | 1.02 | 0.82 | 1.29 |
+| ISI at the sensitivity | 0.00 | 0.00 | 0.02 |
+| X/2 referred to IN | 0.13 | 0.19 | 0.16 |
+| **sensitivity, sens_uapp** | **6.19** | **6.92** | **7.52** |
+
+The model's sigma is a .noise estimate of one static state (ngspice has no periodic noise), and
+X has no noise or mismatch in it. `make budget` (doc/results/budget.txt), the same sum by hand
+from block benches, gave 6.42 / 5.67 / 7.87 uA pp with k = 2 at every corner and 7.83 and
+5.37 uA pp at the ss res-low and ff res-high crossings, which the model does not run. The error
+ratio against Ipp per corner is in doc/datasheet.md.
 
 ### Open
 
-signoff/pending lists every row, part and fault not built yet, each with its reason: the
-real-number model and tester, the checker and error counter, the flow of the test logic, the
-planted circuit fault that moves a model figure and the logic fault, the datasheet; and the
-project's own open finding on the post-amplifier's swing budget (review:R4:itail_rl).
-doc/design_review.rst has the reviews' tables (R, S, L and M findings) and doc/failures.md the
-design failures met, with their attempts.
+signoff/pending holds no row, part or fault of the specification: all are built and met. It
+keeps the project's own open finding on the post-amplifier's swing budget
+(review:R4:itail_rl). doc/design_review.rst has the reviews' tables (R, S, L and M findings) and
+doc/failures.md the design failures met, with their attempts.
 
 Recorded make targets (not part of CI, results in doc/results/): `make postamp_ac`
 (post-amplifier gain, bandwidth, gm/Id and tail headroom per stage), `make crossings` (each
 block's shortest bench, the flip-flop alone among them, at five crossing corners outside the
-lock), `make ff_x` (the flip-flop's X, W and index, extracted and schematic), `make budget`;
-`make sch_png` and `make layout_png` draw the two pictures above.
+lock), `make ff_x` (the flip-flop's X, W and index, extracted and schematic), `make budget`,
+`make model` (the model bench at the three corners, doc/results/model.txt and each corner's Q
+against Ipp, doc/results/ber_curve_C.txt), `make datasheet_data` (the datasheet's benches at the
+three corners, doc/results/datasheet.txt); `make plots`, `make datasheet_model plot_ber`,
+`make sch_png` and `make layout_png` draw the pictures (the plots with matplotlib, installed
+from PyPI into build/venv). `make logic_tb`, `make logic_reset` and `make flow` run the logic's
+three benches outside signoff.
 
 ## Commands
 
     make          netlists of the cells (xschem), the test logic (Icarus) and the flip-flop's
                   layout (Magic, build/gds/decision_ff.gds)
-    make sim      the whole receiver on transistors at tt: trim, latency pre-run, 40-bit
-                  preamble and 127 PRBS7 bits; prints the code, L, errors, tail ratio and power
-    make test     the Tcl measurement and logic tests, then signoff run on each configuration
+    make sim      the whole receiver on transistors at tt: trim, latency pre-run, 64-bit
+                  preamble and 127 PRBS7 bits, the test-mode logic in d_cosim; prints the
+                  code, L, errors, LOCK, ERRCNT, tail ratio and power
+    make test     the Tcl measurement, model and logic tests, then signoff run on each configuration
                   in signoff/ (the test command; .ci/run calls it)
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45, xschem,
-Magic, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcltest and the sky130A kit under
-$PDK_ROOT. signoff judges the rows against the locked limits (signoff/wigdec.limits.toml and
+Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow in $FLOW_HOME,
+tclsh 8.6 with tcltest and the sky130A kit under $PDK_ROOT. signoff judges the rows against the locked limits (signoff/wigdec.limits.toml and
 signoff/decision_ff.limits.toml), runs DRC, LVS and extraction of the drawn flip-flop, and plants
 the faults; its last line is the verdict, and only SIGNOFF PASS is signed off. In this tree
-signoff/decision_ff.toml ends SIGNOFF PASS and signoff/wigdec.toml SIGNOFF OPEN: all that fails
-there is on signoff/pending.
+both signoff/decision_ff.toml and signoff/wigdec.toml end SIGNOFF PASS (2026-12-25).
 
 ## Ports (spice/rx_top.spice)
 
@@ -154,9 +200,15 @@ switching and the test current can each be read at their own pin.
   with the reason for each size beside the device; build/netlist/BLOCK.spice is xschem's netlist.
 - layout/decision_ff.tcl: the flip-flop's layout, a Magic script with the kit's generators.
 - spice/rx_top.spice: the receiver, with estimated wire loads between the blocks.
-- benches/: plain ngspice decks, and rx_prbs.tcl (the whole-circuit bench).
-- rtl/: test-mode logic. tools/: measurements (meas.tcl, post.tcl, budget.tcl, ff_x.tcl), the
-  crossing runner, the loop-break netlist writer and the layout picture.
+- benches/: plain ngspice decks; command benches rx_prbs.tcl (the whole circuit), model.tcl
+  (the model's fit, tester and sensitivity), logic_tb, logic_reset and flow/ (the stock
+  OpenROAD flow's configuration, constraints and timing script).
+- rtl/: test-mode logic, tmode.sv holding prbs7_gen (CKT), prbs7_check and err_count (CK).
+- model/: channel.sv (the real-number channel model), fit.tcl (its fit, Q and the sensitivity),
+  tester.tcl (the trim tester).
+- tools/: measurements (meas.tcl, post.tcl, budget.tcl, ff_x.tcl), the crossing runner, the
+  loop-break netlist writer, the layout picture and the datasheet's plots (plots.py).
 - tests/: tcltest cases (tests/cases: own inputs), planted faults (tests/faults).
 - signoff/: the two configurations, the locked limits and the pending list.
-- doc/: design review, failure notes, recorded results (doc/results) and pictures (doc/img).
+- doc/: the datasheet, design review, failure notes, recorded results (doc/results) and
+  pictures (doc/img).

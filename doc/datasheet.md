@@ -8,7 +8,10 @@ Hand-written. Every figure below names the run that made it and what was simulat
   layout/decision_ff.tcl. Every bench of signoff/wigdec.toml simulates the flip-flop extracted
   (its layout key) and every other cell on its schematic; the figures of those benches that
   judge the flip-flop, or the whole chain through it, are marked "flip-flop extracted";
-- **model**: the real-number channel model (not in this tree yet).
+- **model**: the real-number channel model (model/channel.sv), fitted at each corner to the
+  cells' benches (schematic cells, extracted flip-flop) by the model bench (benches/model.tcl);
+- **RTL**, **gate netlist** (Yosys on sky130_fd_sc_hd, in Icarus) and **routed** (the stock
+  OpenROAD flow) for the test-mode logic.
 
 "DS" is `make datasheet_data` of 2026-12-25 (17 min 13 s on two cores): `signoff sim
 signoff/wigdec.toml BENCH --corner C --out build/datasheet/BENCH_C` for tia_ac, tia_loop, rx_noise,
@@ -37,7 +40,7 @@ current DAC at the TIA inputs trims the offset over more than +-20 uA; a switche
 16 unit currents into IN from the test data TD. A beta-multiplier with start-up makes the tail
 bias (constant gm) and the DAC unit Iu (a PTAT and a CTAT share, held within 0.70 to 1.06 uA).
 Test-mode logic (PRBS7 generator, checker, 16-bit error counter) is synthesisable SystemVerilog
-on sky130_fd_sc_hd; the generator exists in this tree, the checker and counter do not yet.
+on sky130_fd_sc_hd.
 
 ```
   photodiode on IN (0.5 pF)               VDDA ──┬──────────────────────────────┐
@@ -120,23 +123,39 @@ that made it. A row with one corner is judged at that corner alone (the lock say
 | prbs_test_amplitude (at the leg's supply pin, an upper bound on its current into IN) | <= 20 uA pp | 15.66 | 12.57 | 19.07 | transistors, flip-flop extracted | rx_prbs, DS and README |
 | supply_power (all four supplies, PRBS run) | <= 8 mW, at tt | 2.51 | | | transistors, flip-flop extracted | rx_prbs, DS and README |
 | bias_startup (1 us and 100 us supply ramps) | started (1) | 1 | 1 | 1 | schematic | bias_start, DS and README |
-| sensitivity (BER 1e-9, worst corner) | <= 12 uA pp | not yet measured (bench model) | | | model | |
-| sensitivity_stretch | <= 8 uA pp (stretch) | not yet measured (bench model) | | | model | |
-| model_bandwidth_agreement | <= 10 % | not yet measured (bench model) | | | model against schematic | |
-| logic_bench (failures) | 0, at tt | not yet measured (bench logic_tb) | | | logic, Icarus | |
-| logic_single_flip (errors for one flipped bit) | 1, at tt | not yet measured (bench logic_tb) | | | logic, Icarus | |
-| logic_reset (unknown outputs after reset) | 0, at tt | not yet measured (bench logic_reset) | | | synthesised netlist, Icarus | |
-| flow_route (violations) | 0 | not yet measured (bench flow) | | | stock OpenROAD flow | |
-| flow_setup_slow, flow_hold_slow | >= 0 ns | not yet measured (bench flow) | | | stock OpenROAD flow, 5 % derate | |
-| flow_setup_fast, flow_hold_fast | >= 0 ns | not yet measured (bench flow) | | | stock OpenROAD flow, 5 % derate | |
-| clock_current_control (project row: front-end charge within +-0.25 ns of the crossings over its charge in the evaluation windows) | <= 5 % | 1.68 | 0.65 | 2.19 | transistors, flip-flop extracted | rx_prbs, DS and README |
+| sensitivity (BER 1e-9, worst corner) | <= 12 uA pp | 6.19 | 6.92 | 7.52 | model | model, README |
+| sensitivity_stretch | <= 8 uA pp (stretch) | 6.19 | 6.92 | 7.52 | model | model, README |
+| model_bandwidth_agreement (model / transistor TIA -3 dB) | <= 10 % | 0.31 (483.2 / 481.7 MHz) | 0.26 (487.0 / 485.7) | 0.66 (353.9 / 351.5) | model against schematic | model, README |
+| logic_bench (failures) | 0, at tt | 0 | | | RTL around the channel model, Icarus | logic_tb, README |
+| logic_single_flip (errors for one flipped bit, each of the 127 positions) | 1, at tt | 1 at all 127 | | | RTL around the channel model, Icarus | logic_tb, README |
+| logic_reset (unknown outputs after reset) | 0, at tt | 0 | | | gate netlist, Icarus | logic_reset, README |
+| flow_route (violations) | 0 | 0 | | | routed | flow, README |
+| flow_setup_slow, flow_hold_slow (ss_n40C_1v60, 5 % derate) | >= 0 ns | 0.066, 0.098 | | | routed | flow, README |
+| flow_setup_fast, flow_hold_fast (ff_n40C_1v95, 5 % derate) | >= 0 ns | 2.039, 0.050 | | | routed | flow, README |
+| prbs_checker_lock, prbs_checker_errcnt (project rows: tmode in d_cosim on DOUT at the end of rx_prbs) | 1; 0 | 1; 0 | 1; 0 | 1; 0 | transistors, flip-flop extracted; RTL | rx_prbs, README |
+| clock_current_control (project row: front-end charge within +-0.25 ns of the crossings over its charge in the evaluation windows) | <= 5 % | 1.68 | 0.65 | 2.17 (DS: 2.19) | transistors, flip-flop extracted | rx_prbs, README and DS |
 | ctat_loop_phase_margin (project row: the bias cell's CTAT loop) | >= 45 deg | 77.9 | 80.4 | 74.8 | schematic | bias_loop, DS and README |
 
-The sensitivity rows wait for the real-number model and its tester. Until then, a budget by terms
-(threshold + placement + 6 sigma + ISI + X/2, `make budget`, doc/results/budget.txt: chain terms
-on the schematic, X of the extracted flip-flop, no noise or mismatch in X) gives 6.42 / 5.67 /
-7.87 uA pp at tt / ss_cold / ff_hot and 7.83 and 5.37 uA pp at two crossings. That is an estimate
-by hand-picked terms, not the row's figure.
+"README" here includes the `signoff run` of signoff/wigdec.toml that ended SIGNOFF PASS
+(2026-12-25); rx_prbs there ran with the test-mode logic in d_cosim and a 64-bit preamble (the
+DS run, before the logic joined it, with 40 bits). Its rows' figures equal the DS run's to the
+digits in the table above, except clock_current_control at ff_hot (2.17 % there, 2.19 % in DS);
+the mean crossing offset xoff_ns moved by a few ps (0.002 / -0.002 / 0.011 ns there); the
+characteristics table below is the DS run's. The sensitivity and its terms, as the
+model bench printed them in that run (doc/results/model.txt, `make model`, gives the same):
+
+| term (uA pp at IN) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| threshold after the tester, leg mean - 2k Iu (k = 2 / 1 / 2) | 3.19 | 4.28 | 3.84 |
+| placement, 2 Iu + DNL (DNL the worst of 10 mismatch seeds) | 1.85 | 1.63 | 2.22 |
+| 6 sigma at the decision | 1.02 | 0.82 | 1.29 |
+| ISI at the sensitivity | 0.00 | 0.00 | 0.02 |
+| X/2 referred to IN | 0.13 | 0.19 | 0.16 |
+| sensitivity at BER 1e-9 | 6.19 | 6.92 | 7.52 |
+
+A budget by hand from the same kind of terms (`make budget`, doc/results/budget.txt, k = 2 at
+every case) gave 6.42 / 5.67 / 7.87 uA pp, and 7.83 and 5.37 uA pp at the ss res-low and ff
+res-high crossings, which the model does not run.
 
 The same DS runs give the characteristics below, which no row judges.
 
@@ -171,10 +190,13 @@ with the 0.5 pF photodiode, loaded by postamp1 and the replica side (tia_ac, DS,
 differential output (rx_noise, DS, schematic; a small-signal estimate of one static state, since
 ngspice has no periodic noise analysis). The rise below 100 kHz is flicker noise.*
 
-The error ratio against Ipp from the model (doc/img/ds_ber.png, one curve a corner, made by `make
-datasheet_model plot_ber` from the model bench's ber_curve.txt) is not drawn yet: the model bench
-is not in this tree. tools/plots.py's error-ratio plot has been run only on a made-up file
-(tests/cases/ber_curve_madeup.txt, `make plots_test`).
+![error ratio against Ipp](img/ds_ber.png)
+
+*Figure 2a. Bit error ratio against the peak-to-peak photocurrent (0 to Ipp, PRBS7, test leg
+off) at the code the tester holds, offset at the worst placement, from Q of the inner eye
+(model; `make datasheet_model plot_ber`, 2026-12-25). Above about 8 uA the ratio stops falling:
+the threshold stays where the tester put it, so the zeros' margin (threshold less placement,
+noise and X/2) no longer grows with Ipp; it stays below 1e-9 at every corner.*
 
 ## 5 Test mode
 
@@ -214,9 +236,14 @@ Checker rules (architecture, with the review's S2 and S4):
   stuck input anyway.
 - The counter saturates at 0xFFFF. The tester keeps only codes with LOCK high.
 
-State in this tree: the checker and counter are not built (signoff/pending: checker_counter), so
-rx_prbs counts errors in Tcl (meas::count_errors on DOUT, sampled 2 ns after each rising CK edge,
-after a 40-bit preamble).
+On transistors, rx_prbs runs this sequence with tmode (rtl/tmode.sv: prbs7_gen, prbs7_check and
+err_count) in d_cosim, TD through a kit buffer to the leg and DOUT through a kit buffer to the
+checker: LOCK 1 and ERRCNT 0 at the end of the 64-bit preamble and 127 counted bits at every
+corner (README), beside its own count of DOUT against the sent bits (0 errors). The checker
+locks at bit 47 of the preamble (logic_tb). The logic's timing on sky130_fd_sc_hd (stock
+OpenROAD flow, 5 % derate): setup slack 0.066 ns at ss_n40C_1v60 and hold slack 0.050 ns at
+ff_n40C_1v95 at 250 MHz on CK and CKT, no routing violation; DIN is assumed to change 0.2 to
+1.5 ns after CK rises, and TD must settle within 3 ns of CKT's edge.
 
 ![eye, CK2 and the front end's current](img/ds_eye_tt.png)
 
@@ -233,7 +260,7 @@ differential current is (2c - 31) Iu and one code step moves the input by 2 Iu (
 DS). No code gives zero; the residual after trim is at most Iu plus the DNL. Figure 4 shows the
 offset left at IN against the code.
 
-Procedure of the tester (model/tester.tcl, not in this tree yet; architecture, S1 and L9):
+Procedure of the tester (model/tester.tcl; architecture, S1 and L9), as it runs on the model:
 
 1. Run the test leg near sensitivity (TEN = 1, PRBS7 on TD) with the logic locked.
 2. Step the code over 0 to 31 and keep the codes whose record is error-free with LOCK high.
@@ -244,8 +271,11 @@ Procedure of the tester (model/tester.tcl, not in this tree yet; architecture, S
    with the offset placed at the worst point within +-(2 Iu + DNL) of the centre (the window's
    centre is quantised twice, L9).
 
-On transistors, rx_prbs trims by operating points instead (step 2 of section 5) and chose code
-19 at every corner (DS): (2 x 19 - 31) Iu = 7 Iu net from IN, next to the leg's mean of 8 Iu.
+On the model (bench model, README): the error-free windows with the checker locked are codes
+16-22, 16-23 and 16-22 at tt, ss_cold and ff_hot, centre 19 at each, and the tester holds 17, 18
+and 17 (k = 2, 1, 2: the threshold nearest 4 uA, half the 8 uA stretch target). On transistors,
+rx_prbs trims by operating points instead (step 2 of section 5) and chose code 19 at every
+corner (DS): (2 x 19 - 31) Iu = 7 Iu net from IN, next to the leg's mean of 8 Iu.
 
 ![trim transfer](img/ds_trim.png)
 
@@ -300,12 +330,9 @@ at the row ends; each matched row is its own mirror image about the cell's axis.
 
 *Figure 5. The decision flip-flop's layout (`make layout_png`, from the GDS of layout/decision_ff.tcl).*
 
-## 9 What this datasheet does not have yet
+## 9 What this datasheet does not have
 
-- The sensitivity rows, model_bandwidth_agreement and the error-ratio plot: the real-number
-  model and the tester are not in this tree.
-- The logic rows (logic_tb, logic_reset, flow): the checker, counter and the flow are not in this
-  tree.
-- The test-mode sequence on transistors with the checker (64-bit preamble, LOCK and ERRCNT):
-  rx_prbs still counts in Tcl after a 40-bit preamble.
-- Figures at the crossing corners for the whole chain: only each block's shortest bench ran there.
+- Figures at the crossing corners for the whole chain and for the model: only each block's
+  shortest bench ran there (make crossings), and the budget by hand (make budget).
+- Noise in X and in the clocked flip-flop: ngspice has no periodic noise analysis, so sigma is a
+  .noise estimate of one static state and X is measured without noise or mismatch.

@@ -430,3 +430,22 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
   Q 4.09 at the worst placement and no Ipp gives Q 6: sens_uapp is not measured and the bench
   exits 1 (the ones alone would need 6.89 uA). Not a design failure; recorded as the fault's
   figure.
+
+## The logic bench, the model and the plots together
+
+- **logic_tb over ten minutes with the channel model.** With model/channel.sv in place of the
+  stand-in, logic_tb had not ended after 10 minutes (stopped): Icarus runs the channel at about
+  0.1 M steps a second (40 us of channel at 10 ps steps took 35 s), and the channel stepped all
+  through the saturation case's 330,000 bits (1.3 ms). Fix: in logic_tb the channel runs at a
+  50 ps step (its biquads are prewarped bilinear sections, stable at any step; the bench needs
+  its decisions only), and the saturation case runs its own tmode on clocks of its own, 0.2 ns a
+  bit (the RTL has no delays): 45 s, failures 0, flip_errors 1 at all 127 positions.
+- **The tester counted errors in Tcl, not at the checker's pins.** The model's tester kept codes
+  whose record matched the sent bits, not codes with LOCK high (R3). Fix: the model's records
+  run tmode's checker and counter on DOUT with a 64-bit preamble, and a code counts as error-free
+  only with LOCK 1 and ERRCNT 0 (a locked code with ERRCNT 0 but a Tcl count above 0 stops the
+  bench). At ss_cold the window grew from 16-22 to 16-23 (code 23 now locks with no error); the
+  centre (19), the held code and sens_uapp stayed the same.
+- **The error-ratio plot refused the model's own file.** tools/plots.py read the header
+  "# ipp_ua q ber: channel model at tt ..." as the columns ipp_ua, q, "ber:" and stopped. Fix: a
+  trailing colon ends a column name; a test with that header and one with swapped names.
