@@ -39,31 +39,12 @@ proc readfile {path} {
     set t [read $f]; close $f; return $t
 }
 
-# One ngspice run of a deck made of the header, the netlist, rx_top and BODY; returns stdout.
+# One ngspice run of a deck made of the header, the netlist and BODY; returns stdout.
 proc ngspice {name body {header {}}} {
-    global dir root env
+    global dir env
     if {$header eq ""} { set header $env(SIGNOFF_HEADER) }
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]
-    puts $f "* model: $name"
-    puts $f ".include \"$header\""
-    puts $f ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $f $body
-    puts $f ".end"
-    close $f
-    set log [file join $dir $name.log]
-    set err [file join $dir $name.err]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $deck > $log 2> $err} msg]
-    cd $here
-    if {$failed} { fail "ngspice $name failed: $msg; see $log" }
-    set text [readfile $log]
-    foreach line [split "$text\n[readfile $err]" \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|measure.*failed|unable to open|cannot open|mismatched} $line]} {
-            fail "ngspice $name: '$line'; see $log"
-        }
-    }
+    set deck "* model: $name\n.include \"$header\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$body\n.end"
+    if {[catch {meas::ngspice $dir $name $deck} text]} { fail $text }
     return $text
 }
 

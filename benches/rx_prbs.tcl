@@ -29,33 +29,11 @@ exec iverilog -g2012 -o [file join $dir tmode.vvp] {*}$rtl
 
 proc ngspice {name params body} {
     global dir root env
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]
-    puts $f "* rx_prbs $name pass"
-    puts $f ".include \"$env(SIGNOFF_HEADER)\""
-    puts $f ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $f ".include \"[file join $root spice rx_top.spice]\""
-    puts $f ".include \"[file join $root benches rx_prbs.inc]\""
-    foreach {k v} $params { puts $f ".param $k=$v" }
-    puts $f $body
-    puts $f ".end"
-    close $f
-    # stdout and stderr apart: a note on stderr can otherwise land inside a printed number.
-    set log [file join $dir $name.log]
-    set err [file join $dir $name.err]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $deck > $log 2> $err} msg]
-    cd $here
-    if {$failed} { error "ngspice $name pass failed: $msg; see $log" }
-    set fl [open $log r]; set text [read $fl]; close $fl
-    set fl [open $err r]; set etext [read $fl]; close $fl
-    foreach line [split "$text\n$etext" \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|measure.*failed|unable to open|cannot open|can not be reused|mismatched} $line]} {
-            error "ngspice $name pass: '$line'; see $log"
-        }
-    }
-    return $text
+    set deck "* rx_prbs $name pass\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
+    append deck ".include \"[file join $root spice rx_top.spice]\"\n.include \"[file join $root benches rx_prbs.inc]\"\n"
+    foreach {k v} $params { append deck ".param $k=$v\n" }
+    append deck "$body\n.end"
+    meas::ngspice $dir $name $deck
 }
 
 proc code_params {code ten} {

@@ -393,4 +393,35 @@ test lat-2 {a level the record never crosses fails} -body {
     meas::latency $t $v [lrange $starts 1 30] [lrange $bits 1 30] 1.5 1.0
 } -returnCodes error -match glob -result {*no crossing*}
 
+# ---- one batch run of ngspice ---------------------------------------------------------------
+set ngdir [file join [pwd] build test_meas_ngspice]
+file mkdir $ngdir
+set divider "* divider: 2 V over 1 k and 3 k
+V1 a 0 2
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+print v(b)
+.endc
+.end"
+test ng-1 {a divider run: its stdout, with v(b) = 1.5 V (not 0.5: the resistors' order)} -body {
+    set text [meas::ngspice $ngdir div $divider]
+    regexp -line {^v\(b\)\s*=\s*(\S+)} $text -> vb
+    list [near $vb 1.5 1e-9] [file exists [file join $ngdir div.sp]] [file exists [file join $ngdir div.log]]
+} -result {1 1 1}
+test ng-2 {stdout to a log of another name} -body {
+    meas::ngspice $ngdir div2 $divider run2.log
+    file exists [file join $ngdir run2.log]
+} -result 1
+test ng-3 {a vector that does not exist fails} -body {
+    meas::ngspice $ngdir bad [string map {{print v(b)} {print v(nowhere)}} $divider]
+} -returnCodes error -match glob -result {ngspice bad*}
+test ng-4 {a failed measure fails} -body {
+    meas::ngspice $ngdir badmeas [string map {{print v(b)} "tran 1n 10n\nmeas tran x when v(b)=5 rise=1"} $divider]
+} -returnCodes error -match glob -result {ngspice badmeas*}
+test ng-5 {a deck that does not parse fails} -body {
+    meas::ngspice $ngdir garbled "* garbled\nQ1 a b\n.control\nop\n.endc\n.end"
+} -returnCodes error -match glob -result {ngspice garbled*}
+
 cleanupTests

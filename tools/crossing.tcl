@@ -15,6 +15,7 @@
 # `.param NAME=` line (a figure that the bench takes from another block's run at its corner, such
 # as ff_tran's postamp2 common mode); a NAME that the deck does not set is an error. The crossing's
 # log replaces the base run's run.log, so that a post script reads the crossing's rows.
+source [file join [file dirname [info script]] meas.tcl]
 if {[llength $argv] < 5} { puts stderr "usage: tclsh tools/crossing.tcl BENCH BASE RES TEMP VDD \[NAME=VALUE ...\]"; exit 1 }
 lassign $argv bench base res temp vdd
 set overrides {}
@@ -61,19 +62,10 @@ foreach pn [dict keys $overrides] {
 }
 if {$edits < 6} { puts stderr "crossing: only $edits of the 6 corner lines were found in the deck"; exit 1 }
 set lines [lreplace $lines 0 0 "* crossing $name (from: [lindex $lines 0])"]
-set cdeck [file join $dir crossing.sp]
-set f [open $cdeck w]; puts $f [join $lines \n]; close $f
-set here [pwd]
-cd $dir
-set failed [catch {exec ngspice -b crossing.sp > run.log 2> crossing.err} msg]
-cd $here
-if {$failed} { puts stderr "crossing: ngspice failed on $cdeck: $msg"; exit 1 }
-set f [open [file join $dir run.log] r]; set log [read $f]; close $f
+# ngspice writes run.log, as signoff names a deck's log, for the bench's post script below.
+if {[catch {meas::ngspice $dir crossing [join $lines \n] run.log} log]} { puts stderr "crossing: $log"; exit 1 }
 set figs {}
 foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
-        puts stderr "crossing: ngspice: '$line' in [file join $dir run.log]"; exit 1
-    }
     if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { lappend figs "$k=$v" }
 }
 # The bench's post script, as signoff/wigdec.toml names it, on what the crossing deck wrote.

@@ -18,8 +18,31 @@
 #   meas::eye_at $t $v $starts $bits $v0 $v1 $phi  ;# inner eye at one sampling phase
 #   meas::eye_closure $t $v $starts $bits $v0 $v1 $T $nphase   ;# ... at the best phase
 #   meas::latency $t $v $starts $bits $level $T   ;# input edge to output crossing
+#   meas::ngspice $dir $name $deck_text           ;# one batch run, its stdout; errors raised
 package require Tcl 8.6
 namespace eval meas {}
+
+# One batch run of ngspice on a deck written to DIR/NAME.sp, run in DIR, stdout to NAME.log (or
+# LOG) and stderr apart to NAME.err, so that a note on stderr never lands inside a printed
+# number. Returns stdout. A non-zero exit, or a line of either that reports an error, an abort,
+# a missing vector, a failed measure or a file that can't be opened, raises an error.
+proc meas::ngspice {dir name deck {log ""}} {
+    if {$log eq ""} { set log $name.log }
+    set f [open [file join $dir $name.sp] w]; puts $f $deck; close $f
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $name.sp > $log 2> $name.err} msg]
+    cd $here
+    if {$failed} { error "ngspice $name failed: $msg; see [file join $dir $log]" }
+    set f [open [file join $dir $log] r]; set text [read $f]; close $f
+    set f [open [file join $dir $name.err] r]; set etext [read $f]; close $f
+    foreach line [split "$text\n$etext" \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|is not available|\ymeas(ure)?\y.*\yfailed|unable to open|cannot open|can not be reused|mismatched} $line]} {
+            error "ngspice $name: '$line'; see [file join $dir $log]"
+        }
+    }
+    return $text
+}
 
 proc meas::number {word what} {
     if {![string is double -strict $word]} { error "$what: '$word' is not a number" }

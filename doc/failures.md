@@ -449,3 +449,11 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
 - **The error-ratio plot refused the model's own file.** tools/plots.py read the header
   "# ipp_ua q ber: channel model at tt ..." as the columns ipp_ua, q, "ber:" and stopped. Fix: a
   trailing colon ends a column name; a test with that header and one with swapped names.
+- **The ngspice error scan missed ngspice 45's own words.** The scan that rx_prbs, the model
+  bench and the crossing runner each kept a copy of used `\b`, which in a Tcl regular expression
+  is a backspace, not a word boundary, so a line "Error on line 2 ..." never matched (only the
+  exit code caught such a run); and ngspice 45 says "vector X is not available" and "meas tran
+  ... failed!", which "no such vector" and "measure.*failed" did not match. Fix: one procedure,
+  meas::ngspice, for all three, with `\y` and both phrasings, held by tests on a divider deck (a
+  known answer, a missing vector, a failed measure, a deck that does not parse). The logs of the
+  last good runs of rx_prbs, the model and the crossings hold none of these lines.
