@@ -97,6 +97,41 @@ test pm-4 {no unity crossing fails; gain below unity from the start fails} -body
     lassign [two_pole_loop $f 0.5 1e9 1e10] m2 p2
     list [catch {meas::phase_margin $f $m $p}] [catch {meas::phase_margin $f $m2 $p2}]
 } -result {1 1}
+test pm-5 {the same loop with its phase printed 360 degrees higher (or lower) reads the same margin} -body {
+    # two poles, 1 MHz and 100 MHz, DC gain 100: 52.558 degrees (|T| = 1 at 78.61 MHz)
+    set f [logspace 1e3 1e11 50]
+    lassign [two_pole_loop $f 100 1e6 1e8] m p
+    set up {}; set dn {}
+    foreach x $p { lappend up [expr {$x + 360}]; lappend dn [expr {$x - 720}] }
+    set pm [meas::phase_margin $f $m $p]
+    list [near $pm [analytic_pm 100 1e6 1e8] 0.05] [expr {abs([meas::phase_margin $f $m $up] - $pm) < 1e-9}] \
+        [expr {abs([meas::phase_margin $f $m $dn] - $pm) < 1e-9}] [format %.2f $pm]
+} -result {1 1 1 52.56}
+test pm-6 {positive feedback at DC (phase from 180 or -180 degrees) fails, not a margin near 230} -body {
+    set f [logspace 1e3 1e11 50]
+    lassign [two_pole_loop $f 100 1e6 1.3e8] m p
+    set pos {}; set neg {}
+    foreach x $p { lappend pos [expr {$x + 180}]; lappend neg [expr {$x - 180}] }
+    list [catch {meas::phase_margin $f $m $pos} msg] [string match "*not near 0*" $msg] [catch {meas::phase_margin $f $m $neg}]
+} -result {1 1 1}
+test pm-7 {a phase that leads to the crossing (margin above 180) fails} -body {
+    set f [logspace 1e3 1e11 50]
+    lassign [two_pole_loop $f 100 1e6 1.3e8] m p
+    set lead {}
+    foreach x $p { lappend lead [expr {-$x / 4}] }
+    list [catch {meas::phase_margin $f $m $lead} msg] [string match "*above 180*" $msg]
+} -result {1 1}
+test pm-8 {an unstable three-pole loop reads a negative margin, not a wrapped positive one} -body {
+    set f [logspace 1e3 1e11 50]
+    set m {}; set p {}
+    foreach x $f {
+        lappend m [expr {20 * log10(100) - 30 * log10(1 + pow($x / 1e6, 2))}]
+        lappend p [expr {-3 * atan($x / 1e6) * 180 / acos(-1)}]
+    }
+    # |T| = 1 where 1 + (f/p)^2 = 100^(2/3): f = 4.5326 MHz, phase -3 atan(4.5326) = -232.68
+    set pm [meas::phase_margin $f $m $p]
+    expr {abs($pm - (-52.68)) < 0.5}
+} -result 1
 
 # ---- crossings, sampling, integration ----------------------------------------------------
 test cross-1 {a sine of 1 ns period crosses zero at known times, edges in the right direction} -body {

@@ -106,28 +106,38 @@ proc meas::bandwidth {f mag} {
 
 # Phase margin of a loop gain given as magnitude (dB) and phase (degrees), where a negative-
 # feedback loop has a phase near 0 at low frequency and lags from there: PM = 180 + phase at the
-# first frequency where the magnitude falls through 0 dB. The phase is unwrapped first.
+# first frequency where the magnitude falls through 0 dB. The phase is unwrapped, then moved by
+# whole turns so that the lowest frequency's phase lies in (-180, 180] (a simulator may print the
+# same loop 360 degrees higher). A phase there more than 45 degrees from 0 is an error: either the
+# loop's sign at DC is wrong (positive feedback starts at 180) or the sweep starts above the first
+# pole, and neither gives a margin. A margin above 180 degrees is an error too (a phase that leads
+# at the crossing: no lagging loop gain gives it).
 proc meas::phase_margin {f mag phase} {
     check_pair $f $mag phase_margin
     check_pair $f $phase phase_margin
     if {[lindex $mag 0] <= 0} { error "phase_margin: the loop gain is below unity at the lowest frequency" }
-    set un [list [lindex $phase 0]]
+    set p0 [expr {double([lindex $phase 0])}]
+    set turn [expr {360.0 * ceil(($p0 - 180.0) / 360.0)}]
+    set un [list [expr {$p0 - $turn}]]
     for {set i 1} {$i < [llength $phase]} {incr i} {
-        set p [lindex $phase $i]
+        set p [expr {[lindex $phase $i] - $turn}]
         set prev [lindex $un end]
         while {$p - $prev > 180} { set p [expr {$p - 360}] }
         while {$p - $prev < -180} { set p [expr {$p + 360}] }
         lappend un $p
     }
+    if {abs([lindex $un 0]) > 45} {
+        error "phase_margin: the loop gain's phase at the lowest frequency is [format %.1f [lindex $un 0]] degrees, not near 0 (a loop whose sign at DC is wrong, or a sweep that starts above its first pole)"
+    }
     for {set i 1} {$i < [llength $f]} {incr i} {
         set m0 [lindex $mag [expr {$i - 1}]]
         set m1 [lindex $mag $i]
         if {$m0 >= 0 && $m1 < 0} {
-            set f0 [lindex $f [expr {$i - 1}]]
-            set f1 [lindex $f $i]
             set a [expr {(0.0 - $m0) / ($m1 - $m0)}]
             set p [expr {[lindex $un [expr {$i - 1}]] + $a * ([lindex $un $i] - [lindex $un [expr {$i - 1}]])}]
-            return [expr {180.0 + $p}]
+            set pm [expr {180.0 + $p}]
+            if {$pm > 180} { error "phase_margin: [format %.1f $pm] degrees, above 180: the phase leads at the unity crossing" }
+            return $pm
         }
     }
     error "phase_margin: the loop gain never falls through unity"
