@@ -31,9 +31,16 @@ test crossing-4 {a parameter override that is not NAME=VALUE fails} -body {
     lassign [run tools/crossing.tcl ff_tran ss_cold low -40 1.62 vcm2:1.35] rc out
     list $rc [string match "*'vcm2:1.35' is not NAME=VALUE*" $out]
 } -result {1 1}
-test crossing-5 {a parameter that the deck does not set fails before ngspice runs} -body {
+test crossing-5 {a parameter that the deck does not set fails before anything is built or simulated} -body {
+    # Read from the deck's source (benches/tia_ac.sp): no netlist or earlier build is needed.
+    set out_dir [file join $root build crossing tia_ac_ss_cold_reslow_-40C_1.62V_nosuch1]
+    file delete -force $out_dir
     lassign [run tools/crossing.tcl tia_ac ss_cold low -40 1.62 nosuch=1] rc out
-    list $rc [string match "*sets no .param nosuch*" $out]
+    list $rc [string match "*sets no .param nosuch*" $out] [file exists $out_dir]
+} -result {1 1 0}
+test crossing-6 {a parameter for a command bench, which has no deck, fails} -body {
+    lassign [run tools/crossing.tcl rx_prbs tt low 27 1.8 vdd=1.8] rc out
+    list $rc [string match "*has no deck*" $out]
 } -result {1 1}
 test post-1 {a garbled AC table fails and prints no figure} -body {
     lassign [run tools/post.tcl bandwidth [file join $cases wrdata_garbled.txt] bw_mhz] rc out

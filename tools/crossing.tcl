@@ -27,6 +27,22 @@ if {$res ni {low high}} { puts stderr "crossing: RES must be low or high, not '$
 foreach {n v} [list TEMP $temp VDD $vdd] {
     if {![string is double -strict $v]} { puts stderr "crossing: $n '$v' is not a number"; exit 1 }
 }
+# Each NAME must be set by a `.param NAME=` line of the bench's own deck (as signoff/wigdec.toml
+# names it): checked on the deck's source before anything is built or simulated, and again on
+# the deck that signoff writes.
+if {[dict size $overrides]} {
+    set f [open signoff/wigdec.toml r]; set toml [read $f]; close $f
+    set src ""
+    foreach block [lrange [split [string map [list {[[bench]]} \x01] $toml] \x01] 1 end] {
+        if {[regexp -line "^name\\s*=\\s*\"$bench\"" $block]} { regexp -line {^deck\s*=\s*"([^"]*)"} $block -> src }
+    }
+    if {$src eq ""} { puts stderr "crossing: bench $bench has no deck in signoff/wigdec.toml to set a .param in"; exit 1 }
+    if {[catch {open $src r} f]} { puts stderr "crossing: can't read $bench's deck $src"; exit 1 }
+    set srctext [read $f]; close $f
+    foreach pn [dict keys $overrides] {
+        if {![regexp -nocase -line "^\\.param\\s+$pn\\s*=" $srctext]} { puts stderr "crossing: the deck of $bench sets no .param $pn"; exit 1 }
+    }
+}
 set name "${bench}_${base}_res${res}_${temp}C_${vdd}V"
 if {[dict size $overrides]} { append name _ [join [lmap {k v} $overrides {string cat $k $v}] _] }
 set out [file join build crossing $name]
