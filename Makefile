@@ -14,7 +14,7 @@ CELLS := tia postamp1 postamp2 decision_ff trim_dac test_leg bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists logic sim test postamp_ac crossings budget ff_x sch_png layout layout_png clean
+.PHONY: all netlists logic sim test postamp_ac crossings budget ff_x paircap sch_png layout layout_png clean
 all: netlists logic layout
 
 # The test-mode logic, compiled by Icarus (rx_prbs compiles its own copy into its run folder).
@@ -143,6 +143,14 @@ ff_x: netlists layout
 	      tclsh tools/ff_x.tcl $$c $$x $$log; \
 	    done; done; } > $$out.tmp; mv $$out.tmp $$out; cat $$out; \
 	done
+
+# Paired nets of the drawn flip-flop: each net's wiring capacitance, each pair's difference and
+# coupling, and the master loop's Miller couplings (M to MBX against MB to MX), from the C-only
+# extraction that signoff extract writes (build/extracted/decision_ff.spice; tools/paircap.tcl).
+FF_PAIRS := M/MB MX/MBX OP/ON D1/D2 NL1/NL2 INP/INN S/SB M-MBX/MB-MX
+paircap: netlists layout
+	signoff extract signoff/decision_ff.toml decision_ff
+	tclsh tools/paircap.tcl build/extracted/decision_ff.spice $(FF_PAIRS)
 
 # The flip-flop's schematic for the README, generated from xschem/decision_ff.sch: xschem's SVG
 # on a light background, rasterised by rsvg-convert and reduced to 32 colours (ImageMagick).
