@@ -6,6 +6,8 @@
 # any failed run, missing vector or unmeasurable figure exits 1. The test-mode logic (rtl/tmode.sv)
 # runs in d_cosim: its generator drives TD, and its checker and counter read DOUT behind its
 # buffer; lock and errcnt are their state at the end, beside the Tcl count (errors).
+# vbn_ripple_mv and vtail2_ripple_mv are the peak-to-peak of the bias nodes named below over the
+# counted bits.
 set root [pwd]
 source [file join $root tools meas.tcl]
 source [file join $root benches rx_prbs_logic.tcl]
@@ -14,6 +16,22 @@ foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($v)]} { puts stderr "rx_prbs: $v is not set (run it through signoff)"; exit 1 }
 }
 set dir $env(SIGNOFF_DIR)
+# The bias nodes whose ripple the PRBS run prints (vbn_ripple_mv, vtail2_ripple_mv), found in
+# the netlists that this run simulates (rx_top and the cells) before any simulation, so that a
+# node that can't be found fails at once: the beta-multiplier's VBN (the bias cell's first pin in
+# rx_top) and the gate of postamp2's tail device XMT, followed up through postamp2's ports. In
+# this tree both are rx_top's net VBN (postamp2's VBN pin), which the flip-flop's tail shares,
+# and the two figures read one vector.
+set cells_text ""
+foreach f [list [file join $root spice rx_top.spice] $env(SIGNOFF_NETLIST)] {
+    set fh [open $f r]; append cells_text [read $fh] \n; close $fh
+}
+set bnodes {}
+foreach {fig insts pin} {vbn_ripple_mv Xbias 0 vtail2_ripple_mv {Xpa2 XMT} 1} {
+    set node x1.[meas::node_path $cells_text rx_top $insts $pin]
+    puts "rx_prbs: $fig reads v($node)"
+    lappend bnodes $fig $node
+}
 set vdd [meas::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set T 4e-9
 set trel 20e-9
@@ -158,9 +176,13 @@ meas::figure ckt_delay_ns [expr {$tckt * 1e9}]
 set nbits [expr {$preamble + $counted}]
 set tend [expr {$trel + ($nbits + 3) * $T}]
 set saves {v(doutl) v(x1.p2p) v(x1.p2n) v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}
-set body [logic_body $tckt $tend $saves prbs.txt {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)} [expr {$tend - 1e-9}]]
+set wrvecs {v(doutl) vd v(ck) v(ck2) i(vdda) i(vddf) i(vddd) i(vddl)}
+foreach {fig node} $bnodes {
+    if {"v($node)" ni $saves} { lappend saves "v($node)"; lappend wrvecs "v($node)" }
+}
+set body [logic_body $tckt $tend $saves prbs.txt $wrvecs [expr {$tend - 1e-9}]]
 set ptext [ngspice prbs [concat [code_params $code 1] [list tckt $tckt]] $body]
-set d [meas::read_wrdata [file join $dir prbs.txt] 8]
+set d [meas::read_wrdata [file join $dir prbs.txt] [llength $wrvecs]]
 set t [dict get $d x]
 set ckr {}
 foreach r [meas::edges $t [dict get $d y3] [expr {$vdd / 2}] 1] { if {$r > $trel} { lappend ckr $r } }
@@ -215,3 +237,9 @@ if {[llength $offs]} {
 set ptot {}
 foreach a [dict get $d y5] b [dict get $d y6] c [dict get $d y7] e [dict get $d y8] { lappend ptot [expr {-$vdd * ($a + $b + $c + $e)}] }
 meas::figure power_mw [expr {1e3 * [meas::integrate $t $ptot $w0 $w1] / ($w1 - $w0)}]
+# Bias ripple over the counted bits (peak-to-peak, mV): the flip-flop's tail switching with CK2
+# kicks the VBN line that it shares with postamp2's tail.
+foreach {fig node} $bnodes {
+    set k [expr {[lsearch -exact $wrvecs "v($node)"] + 1}]
+    meas::figure $fig [expr {1e3 * [meas::ripple $t [dict get $d y$k] $w0 $w1]}]
+}

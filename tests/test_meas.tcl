@@ -459,4 +459,46 @@ test ng-5 {a deck that does not parse fails} -body {
     meas::ngspice $ngdir garbled "* garbled\nQ1 a b\n.control\nop\n.endc\n.end"
 } -returnCodes error -match glob -result {ngspice garbled*}
 
+# meas::ripple: peak-to-peak over a window, the ends interpolated.
+test ripple-1 {known answers: a window inside the spike reads the interpolated ends, a wider one the whole swing; the mirrored record the same} -body {
+    set t {0 1 2 3 4 5 6 7 8 9 10}
+    set v {0 0 0 3 0 0 0 -1 0 0 0}
+    set r [lreverse $v]
+    # [3.5, 6.5]: 1.5 at 3.5, -0.5 at 6.5: 2.0; [2, 8]: 3 - (-1) = 4; mirrored: [3.5, 6.5] holds
+    # 1.5 at 6.5 and -0.5 at 3.5 again
+    list [meas::ripple $t $v 3.5 6.5] [meas::ripple $t $v 2 8] [meas::ripple $t $r 3.5 6.5] [meas::ripple $t $r 2 8]
+} -result {2.0 4.0 2.0 4.0}
+test ripple-2 {a window outside the record, an empty window or a garbled value fails} -body {
+    set t {0 1 2 3}
+    list [catch {meas::ripple $t {0 1 0 1} 0.5 3.5}] [catch {meas::ripple $t {0 1 0 1} 2 2}] \
+        [catch {meas::ripple $t {0 1 x 1} 0.5 2.5}] [catch {meas::ripple $t {0 1 0} 0.5 2.5}]
+} -result {1 1 1 1}
+
+# meas::node_path on a small two-level netlist as xschem and rx_top write them.
+set np_text {* top
+.subckt top A B VDD VSS
+XA A B MID VDD VSS amp
+XB MID OUT VB VDD VSS amp
+Xbias VB VDD VSS bias
+.ends top
+.subckt amp IN OUT GB VDD VSS
+XM1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' m=1
+XMT OUT GB N1 VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+.ends amp
+.subckt bias VB VDD VSS
+XN1 VB VB VSS VSS sky130_fd_pr__nfet_01v8 L={2*0.5} W=2
+.ends bias
+}
+test node-1 {known answers: a gate on a port follows it up to the top's net; an inner net keeps its instance path} -body {
+    list [meas::node_path $np_text top {XB XMT} 1] [meas::node_path $np_text top {XA XMT} 1] \
+        [meas::node_path $np_text top {XB XM1} 0] [meas::node_path $np_text top {XB XMT} 0] \
+        [meas::node_path $np_text top {Xbias} 0] [meas::node_path $np_text TOP {xbias xn1} 1]
+} -result {vb mid xb.n1 out vb vb}
+test node-2 {a missing instance, cell or pin, or a net that is a port of the top, fails} -body {
+    list [catch {meas::node_path $np_text top {XC XMT} 1}] [catch {meas::node_path $np_text other {XB XMT} 1}] \
+        [catch {meas::node_path $np_text top {XB XMT} 4}] [catch {meas::node_path $np_text top {XA XM1} 1} msg] \
+        [string match "*port of top*" $msg] [catch {meas::node_path $np_text top {XB XM9} 1}]
+} -result {1 1 1 1 1 1}
+
 cleanupTests

@@ -15,6 +15,8 @@
 #   meas::count_errors $rx $sent $preamble $counted $maxlag
 #   meas::choose_code $table                      ;# trim code that centres the two levels
 #   meas::integrate $t $y $t0 $t1                 ;# trapezoidal integral over a window
+#   meas::ripple $t $v $t0 $t1                    ;# peak-to-peak over a window
+#   meas::node_path $text $top $insts $pin        ;# a device pin's net, named from the top cell
 #   meas::eye_at $t $v $starts $bits $v0 $v1 $phi  ;# inner eye at one sampling phase
 #   meas::eye_closure $t $v $starts $bits $v0 $v1 $T $nphase   ;# ... at the best phase
 #   meas::latency $t $v $starts $bits $level $T   ;# input edge to output crossing
@@ -210,6 +212,91 @@ proc meas::integrate {t y t0 t1} {
         set sum [expr {$sum + 0.5 * ([lindex $ys $i] + [lindex $ys [expr {$i - 1}]]) * ([lindex $xs $i] - [lindex $xs [expr {$i - 1}]])}]
     }
     return $sum
+}
+
+# Peak-to-peak of v over [t0, t1]: the largest less the smallest value, the window's ends
+# interpolated; a window outside the record or an empty one is an error.
+proc meas::ripple {t v t0 t1} {
+    check_pair $t $v ripple
+    number $t0 ripple
+    number $t1 ripple
+    if {$t1 <= $t0} { error "ripple: empty window $t0 .. $t1" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "ripple: window $t0 .. $t1 is outside the record" }
+    set vs [sample $t $v [list $t0 $t1]]
+    foreach ti $t vi $v {
+        if {$ti > $t0 && $ti < $t1} { lappend vs $vi }
+    }
+    expr {double([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs])}
+}
+
+# The subcircuits of a SPICE text: dict NAME (lower case) -> {ports {..} insts {INST {nodes sub}}},
+# with continuation lines joined, comments dropped, quoted and braced parameter values taken out
+# first (xschem writes ad='int((nf+1)/2) * W/nf * 0.29'). An instance's nodes are its words up to
+# the first NAME=VALUE, less the last (its subcircuit or model).
+proc meas::subckts {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else { lappend lines $line }
+    }
+    set out [dict create]
+    set cur ""
+    foreach line $lines {
+        regsub -all {'[^']*'|\{[^\}]*\}} $line {''} line
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        set head [string tolower [lindex $words 0]]
+        set nodes {}
+        foreach w [lrange $words 1 end] { if {[string first = $w] >= 0} break; lappend nodes $w }
+        if {$head eq ".subckt"} {
+            if {$cur ne ""} { error "node_path: subcircuit [lindex $nodes 0] opens inside $cur" }
+            set cur [string tolower [lindex $nodes 0]]
+            dict set out $cur [dict create ports [lrange $nodes 1 end] insts [dict create]]
+        } elseif {$head eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && [string match x* $head]} {
+            if {[llength $nodes] < 2} { error "node_path: instance '[lindex $words 0]' in $cur has no nodes" }
+            dict set out $cur insts $head [list [lrange $nodes 0 end-1] [string tolower [lindex $nodes end]]]
+        }
+    }
+    return $out
+}
+
+# The net on pin PIN (0 = the first node) of the instance path INSTS (from TOP down, e.g.
+# {Xpa2 XMT}: postamp2's tail device), named as ngspice names it inside an instance of TOP: a
+# net that is a port of the cell holding it is followed up to the cell above, so the name is the
+# highest cell's own net, with the instances that lead to it (vbn, or xpa2.tail), in lower case.
+# A missing cell, instance or pin, or a net that is a port of TOP itself, is an error.
+proc meas::node_path {text top insts pin} {
+    set cells [subckts $text]
+    if {![string is integer -strict $pin] || $pin < 0} { error "node_path: pin '$pin' is not an index" }
+    set cur [string tolower $top]
+    set path {}
+    foreach inst $insts {
+        if {![dict exists $cells $cur]} { error "node_path: no subcircuit $cur" }
+        set key [string tolower $inst]
+        if {![dict exists $cells $cur insts $key]} { error "node_path: no instance $inst in $cur" }
+        lassign [dict get $cells $cur insts $key] nodes sub
+        lappend path [list $cur $key $nodes]
+        set cur $sub
+    }
+    if {![llength $path]} { error "node_path: no instance given" }
+    lassign [lindex $path end] cell - nodes
+    if {$pin >= [llength $nodes]} { error "node_path: [lindex $insts end] has [llength $nodes] nodes, no pin $pin" }
+    set net [lindex $nodes $pin]
+    # Up through the ports: level k is the cell that holds instance k of the path.
+    for {set k [expr {[llength $path] - 1}]} {$k >= 0} {incr k -1} {
+        set cell [lindex $path $k 0]
+        set i [lsearch -exact [lmap p [dict get $cells $cell ports] {string tolower $p}] [string tolower $net]]
+        if {$i < 0} break
+        if {$k == 0} { error "node_path: [lindex $insts end] pin $pin is on $net, a port of $top" }
+        set up [lindex $path [expr {$k - 1}] 2]
+        if {$i >= [llength $up]} { error "node_path: [lindex $path [expr {$k - 1}] 1] has no node for port $net of $cell" }
+        set net [lindex $up $i]
+    }
+    set prefix [lmap e [lrange $path 0 [expr {$k - 1}]] {lindex $e 1}]
+    string tolower [join [concat $prefix [list $net]] .]
 }
 
 # The PRBS7 (x^7 + x^6 + 1) bits as rtl/prbs7_gen.sv sends them after reset: the register starts
