@@ -125,8 +125,9 @@ doc/img/decision_ff_layout.png: build/gds/decision_ff.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # Decision voltage X of the flip-flop alone (benches/ff_tran.sp): at each corner, with and without
-# the added inner-node capacitance (cx), amp steps down over FF_AMPS; tools/ff_x.tcl picks X, W
-# and the index from each sweep. doc/results/ff_x.txt holds the extracted flip-flop (which
+# the added inner-node capacitance (cx), amp steps down over FF_AMPS; tools/ff_x.tcl finds the
+# least error-free amp on ones (a1) and on zeros (a0) of each sweep and prints them with
+# X = (a1 + a0)/2, the offset Vos = (a1 - a0)/4, W and the index. doc/results/ff_x.txt holds the extracted flip-flop (which
 # signoff/decision_ff.toml's layout key gives), doc/results/ff_x_schematic.txt the schematic;
 # failures are recorded too (signoff sim exits 1 when a step misses the row, so its exit is not
 # the verdict: ff_x.tcl needs a line for every step). Not part of CI.
@@ -140,7 +141,7 @@ ff_x: netlists layout
 	      log=build/signoff/ff_x_$${v}_$${c}_$$x.log; \
 	      signoff sim signoff/decision_ff.toml ff_tran --corner $$c $$opt --at amp=$(FF_AMPS) --at cx=$$x -j 2 \
 	        --out build/signoff/ff_x_$${v}_$${c}_$$x > $$log || true; \
-	      tclsh tools/ff_x.tcl $$c $$x $$log; \
+	      tclsh tools/ff_x.tcl $$c $$x $$log $(FF_AMPS); \
 	    done; done; } > $$out.tmp; mv $$out.tmp $$out; cat $$out; \
 	done
 

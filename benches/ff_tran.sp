@@ -117,9 +117,13 @@ end
 let ph = (time[1,n-1] - t0) - 4n*floor((time[1,n-1] - t0)/4n + 0.5)
 let xoff_ns = mean(xc*ph)*length(xc)/nx/1n
 print xoff_ns
-* bits, sampled on the buffered Q at 5.5 ns of each bit's frame; the input swing at 2 ns of the frame
+* bits, sampled on the buffered Q at 5.5 ns of each bit's frame; the input swing at 2 ns of the frame.
+* errors counts every wrong bit; err_ones the sent ones read as 0 and err_zeros the sent zeros read
+* as 1 (19 ones and 21 zeros among the 40), so that tools/ff_x.tcl finds each polarity's threshold.
 compose pat values 1 0 0 1 0 0 1 0 0 0 1 0 0 0 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 0 0 1 1 1 0 0 0 0 1 1 1 1 0 1
 let errors = 0
+let err_ones = 0
+let err_zeros = 0
 let bits = 0
 let s1 = 0
 let s0 = 0
@@ -131,6 +135,11 @@ while k le 41
   let want = pat[k]
   if (v(qo)[idx] gt vddc/2) ne want
     let errors = errors + 1
+    if want
+      let err_ones = err_ones + 1
+    else
+      let err_zeros = err_zeros + 1
+    end
   end
   let bits = bits + 1
   let ix = floor((t0 + 4n*k + 2n)/tstep + 0.5)
@@ -146,6 +155,8 @@ end
 let amp_meas_mv = (s1/n1 - s0/n0)/1m
 print amp_meas_mv
 print errors
+print err_ones
+print err_zeros
 print bits
 * front end and master nodes at 1.7 ns and 3.45 ns of the frame, a few bits (text, no figures)
 let vfe = v(xff.op) - v(xff.on)
