@@ -457,3 +457,32 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
   meas::ngspice, for all three, with `\y` and both phrasings, held by tests on a divider deck (a
   known answer, a missing vector, a failed measure, a deck that does not parse). The logs of the
   last good runs of rx_prbs, the model and the crossings hold none of these lines.
+
+## Measurements: phase margin, crossing test, paired capacitance, per-polarity X, bias ripple
+
+- **meas::phase_margin read from whatever phase the data started at.** It unwrapped from the
+  first point and added 180, so a two-pole loop (DC gain 100, poles 1 MHz and 100 MHz, 52.56
+  degrees) printed 360 degrees higher read 412.6, and a loop whose phase starts at 180 (positive
+  feedback at DC) read near 230 and would pass a row of at least 50. Fix: the lowest frequency's
+  phase is moved by whole turns into (-180, 180]; more than 45 degrees from 0 there fails (wrong
+  DC sign, or a sweep that starts above the first pole), and so does a margin above 180. Tests:
+  the same loop at +360 and -720 reads 52.56, phases from +-180 fail, a leading phase fails, a
+  three-pole loop reads -52.7 (not a wrapped positive figure). tia_loop and bias_loop at tt read
+  85.911 and 77.928 degrees before and after.
+- **crossing-5 needed an earlier build.** tools/crossing.tcl checked a NAME=VALUE override in the
+  deck that signoff sim writes, and signoff sim needs build/netlist/tia.spice, so in a fresh clone
+  the test failed on the missing netlist, not on the parameter. Fix: the override is checked on
+  the bench's deck source (signoff/wigdec.toml's deck) before anything runs, and a command bench
+  (no deck) takes none; the test also checks that no run folder was made. tests/run_tests.tcl in
+  a fresh clone with no build/: 147 passed, 0 failed.
+- **meas::node_path named an inner net by the wrong instance** (xmt.tail for postamp2's TAIL, seen
+  by hand on rx_top before any test): the prefix was taken from the levels below the net's cell
+  instead of above it. Fix, and tests on a two-level netlist (a gate on a port, an inner net, a
+  net that is a port of the top).
+- **meas::ripple returned an integer** for a record of integers (4, not 4.0), caught by its own
+  known-answer test. Fix: the difference is taken as a double.
+- **The VBN ripple is 29 mV pp, not the 72 mV of the review.** rx_prbs at tt (extracted
+  flip-flop, schematic cells) reads vbn_ripple_mv 29.08 over the counted bits, 29.05 to 29.08 in
+  every 100 ns block after reset (mean 781.7 mV); the review's figure came from scratch decks
+  with imitated extraction. Open: the flip-flop's tail on a bias of its own (N3) is to bring it
+  below 10 mV pp.
