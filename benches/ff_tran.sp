@@ -9,9 +9,12 @@
 * [2.5, 3.5] ns, CK low over [1.5, 3.5] ns; bit k is decided at 3.5 ns of its frame and read on
 * Q (behind a kit buf_2 and 20 fF) at 5.5 ns. cx = 1 adds 2 fF on OP and ON and 1 fF on M and MB.
 * ckskew delays CK's source against CK2's (a CK divided from CK2 lags it by 0.25 to 0.56 ns).
+* duty is CK2's high time over its period; each high pulse stays centred at 1 ns and 3 ns of the
+* frame, so the crossings stay at the centres of CK2's low phases.
 .param amp=0.1
 .param cx=0
 .param ckskew=0
+.param duty=0.5
 * Output common mode of postamp2, vocm2_v of doc/results/postamp_ac.txt (make postamp_ac,
 * schematic): 1.3935 V ss_cold, 1.4905 V tt, 1.5384 V ff_hot. The corner is told by its supply
 * (1.62, 1.8, 1.98 V).
@@ -65,7 +68,7 @@ CWN inn 0 {cwire}
 XCB inp inn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Clocks from pulse sources through kit clock buffers (real edges), placed in the frame above.
-VC2 c2 0 PULSE(0 {vdd} 0.475n 50p 50p 0.95n 2n)
+VC2 c2 0 PULSE(0 {vdd} {1n - duty*2n/2 - 25p} 50p 50p {duty*2n - 50p} 2n)
 VC1 c1 0 PULSE({vdd} 0 {1.475n + ckskew} 50p 50p 1.95n 4n)
 Xbc2 c2 0 0 vbuf vbuf ck2 sky130_fd_sc_hd__clkbuf_4
 Xbc1 c1 0 0 vbuf vbuf ck sky130_fd_sc_hd__clkbuf_4
@@ -85,6 +88,7 @@ CXM xff.m 0 {1f*cx + 1e-22}
 CXMB xff.mb 0 {1f*cx + 1e-22}
 
 .csparam vddc={vdd}
+.csparam dutyc={duty}
 .options interp
 .tran 10p 176n
 .save v(inp) v(inn) v(ck2) v(qo) v(xff.op) v(xff.on) v(xff.m) v(xff.mb) i(VDDF) i(VDDD)
@@ -94,7 +98,8 @@ run
 let tstep = 10p
 let n = length(time)
 let tbig = 1
-* frame origin t0: the first CK2 rising edge at the flip-flop pin, less 0.5 ns
+* frame origin t0: the first CK2 rising edge at the flip-flop pin, less 0.5 ns at 50 % duty
+* (the high pulse is centred at 1 ns of the frame)
 let hi = v(ck2) gt vddc/2
 let up = hi[1,n-1] gt hi[0,n-2]
 let tup = vecmin(up*time[1,n-1] + (1 - up)*tbig)
@@ -102,7 +107,7 @@ if tup ge tbig
   echo "ff_tran: no CK2 edge"
   quit 1
 end
-let t0 = tup - 0.5n
+let t0 = tup - (1n - dutyc*1n)
 * checked bits 2 to 41; their frames span [t0 + 8 ns, t0 + 168 ns]
 let win = (time ge (t0 + 8n)) and (time lt (t0 + 168n))
 * data crossings at the flip-flop input: mean offset from the frame's t = 0
