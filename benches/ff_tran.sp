@@ -91,7 +91,7 @@ CXMB xff.mb 0 {1f*cx + 1e-22}
 .csparam dutyc={duty}
 .options interp
 .tran 10p 176n
-.save v(inp) v(inn) v(ck2) v(qo) v(xff.op) v(xff.on) v(xff.m) v(xff.mb) i(VDDF) i(VDDD)
+.save v(inp) v(inn) v(ck2) v(qo) v(xff.op) v(xff.on) v(xff.m) v(xff.mb) v(vbn) i(VDDF) i(VDDD)
 .control
 set num_threads=1
 run
@@ -197,5 +197,10 @@ print tail_ratio_pct
 print ff_ua
 print front_ua
 print ff_uw
+* Peak-to-peak ripple on the bench's VBN line over the checked bits: what the flip-flop's tail
+* returns into the bias line that postamp2 shares
+let vbw = v(vbn)
+let vbn_ripple_mv = (vecmax(vbw*win - (1 - win)*10) - vecmin(vbw*win + (1 - win)*10))/1m
+print vbn_ripple_mv
 .endc
 .end
