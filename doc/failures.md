@@ -486,3 +486,44 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
   every 100 ns block after reset (mean 781.7 mV); the review's figure came from scratch decks
   with imitated extraction. Open: the flip-flop's tail on a bias of its own (N3) is to bring it
   below 10 mV pp.
+
+## Decision flip-flop, second pass: clock phase, bias line
+
+- **The master's windows were cut by CK's own edges (lock-up with a moved CK).** The flip-flop
+  before this pass (commit f16ad6d, extracted; `signoff sim signoff/decision_ff.toml ff_tran
+  --corner C --at amp=0.1 --at ckskew=...`, 40 bits at 100 mV) decided right only over a narrow
+  span of CK against CK2:
+
+  | CK skew (ns) | -0.5 | -0.4 | -0.25 | 0 | +0.6 | +0.7 | +0.85 | +1.0 |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 19 |
+  | ss_cold | 21 | 21 | 0 | 0 | 0 | 21 | 21 | 21 |
+  | ff_hot | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+  At ss_cold every sent zero came out as a one at +0.7 ns and beyond, and at -0.4 ns and before;
+  at tt every sent one at -0.5 and +1.0 ns. A CK divided from CK2 lags by 0.25 to 0.56 ns, so at
+  ss_cold it had under 0.1 ns to spare. Cause: the master was opened by EN = CK2 and not CKDB and
+  cleared by a precharge pulse that started on CK's fall, so each window edge that is not CK2's
+  moved with CK: a late CK left the master open into the next CK2 high phase or cleared it after
+  CK2 had fallen, an early CK opened it in both CK2 high phases of a frame. No window made from
+  CK's level can hold more than about +-0.5 ns of CK2's 2 ns period.
+  Fix: the master's windows come from CK2 alone. A phase detector (latches A and B on CK2S, CK2
+  four inverters later) samples CK once a CK2 period; latch C carries the selection (SEL) into the
+  next CK2 period, held while CK2 is high. The master is precharged while CK2 is low before the
+  selected phase (PC = NOR(CK2, PB)), open over the selected CK2 high phase (EN), and held while
+  CK2 is low after it (RE = NOR(CK2, not PB)); a retiming latch takes it during RE and holds it
+  for 4 ns, so the slave, still on CK, can close anywhere in that span. On the schematic
+  (`signoff sim signoff/decision_ff.toml ff_tran --schematic --corner C --at amp=0.1 --at
+  ckskew=...`): 0 errors from -0.6 to +1.0 ns at tt, ss_cold and ff_hot, and at 40 % and 60 %
+  CK2 duty with CK -0.25, 0 and +0.85 ns; errors only where CK's edge falls on CK2S's rise (-0.8
+  and +1.2 ns at tt and ss_cold: 21 of 40), beyond which the other CK2 high phase is selected.
+  A precharge of SEL and CK2B alone was not drawn: SEL falls a latch delay after CK2 does, so it
+  would have cleared the master for that delay just as RE holds it; PB does not change across
+  CK2's fall.
+- **The flip-flop's tail kicked the shared bias line.** The tail's gate sat on VBN, which also
+  sets postamp2's tail; the tail's drain falls and rises with CK2 and its gate capacitance
+  carried that onto the line: ff_tran's VBN (one diode unit and 30 fF) 74.1 / 57.8 / 97.7 mV pp
+  at tt / ss_cold / ff_hot, rx_prbs's VBN 29.08 mV pp at tt. Fix: the tail's gate through its own
+  filter, res_high_po 4 x 0.35 x 25 um (about 95 kOhm) and a 8 x 8 um MIM (0.134 pF) to VSSA: ff_tran
+  5.0 / 3.7 / 7.1 mV pp (schematic), rx_prbs at tt 0.96 mV pp (schematic flip-flop, `signoff sim
+  signoff/wigdec.toml rx_prbs --schematic --corner tt`).
