@@ -4,7 +4,7 @@
 #   make          netlists of the leaf cells, the logic and the flip-flop's layout (GDS)
 #   make sim      the whole receiver at typical, with its result
 #   make test     the Tcl measurement tests, then signoff run on each configuration in signoff/
-#   make layout   the decision flip-flop's GDS, drawn by layout/decision_ff.tcl
+#   make layout   the decision flip-flop's GDS, drawn by layout/decision_ff.tcl (helpers: layout/paint.tcl)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -110,7 +110,7 @@ clean:
 # The flip-flop's layout: a Magic script with the kit's device generators. The generated device
 # cells live only in that Magic run, so the same run writes the GDS; it is rebuilt, never committed.
 layout: build/gds/decision_ff.gds
-build/gds/decision_ff.gds: layout/decision_ff.tcl
+build/gds/decision_ff.gds: layout/decision_ff.tcl layout/paint.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/decision_ff.tcl < /dev/null > build/gds/decision_ff.log 2>&1
@@ -148,7 +148,7 @@ ff_x: netlists layout
 # Paired nets of the drawn flip-flop: each net's wiring capacitance, each pair's difference and
 # coupling, and the master loop's Miller couplings (M to MBX against MB to MX), from the C-only
 # extraction that signoff extract writes (build/extracted/decision_ff.spice; tools/paircap.tcl).
-FF_PAIRS := M/MB MX/MBX OP/ON D1/D2 NL1/NL2 INP/INN S/SB M-MBX/MB-MX
+FF_PAIRS := M/MB MX/MBX OP/ON D1/D2 NL1/NL2 INP/INN S/SB R/RB RX/RBX M-MBX/MB-MX
 paircap: netlists layout
 	signoff extract signoff/decision_ff.toml decision_ff
 	tclsh tools/paircap.tcl build/extracted/decision_ff.spice $(FF_PAIRS)

@@ -8,70 +8,14 @@
 random seed 1
 cellname rename (UNNAMED) decision_ff
 load decision_ff
+source layout/paint.tcl
 
-# ---- helpers: rectangles, wires, vias, taps, devices ------------------------
-proc um {v} { return [format %.4fum $v] }
-proc r {layer x1 y1 x2 y2} {
-  box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-      [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-  paint $layer
-}
-# wire of width w, square ends grown by w/2 so that corners join cleanly
-proc w {layer w x1 y1 x2 y2} {
-  set h [expr {$w / 2.0}]
-  r $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
-           [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
-}
-proc m1 {args} { w m1 0.17 {*}$args }
-proc m2 {args} { w m2 0.14 {*}$args }
-proc m3 {args} { w m3 0.38 {*}$args }
-proc m4 {args} { w m4 0.30 {*}$args }
-# strap over via pads from x1 to x2 at y, as tall as the pads
-proc strap {layer x1 x2 y} { r $layer [expr {min($x1,$x2) - 0.13}] [expr {$y - 0.16}] [expr {max($x1,$x2) + 0.13}] [expr {$y + 0.16}] }
-proc pad {layer x y dx dy} {
-  r $layer [expr {$x - $dx/2.0}] [expr {$y - $dy/2.0}] [expr {$x + $dx/2.0}] [expr {$y + $dy/2.0}]
-}
-# vias with their landing pads (metal extends 0.085 along y, as the rules ask)
-proc v1 {x y} { pad via1 $x $y 0.26 0.26; pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.26 0.32 }
-proc v1h {x y} { pad via1 $x $y 0.26 0.26; pad m1 $x $y 0.32 0.26; pad m2 $x $y 0.32 0.26 }
-proc v2 {x y} { pad via2 $x $y 0.28 0.28; pad m2 $x $y 0.28 0.37; pad m3 $x $y 0.33 0.33 }
-proc v3 {x y} { pad via3 $x $y 0.32 0.32; pad m3 $x $y 0.32 0.38; pad m4 $x $y 0.33 0.33 }
-# stack from metal a to metal b (1..4); a lone m3 pad is grown to its minimum area
-proc via {x y a b} {
-  for {set i $a} {$i < $b} {incr i} { v$i $x $y }
-  if {$a < 3 && $b > 3} { pad m3 $x $y 0.49 0.49 }
-}
-# substrate (p) or well (n) tap strip from x1 to x2 at y, up to metal1
-proc tap {kind x1 x2 y} {
-  if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-  r $d $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-  r $c [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-  r li [expr {$x1 + 0.12}] [expr {$y - 0.15}] [expr {$x2 - 0.12}] [expr {$y + 0.15}]
-  r mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-  r m1 [expr {$x1 + 0.12}] [expr {$y - 0.15}] [expr {$x2 - 0.12}] [expr {$y + 0.15}]
-}
-# a kit device, drawn by its generator and centred on (x, y); flip = upside down
-proc dev {name type x y flip args} {
-  box 0 0 0 0
-  magic::gencell sky130::$type $name {*}$args
-  select cell $name
-  if {$flip} { upsidedown }
-  lassign [box values] x1 y1 x2 y2
-  set s 0.005
-  move to [um [expr {$x - ($x2 - $x1) * $s / 2.0}]] [um [expr {$y - ($y2 - $y1) * $s / 2.0}]]
-  select clear
-}
-proc pin {net layer x y} {
-  box [um $x] [um $y] [um $x] [um $y]
-  label $net c $layer
-  port make
-}
 set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pmos sky130_fd_pr__pfet_01v8
 set rpoly sky130_fd_pr__res_high_po_0p35
+set mim sky130_fd_pr__cap_mim_m3_1
 set g {guard 0}
-
 # ==== front end (VDDA) ========================================================
 # Rows from the bottom: tail, the input pair as a cross-quad, the D1/D2
 # crossing, drain switches, load resistors, then load switches and the
@@ -94,7 +38,8 @@ proc dummy {name type x y w l gp} {
 }
 
 # ---- placement --------------------------------------------------------------
-# Tail: 8 fingers of the W 2 L 1 VBN unit, one dummy at each end.
+# Tail: 8 fingers of the W 2 L 1 unit, one dummy at each end; its gate is
+# VBF, VBN through the RC filter drawn beside the front end.
 dev XMT $nmos 0 $YT 0 w 2 l 1 nf 10 {*}$g
 # Input pair as a cross-quad: lower row A dummy B (cols D1 T T D2), upper row
 # B dummy A (D2 T T D1), so the two fingers of each device share a centroid.
@@ -131,9 +76,9 @@ foreach i {0 1 3 5 7 9 10} {
   v1 $x $YT; m2 $x $YT $x $yvss
 }
 foreach x {-5.805 5.805} { v1 $x [expr {$YT - 1.275}]; m2 $x [expr {$YT - 1.275}] $x $yvss }
-# VBN on the top gate contacts of the eight active fingers
+# VBF on the top gate contacts of the eight active fingers
+set yvbf [expr {$YT + 1.275}]
 r m1 -4.965 [expr {$YT + 1.16}] 4.965 [expr {$YT + 1.39}]
-pin VBN m1 -4.0 [expr {$YT + 1.275}]
 # TAIL: drains up to the T track, which the lower pair row also reaches
 set yT [expr {$Y1 - 2.3}]
 foreach x {-3.87 -1.29 1.29 3.87} { v1 $x $YT; m2 $x $YT $x $yT; v2 $x $yT }
@@ -175,13 +120,17 @@ pin INN m2 0 $yn
 # D1 and D2 pieces below the lower row and above the upper row
 m3 -0.72 $yD -2.2 $yD; m3 0.72 $yD 2.2 $yD
 m3 -1.18 $yDu -0.72 $yDu; m3 0.72 $yDu 1.18 $yDu
-# Crossing: D1 (lower left to upper right) up the left side on metal3 and
-# over on metal4; D2, its mirror image, on metal3 alone.
+# Crossing: D1 (lower left to upper right) and D2 (lower right to upper
+# left) on the same metals: up on metal3, across on metal4, down on metal3.
+# D1 crosses 0.7 higher; D2's two metal3 legs run on to D1's height, so
+# that both carry the same metal3 and each passes once under the other's
+# metal4.
 set yx2 [expr {$Y2 + 3.0}]
 set yx1 [expr {$Y2 + 3.7}]
 m3 -2.2 $yD -2.2 $yx1; v3 -2.2 $yx1
-m4 -2.2 $yx1 0.96 $yx1; m4 0.96 $yx1 0.96 $yDu; v3 0.96 $yDu
-m3 2.2 $yD 2.2 $yx2; m3 2.2 $yx2 -0.96 $yx2; m3 -0.96 $yx2 -0.96 $yDu
+m4 -2.2 $yx1 0.96 $yx1; v3 0.96 $yx1; m3 0.96 $yx1 0.96 $yDu
+m3 2.2 $yD 2.2 $yx1; v3 2.2 $yx2
+m4 2.2 $yx2 -0.96 $yx2; v3 -0.96 $yx2; m3 -0.96 $yx1 -0.96 $yDu
 # the pair's end dummies to the VSSA spines
 foreach s {1 -1} { foreach y [list $Y1 $Y2] { m1 [expr {$s * 1.65}] $y [expr {$s * 7.2}] $y; via [expr {$s * 7.2}] $y 1 3 } }
 
@@ -276,43 +225,82 @@ foreach s {1 -1} {
     via $x $y 1 3
   }
 }
-pin VSSA m2 -6.5 $yvss
+# the rail runs on to the VSSA pin at its left end, where the clocks' and
+# latches' own spine joins it (nowhere else)
+set xvss -8.4
+r m2 $xvss [expr {$yvss - 0.24}] -7.5 [expr {$yvss + 0.24}]
+pin VSSA m2 $xvss $yvss
+
+# ---- VBN filter: XRF1..XRF4 in series (left), XCF to VSSA (right) ------------
+# Four res_high_po segments side by side, joined at alternate ends; VBN enters
+# at the first, VBF leaves the last on metal4 to the tail's gate bar, where
+# the MIM's top plate joins it from the right. The MIM's bottom plate (metal3)
+# reaches the front end's right VSSA spine on metal4.
+set xrf -12.0
+set yrf 15.0
+dev XRF $rpoly $xrf $yrf 0 w 0.35 l 25 nx 4 {*}$g
+set yrb [expr {$yrf - 13.5}]
+set yrt [expr {$yrf + 13.5}]
+set xs [lmap d {-1.245 -0.415 0.415 1.245} {expr {$xrf + $d}}]
+foreach {a b y} [list 0 1 $yrt 1 2 $yrb 2 3 $yrt] {
+  r m1 [expr {[lindex $xs $a] - 0.125}] [expr {$y - 0.15}] [expr {[lindex $xs $b] + 0.125}] [expr {$y + 0.15}]
+}
+pad m1 [lindex $xs 0] $yrb 0.25 0.8
+pin VBN m1 [lindex $xs 0] $yrb
+set x3 [lindex $xs 3]
+via $x3 $yrb 1 4
+m4 $x3 $yrb $x3 $yvbf; m4 $x3 $yvbf -4.75 $yvbf
+via -4.75 $yvbf 1 4
+# MIM 8 x 8 um: cell 9.86 x 8.4, top plate's metal4 over x 0.395..8.005 of
+# it, bottom plate's metal4 strip at 9.36..9.84; its capm keeps 1.34 from
+# the VSSA spine's metal3 (capm.11), so the bottom plate reaches the spine on
+# metal4 under the cell
+set xcf 13.63
+set ycf 5.2
+dev XCF $mim $xcf $ycf 0 w 8 l 8
+via 4.75 $yvbf 1 4
+m4 4.75 $yvbf [expr {$xcf - 3.0}] $yvbf
+set x [expr {$xcf + 4.67}]
+m4 $x [expr {$ycf - 3.0}] $x $yvss; m4 $x $yvss 7.2 $yvss; v3 7.2 $yvss
 
 # ==== latches and clocks (VDDD) ==============================================
 # Each device reaches its nets by metal2 columns: c0 and c1 its two
 # diffusions, its gate jogged on metal1 to slot R (0.72 from its centre,
-# toward the axis) or L. Where a P and an N device of one column share a net,
-# one metal2 line joins them and runs on to the net's metal3 track; sources go
-# outward to their rails. A device wider than 0.84 keeps its gate edge in line
-# with the others and grows toward its rail.
-# Latches: P row below, N row above a narrow gap that holds only the master's
-# and the slave's inner nets, so that M, MB, MX and MBX stay short. The clocks
-# of the P gates, OP/ON, SX/SBX and Q/QB run on tracks under the P row (L0),
-# the clocks of the N gates on tracks over the N row (X). Each latch clock
-# comes down on one metal4 drop to its X track, and crosses the gap to its L0
-# track as a mirrored pair of drops (CK2B too, CK2D on the axis), so that M
-# and MB, OP and ON see the same clock coupling.
+# toward the axis in the latches) or L. Where a P and an N device of one
+# column share a net, one metal2 line joins them and runs on to the net's
+# metal3 track; sources go outward to their rails. A device wider than 0.84
+# keeps its gate edge in line with the others and grows toward its rail.
+# Latches (master M, retiming R, slave S): P row below, N row above a gap
+# that holds only their inner nets. The P gates' clocks, OP/ON, the
+# crossing nets RX/RBX and SX/SBX and Q/QB run on tracks under the P row
+# (L0), the N gates' clocks on tracks over the N row (X). Each clock comes
+# down from the clock block on one metal4 drop to its X track and, where P
+# gates need it too, crosses the latches to its L0 track as a mirrored pair
+# of drops, so that the two sides see the same clock wiring.
 # Clocks: P row on top, N row below, their own channel between.
-set YLP 44.1 ;# latch P row
-set YLN 47.1 ;# latch N row
-set yX0 49.1 ;# first X track
-set yVSc 52.5 ;# VSSA rail of the clock block
-set YCN 54.9 ;# clock N row
-set YCP 61.8 ;# clock P row
-set yVDc 65.9 ;# clock VDDD rail
+set YLP 45.0 ;# latch P row
+set YLN 48.7 ;# latch N row
+set yX0 [expr {$YLN + 2.0}] ;# first X track
+set yVSc 55.8 ;# VSSA rail of the clock block
+set YCN 58.2 ;# clock N row
+set YCP 65.5 ;# clock P row
+set yVDc 69.6 ;# clock VDDD rail
 set yVDl [expr {$YLP - 1.45}]
 set yVSl [expr {$YLN + 1.9}]
 # Each latch net's track: 0-9 under the P row (L0, downward), 10-19 in the
-# gap, 20 on over the N row (X); NET/P and NET/N where a clock reaches P gates
-# from below and N gates from above. M/MB, MBS/MS, SB/S, OP/ON and Q/QB sit
-# at equal heights on the two sides, as mirror images; MX and MBX, which cross
-# the axis, have a track each. CKB and CKD never share a neighbour track.
+# gap, 20 on over the N row (X); NET/P and NET/N where a clock reaches P
+# gates from below and N gates from above, NET/L and NET/R for the two
+# halves of a net that changes track at the axis. Each pair of inner nets
+# sits at equal heights on its two sides; the nets that cross the axis
+# (MX/MBX, RX/RBX, SBX/SX) take one track on one side and the other track
+# on the other, and swap once, at the axis.
 set trk(L) [dict create \
-  OP 0 ON 0 QB 0 Q 0 ENB/P 1 SX 2 CKB/P 3 SHIELD 4 SBX 5 CKD/P 6 \
-  M 10 MB 10 SB 10 S 10 MX 11 MBS 11 MS 11 MBX 12 \
-  CKB/N 20 EN 21 CKD/N 22 PC 23 ENB 24]
+  OP 0 ON 0 Q 0 QB 0 REB/P 1 RE/P 1 CKB/P 1 CKD/P 1 ENB/P 2 \
+  RX/L 3 RBX/R 3 RBX/L 4 RX/R 4 SBX/L 5 SX/R 5 SX/L 6 SBX/R 6 \
+  M 10 MB 10 RB 10 R 10 S 10 SB 10 MBS 11 MS 11 MBX/L 11 MX/R 11 MX/L 12 MBX/R 12 \
+  RE/N 20 REB/N 21 EN 22 PC 23 CKD/N 24 CKB/N 25 ENB 26]
 # tracks drawn as one piece on each side of the axis, each fed by its own drop
-set split {CKD/P ENB/P}
+set split {REB/P RE/P CKB/P CKD/P ENB/P}
 proc ytrk {blk net} {
   global trk YLP yX0 y0
   set i [dict get $trk($blk) $net]
@@ -321,39 +309,60 @@ proc ytrk {blk net} {
   if {$i < 20} { return [expr {$YLP + 0.9 + 0.7 * ($i - 10)}] }
   return [expr {$yX0 + 0.7 * ($i - 20)}]
 }
-# Clock tracks: a P device's net lies above an N device's where they share a
-# column; CKB and CKD, and CK2B and CK2D, are not neighbours.
+# the track key of a net met at x on a device of this row
+proc tkey {blk net row x} {
+  global trk
+  if {[dict exists $trk($blk) $net/$row]} { return $net/$row }
+  set side [expr {$x < 0 ? "L" : "R"}]
+  if {[dict exists $trk($blk) $net/$side]} { return $net/$side }
+  return $net
+}
+# Clock tracks, t0 next to the N row. Where a P and an N device share a
+# column or a gate slot with different nets, the P device's net lies above:
+# CK2SB under CK2S, CK2B under CK2D, net1 under ENB, RE under net2, PC under
+# net3. A transfer gate whose gates would break that order takes its P gate
+# to slot L and its N gate to slot R (FA, TB, FC), one column pitch wider.
 set y0 [expr {$YCN + 1.2}]
-set trk(C) [dict create PC 0 CK2 0 CKDB 1 Z 1 net2 1 CKB 2 Y1 2 net1 2 net3 3 \
-  CK2B 3 CKD 4 EN 4 PCB 5 CK 5 ENB 5 CK2D 6]
+set trk(C) [dict create \
+  PC 0 RE 0 net1 0 SELX 0 CKD 0 CK 0 DS1 0 PA 0 PBB 0 \
+  net3 1 net2 1 ENB 1 SELB 1 CK2SB 1 \
+  REB 2 EN 2 SEL 2 CKB 2 PAB 2 \
+  CK2B 3 CK2S 3 CK2D 4 PAF 4 CK2 5 PB 6 PBF 7]
 # One side of the latches (side A: OP, M, ...), from the axis outward:
 #   name type w row xc c0 c1 gate slot
 set latchA {
-  FMP1  pmos 0.84 P -1.0   MX   M    CKB R
-  FMN1  nlvt 0.84 N -1.0   MX   M    CKD R
-  IMAPa pmos 0.84 P -2.44  MBX  VDDD M   R
-  IMAN  nlvt 1.26 N -2.44  MBX  VSSA M   R
-  IMAPb pmos 0.84 P -3.88  MBX  VDDD M   R
-  PC1   nmos 0.42 N -3.88  VSSA M    PC  R
-  TMP1  pmos 0.42 P -5.32  M    OP   ENB R
-  TMN1  nlvt 0.42 N -5.32  M    OP   EN  R
-  IBAP  pmos 0.84 P -6.76  MBS  VDDD M   R
-  IBAN  nmos 0.42 N -6.76  MBS  VSSA M   R
-  TSP2  pmos 0.42 P -8.2   SB   MBS  CKB R
-  TSN2  nmos 0.42 N -8.2   SB   MBS  CKD R
-  ISBP  pmos 0.84 P -9.64  SX   VDDD SB  R
-  ISBN  nmos 0.42 N -9.64  SX   VSSA SB  R
-  FSP2  pmos 0.42 P -11.08 SBX  SB   CKD R
-  FSN2  nmos 0.42 N -11.08 SBX  SB   CKB R
-  OQBPa pmos 0.84 P -12.52 QB   VDDD SX  R
-  OQBN  nmos 0.84 N -12.52 QB   VSSA SX  R
-  OQBPb pmos 0.84 P -13.96 QB   VDDD SX  R
+  FMP1  pmos 0.84 P -1.5   MX   M    REB R
+  FMN1  nlvt 0.84 N -1.5   MX   M    RE  R
+  IMAPa pmos 0.84 P -2.94  MBX  VDDD M   R
+  IMAN  nlvt 1.26 N -2.94  MBX  VSSA M   R
+  IMAPb pmos 0.84 P -4.38  MBX  VDDD M   R
+  PC1   nmos 0.42 N -4.38  VSSA M    PC  R
+  TMP1  pmos 0.42 P -5.82  M    OP   ENB R
+  TMN1  nlvt 0.42 N -5.82  M    OP   EN  R
+  IBAP  pmos 0.84 P -7.26  MBS  VDDD M   R
+  IBAN  nmos 0.42 N -7.26  MBS  VSSA M   R
+  TR2P  pmos 0.42 P -8.7   RB   MBS  REB R
+  TR2N  nmos 0.42 N -8.7   RB   MBS  RE  R
+  IRBP  pmos 0.84 P -10.14 RX   VDDD RB  R
+  IRBN  nmos 0.42 N -10.14 RX   VSSA RB  R
+  FR2P  pmos 0.42 P -11.58 RBX  RB   RE  R
+  FR2N  nmos 0.42 N -11.58 RBX  RB   REB R
+  TSP1  pmos 0.42 P -13.02 S    RX   CKB R
+  TSN1  nmos 0.42 N -13.02 S    RX   CKD R
+  ISAP  pmos 0.84 P -14.46 SBX  VDDD S   R
+  ISAN  nmos 0.42 N -14.46 SBX  VSSA S   R
+  FSP1  pmos 0.42 P -15.9  SX   S    CKD R
+  FSN1  nmos 0.42 N -15.9  SX   S    CKB R
+  OQPa  pmos 0.84 P -17.34 Q    VDDD SBX R
+  OQN   nmos 0.84 N -17.34 Q    VSSA SBX R
+  OQPb  pmos 0.84 P -18.78 Q    VDDD SBX R
 }
 # side B is side A mirrored about the axis, with these names exchanged
-set swap {OP ON M MB MBX MX MX MBX MBS MS SB S SX SBX SBX SX QB Q
-          TMP1 TMP2 TMN1 TMN2 PC1 PC2 IMAPa IMBPa IMAPb IMBPb IMAN IMBN
-          FMP1 FMP2 FMN1 FMN2 IBAP IBBP IBAN IBBN TSP2 TSP1 TSN2 TSN1 ISBP ISAP
-          ISBN ISAN FSP2 FSP1 FSN2 FSN1 OQBPa OQPa OQBN OQN OQBPb OQPb}
+set swap {OP ON M MB MBX MX MX MBX MBS MS RB R RX RBX RBX RX S SB SBX SX SX SBX Q QB
+          FMP1 FMP2 FMN1 FMN2 IMAPa IMBPa IMAN IMBN IMAPb IMBPb PC1 PC2 TMP1 TMP2
+          TMN1 TMN2 IBAP IBBP IBAN IBBN TR2P TR1P TR2N TR1N IRBP IRAP IRBN IRAN
+          FR2P FR1P FR2N FR1N TSP1 TSP2 TSN1 TSN2 ISAP ISBP ISAN ISBN FSP1 FSP2
+          FSN1 FSN2 OQPa OQBPa OQN OQBN OQPb OQBPb}
 set latch {}
 foreach {n t w row x a b gn sl} $latchA {
   lappend latch $n $t $w $row $x $a $b $gn $sl
@@ -362,41 +371,69 @@ foreach {n t w row x a b gn sl} $latchA {
   lassign $m n2 a2 b2 g2
   lappend latch $n2 $t $w $row [expr {-$x}] $a2 $b2 $g2 $sl
 }
-# The clock block: the latch clocks, their precharge pulse and its delay on
-# the left; the CK2 inverters and the master's gate on the right. The clock
-# inverters' P devices are single tall devices (W 3.36).
+# The clock block. Right of the axis: the CK2 inverters (CK2B, CK2D), the
+# CK2S delay (XDS1..3) and the phase detector's latches A (PA) and B (PB);
+# left: the CK inverters (CKB, CKD), latch C (SEL), the EN gate and its
+# inverter, the RE and PC gates and RE's inverter. The clock inverters' P
+# devices are single tall devices (W 3.36).
 set clock {
-  D2P    pmos 0.84 P -13.18 Z    VDDD Y1   R
-  D2N    nmos 0.42 N -13.18 Z    VSSA Y1   R
-  D1P    pmos 0.84 P -11.54 Y1   VDDD CKD  R
-  D1N    nmos 0.42 N -11.54 Y1   VSSA CKD  R
-  IPCP   pmos 1.68 P -10.0  PC   VDDD PCB  R
-  IPCN   nmos 0.84 N -10.0  PC   VSSA PCB  R
-  PGP3   pmos 0.84 P -8.56  PCB  VDDD Z    R
-  PGN3   nmos 0.84 N -8.56  VSSA net3 Z    R
-  PGP2   pmos 0.84 P -7.12  PCB  VDDD CK2B R
-  PGN2   nmos 0.84 N -7.12  net3 net2 CK2B R
-  PGP1   pmos 0.84 P -5.68  PCB  VDDD CKB  R
-  PGN1   nmos 0.84 N -5.68  PCB  net2 CKB  R
-  ICBP   pmos 1.68 P -4.24  CKDB VDDD CKD  R
-  ICBN   nmos 0.84 N -4.24  CKDB VSSA CKD  R
-  ICDP   pmos 3.36 P -2.8   CKD  VDDD CKB  R
-  ICDN   nmos 1.68 N -2.8   CKD  VSSA CKB  R
-  ICP    pmos 3.36 P -1.36  CKB  VDDD CK   R
-  ICN    nmos 1.68 N -1.36  CKB  VSSA CK   R
-  IC2P   pmos 3.36 P 1.0    CK2B VDDD CK2  R
-  IC2N   nmos 1.68 N 1.0    CK2B VSSA CK2  R
-  IC2DP  pmos 3.36 P 2.44   CK2D VDDD CK2B R
-  IC2DN  nmos 1.68 N 2.44   CK2D VSSA CK2B R
-  ENP2   pmos 1.68 P 3.88   ENB  VDDD CKDB R
-  ENN2   nmos 1.68 N 3.88   VSSA net1 CKDB R
-  ENP1   pmos 1.68 P 5.32   ENB  VDDD CK2  R
-  ENN1   nmos 1.68 N 5.32   ENB  net1 CK2  R
-  IENP   pmos 1.68 P 6.76   EN   VDDD ENB  R
-  IENN   nmos 0.84 N 6.76   EN   VSSA ENB  R
+  IC2P   pmos 3.36 P 0.72   CK2B  VDDD CK2   R
+  IC2N   nmos 1.68 N 0.72   CK2B  VSSA CK2   R
+  IC2DP  pmos 3.36 P 2.16   CK2D  VDDD CK2B  R
+  IC2DN  nmos 1.68 N 2.16   CK2D  VSSA CK2B  R
+  DS1P   pmos 0.84 P 3.6    DS1   VDDD CK2D  R
+  DS1N   nmos 0.42 N 3.6    DS1   VSSA CK2D  R
+  DS2P   pmos 0.84 P 5.24   CK2S  VDDD DS1   R
+  DS2N   nmos 0.42 N 5.24   CK2S  VSSA DS1   R
+  DS3P   pmos 0.84 P 6.88   CK2SB VDDD CK2S  R
+  DS3N   nmos 0.42 N 6.88   CK2SB VSSA CK2S  R
+  TAP    pmos 0.42 P 8.32   CKB   PA   CK2S  R
+  TAN    nmos 0.42 N 8.32   CKB   PA   CK2SB R
+  IPAP   pmos 0.84 P 9.76   PAB   VDDD PA    R
+  IPAN   nmos 0.42 N 9.76   PAB   VSSA PA    R
+  IPFP   pmos 0.84 P 11.2   PAF   VDDD PAB   R
+  IPFN   nmos 0.42 N 11.2   PAF   VSSA PAB   R
+  FAP    pmos 0.42 P 13.36  PAF   PA   CK2SB L
+  FAN    nmos 0.42 N 13.36  PAF   PA   CK2S  R
+  TBP    pmos 0.42 P 15.52  PAB   PBB  CK2SB L
+  TBN    nmos 0.42 N 15.52  PAB   PBB  CK2S  R
+  IPBP   pmos 0.84 P 16.96  PB    VDDD PBB   R
+  IPBN   nmos 0.42 N 16.96  PB    VSSA PBB   R
+  IQBP   pmos 0.84 P 18.4   PBF   VDDD PB    R
+  IQBN   nmos 0.42 N 18.4   PBF   VSSA PB    R
+  FBP    pmos 0.42 P 19.84  PBF   PBB  CK2S  R
+  FBN    nmos 0.42 N 19.84  PBF   PBB  CK2SB R
+  ICP    pmos 3.36 P -0.72  CKB   VDDD CK    R
+  ICN    nmos 1.68 N -0.72  CKB   VSSA CK    R
+  ICDP   pmos 3.36 P -2.16  CKD   VDDD CKB   R
+  ICDN   nmos 1.68 N -2.16  CKD   VSSA CKB   R
+  TCP    pmos 0.42 P -3.6   PB    SELB CK2D  R
+  TCN    nmos 0.42 N -3.6   PB    SELB CK2B  R
+  ISCP   pmos 1.68 P -5.04  SEL   VDDD SELB  R
+  ISCN   nmos 0.84 N -5.04  SEL   VSSA SELB  R
+  ISFP   pmos 0.84 P -6.48  SELX  VDDD SEL   R
+  ISFN   nmos 0.42 N -6.48  SELX  VSSA SEL   R
+  FCP    pmos 0.42 P -8.64  SELX  SELB CK2B  L
+  FCN    nmos 0.42 N -8.64  SELX  SELB CK2D  R
+  ENP1   pmos 1.68 P -10.8  ENB   VDDD CK2   R
+  ENN1   nmos 1.68 N -10.8  ENB   net1 CK2   R
+  ENP2   pmos 1.68 P -12.24 ENB   VDDD SEL   R
+  ENN2   nmos 1.68 N -12.24 net1  VSSA SEL   R
+  IENP   pmos 1.68 P -13.68 EN    VDDD ENB   R
+  IENN   nmos 0.84 N -13.68 EN    VSSA ENB   R
+  REP1   pmos 1.68 P -15.12 net2  VDDD CK2   R
+  REN1   nmos 0.84 N -15.12 RE    VSSA CK2   R
+  REP2   pmos 1.68 P -16.56 RE    net2 PBF   R
+  REN2   nmos 0.84 N -16.56 RE    VSSA PBF   R
+  IREP   pmos 1.68 P -18.0  REB   VDDD RE    R
+  IREN   nmos 0.84 N -18.0  REB   VSSA RE    R
+  PGP1   pmos 1.68 P -19.44 net3  VDDD CK2   R
+  PGN1   nmos 0.84 N -19.44 PC    VSSA CK2   R
+  PGP2   pmos 1.68 P -20.88 PC    net3 PB    R
+  PGN2   nmos 0.84 N -20.88 PC    VSSA PB    R
 }
-# gate lengths other than 0.15 (the one-shot's delay inverters)
-set gl [dict create D1P 0.35 D1N 0.35 D2P 0.35 D2N 0.35]
+# gate lengths other than 0.15 (the CK2S delay's first two inverters)
+set gl [dict create DS1P 0.35 DS1N 0.35 DS2P 0.35 DS2N 0.35]
 # Draw a block: devices, gate jogs, metal2 columns to the tracks, sources to
 # the rails (yVDD, yVSS): on metal1 beside the unused far gate contact when
 # rail = m1 (signals then cross the rails on metal2), else by metal2.
@@ -414,8 +451,7 @@ proc block {blk devs yP yN yVDD yVSS mirror rail} {
     set xs [expr {$x + ($sl eq "R" ? $so : -$so) * $f}]
     r m1 [expr {min($x, $xs) - 0.145}] [expr {$yp - 0.115}] [expr {max($x, $xs) + 0.145}] [expr {$yp + 0.115}]
     v1h $xs $yp
-    set key [expr {[dict exists $trk($blk) $gn/$row] ? "$gn/$row" : $gn}]
-    lappend ter [list $xs $key $yp]
+    lappend ter [list $xs [tkey $blk $gn $row $xs] $yp]
     # the unused gate contact on the far side, grown to metal1's minimum area
     set yo [expr {$Y - $toward * ($w / 2.0 + 0.275)}]
     if {$rail eq "m1"} {
@@ -435,8 +471,7 @@ proc block {blk devs yP yN yVDD yVSS mirror rail} {
         } else { v1 $xc $Y; m2 $xc $Y $xc $yr }
       } else {
         v1 $xc $Y
-        set key [expr {[dict exists $trk($blk) $net/$row] ? "$net/$row" : $net}]
-        lappend ter [list $xc $key $Y]
+        lappend ter [list $xc [tkey $blk $net $row $xc] $Y]
       }
     }
   }
@@ -456,7 +491,12 @@ proc block {blk devs yP yN yVDD yVSS mirror rail} {
   return $xs
 }
 # metal3 tracks from each net's leftmost to its rightmost point; a split net
-# is drawn as one piece on each side of the axis
+# is drawn as one piece on each side of the axis; a piece shorter than 0.3
+# is grown to it (metal3's minimum area)
+proc piece {x1 x2 y} {
+  if {$x2 - $x1 < 0.3} { set c [expr {($x1 + $x2) / 2.0}]; set x1 [expr {$c - 0.15}]; set x2 [expr {$c + 0.15}] }
+  m3 $x1 $y $x2 $y
+}
 proc tracks {blk xs extra} {
   global split
   dict for {net l} $extra { foreach x $l { dict lappend xs $net $x } }
@@ -466,57 +506,62 @@ proc tracks {blk xs extra} {
       foreach side {-1 1} {
         set p {}
         foreach x $l { if {$x * $side > 0} { lappend p $x } }
-        if {[llength $p]} { m3 [tcl::mathfunc::min {*}$p] $y [tcl::mathfunc::max {*}$p] $y }
+        if {[llength $p]} { piece [tcl::mathfunc::min {*}$p] [tcl::mathfunc::max {*}$p] $y }
       }
     } else {
-      m3 [tcl::mathfunc::min {*}$l] $y [tcl::mathfunc::max {*}$l] $y
+      piece [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] $y
     }
   }
 }
-# rails: a tap strip on metal1, with metal2 over it and via1 every 2 um if m2
-proc rail {kind x1 x2 y {metal m2}} {
-  tap $kind $x1 $x2 $y
-  if {$metal eq "m2"} {
-    r m2 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} { v1 $x $y }
-  }
+# Swap at the axis of two nets: A runs on track ya left of the axis and yb
+# right of it, B the other way round. A steps down to metal2 at -c, crosses
+# under B and comes up at +c; B turns on metal3 at the axis.
+proc cross {ya yb {c 0.72}} {
+  v2 -$c $ya; m2 -$c $ya -$c $yb; m2 -$c $yb $c $yb; v2 $c $yb
+  m3 0 $yb 0 $ya
 }
 
 # ---- latch block ---------------------------------------------------------------
 set xl [block L $latch $YLP $YLN $yVDl $yVSl 1 m1]
-# clocks arrive on metal4 drops from the clock channel, OP/ON from the front end
-set mL {OP -3.2 ON 3.2 CKB/N {-3.2 -2.4 2.4} CKB/P {-2.4 2.4} CKD/N {-6.0 -7.5 7.5}
-        CKD/P {-7.5 7.5} ENB {5.0 -4.0 4.0} ENB/P {-4.0 4.0} EN 5.8 PC -5.0}
+# OP/ON arrive from the front end's risers; each crossing net's halves reach
+# the axis (A at 0.72 from it, B at it); the clocks' drops land on their tracks
+set mL {OP -3.2 ON 3.2 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
+        RX/L -0.72 RX/R 0.72 RBX/L 0 RBX/R 0 SBX/L -0.72 SBX/R 0.72 SX/L 0 SX/R 0
+        RE/N {-16.2 -10.86 10.86} REB/N {-18.22 -7.98 7.98} EN -13.9 PC -20.4
+        CKD/N {-2.4 -15.18 15.18} CKB/N {2.4 -12.3 12.3} ENB {-11.7 -5.1 5.1}
+        REB/P {-7.98 7.98} RE/P {-10.86 10.86} CKB/P {-12.3 12.3} CKD/P {-15.18 15.18}
+        ENB/P {-5.1 5.1}}
 tracks L $xl $mL
-rail n -16.0 16.0 $yVDl m1
-r nwell -16.2 [expr {$yVDl - 0.45}] 16.2 [expr {$YLP + 1.0}]
-rail p -16.0 16.0 $yVSl m1
-# SX and SBX swing against each other across the whole block: a VDDD track
-# between them, tied at both ends to the VDDD risers
-set y [ytrk L SHIELD]
-m3 -14.9 $y 14.9 $y
-pin Q m3 14.0 [ytrk L Q]
-pin QB m3 -14.0 [ytrk L QB]
+cross [ytrk L MX/L] [ytrk L MX/R]
+cross [ytrk L RX/L] [ytrk L RX/R]
+cross [ytrk L SBX/L] [ytrk L SBX/R]
+rail n -22.4 22.4 $yVDl m1
+r nwell -22.6 [expr {$yVDl - 0.45}] 22.6 [expr {$YLP + 1.0}]
+rail p -22.4 22.4 $yVSl m1
+pin Q m3 -18.3 [ytrk L Q]
+pin QB m3 18.3 [ytrk L QB]
 
 # ---- clock block ---------------------------------------------------------------
 set xc [block C $clock $YCP $YCN $yVDc $yVSc 0 m2]
-set mC {CKB -3.2 CKD -6.0 ENB 5.0 EN 5.8 PC -5.0 CK2B {-1.2 1.2} CK2D 0 CK -1.0 CK2 3.0}
+set mC {CKB 2.4 CKD -2.4 RE -16.2 REB -18.22 EN -13.9 ENB -11.7 PC -20.4
+        CK2B {-1.2 1.2} CK2D 0 CK2 1.0}
 tracks C $xc $mC
-rail n -16.0 16.0 $yVDc
-r nwell -16.2 [expr {$YCP - 1.6}] 16.2 [expr {$yVDc + 0.5}]
-rail p -17.0 16.0 $yVSc
-pin CK m3 -1.0 [ytrk C CK]
-pin CK2 m3 3.0 [ytrk C CK2]
+rail n -22.4 22.4 $yVDc
+r nwell -22.6 [expr {$YCP - 1.6}] 22.6 [expr {$yVDc + 0.5}]
+rail p -22.4 22.4 $yVSc
+pin CK m3 0 [ytrk C CK]
+pin CK2 m3 1.0 [ytrk C CK2]
 pin VDDD m2 -14.5 $yVDc
 
 # ---- between the blocks and the front end -----------------------------------------
 # Clock drops on metal4: one from the clock channel to each latch clock's X
 # track; from there a mirrored pair across the latches to its L0 track.
-foreach {net x} {CKB -3.2 CKD -6.0 ENB 5.0 EN 5.8 PC -5.0} {
-  set to [expr {$net in {CKB CKD} ? "$net/N" : $net}]
-  v3 $x [ytrk C $net]; m4 $x [ytrk C $net] $x [ytrk L $to]; v3 $x [ytrk L $to]
+foreach {net key x} {CKB CKB/N 2.4 CKD CKD/N -2.4 RE RE/N -16.2 REB REB/N -18.22
+                     EN EN -13.9 ENB ENB -11.7 PC PC -20.4} {
+  v3 $x [ytrk C $net]; m4 $x [ytrk C $net] $x [ytrk L $key]; v3 $x [ytrk L $key]
 }
-foreach {from to x} {CKB/N CKB/P 2.4 ENB ENB/P 4.0 CKD/N CKD/P 7.5} {
+foreach {from to x} {RE/N RE/P 10.86 REB/N REB/P 7.98 CKB/N CKB/P 12.3
+                     CKD/N CKD/P 15.18 ENB ENB/P 5.1} {
   foreach xx [list -$x $x] {
     v3 $xx [ytrk L $from]; m4 $xx [ytrk L $from] $xx [ytrk L $to]; v3 $xx [ytrk L $to]
   }
@@ -535,16 +580,15 @@ foreach s {1 -1} {
   m4 [expr {$s * 3.2}] $y [expr {$s * 3.2}] [ytrk L ON]
   v3 [expr {$s * 3.2}] [ytrk L ON]
 }
-# VSSA: the front end's spines up to both rails; VDDD: both rails joined.
-foreach s {1 -1} {
-  set y $yvdda
-  set x [expr {$s * 15.65}]
-  v3 [expr {$s * 7.2}] $y; m4 [expr {$s * 7.2}] $y $x $y; m4 $x $y $x $yVSc
-  via $x $yVSc 2 4; via $x $yVSl 1 4
-  set x [expr {$s * 14.9}]
-  via $x $yVDl 1 4; m4 $x $yVDl $x $yVDc; via $x $yVDc 2 4
-  m4 $x $yVDl $x [ytrk L SHIELD]; v3 $x [ytrk L SHIELD]
-}
+# VSSA of the clocks and latches: both rails on a metal4 spine of their own
+# down the left edge and along the bottom to the VSSA pin, the one place
+# where it meets the front end's VSSA. VDDD: both rails joined on the right.
+set x -22.0
+via $x $yVSc 2 4; via $x $yVSl 1 4
+m4 $x $yVSc $x $yvss; m4 $x $yvss $xvss $yvss
+via $xvss $yvss 2 4
+set x 22.0
+via $x $yVDl 1 4; m4 $x $yVDl $x $yVDc; via $x $yVDc 2 4
 
 # ==== write ===================================================================
 # Magic's own check while drawing (signoff runs the kit's decks on the GDS)
@@ -553,7 +597,7 @@ drc check
 drc catchup
 puts "DRC: [drc listall count]"
 foreach {why boxes} [drc listall why] {
-  puts "DRC $why: [llength $boxes], first at [lmap v [lindex $boxes 0] {expr {$v * 0.005}}] um"
+  puts "DRC $why: [llength $boxes], at [lmap b [lrange $boxes 0 5] {lmap v $b {expr {$v * 0.005}}}] um"
 }
 file mkdir build/gds
 gds write build/gds/decision_ff.gds
