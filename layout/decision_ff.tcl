@@ -280,11 +280,11 @@ m4 $x [expr {$ycf - 3.0}] $x $yvss; m4 $x $yvss 7.2 $yvss; v3 7.2 $yvss
 # Clocks: P row on top, N row below, their own channel between.
 set YLP 45.0 ;# latch P row
 set YLN 48.7 ;# latch N row
-set yX0 [expr {$YLN + 2.0}] ;# first X track
-set yVSc 55.8 ;# VSSA rail of the clock block
-set YCN 58.2 ;# clock N row
-set YCP 65.5 ;# clock P row
-set yVDc 69.6 ;# clock VDDD rail
+set yX0 [expr {$YLN + 2.4}] ;# first X track, clear of the VSSA rail
+set yVSc 58.9 ;# VSSA rail of the clock block
+set YCN 61.3 ;# clock N row
+set YCP 68.6 ;# clock P row
+set yVDc 72.7 ;# clock VDDD rail
 set yVDl [expr {$YLP - 1.45}]
 set yVSl [expr {$YLN + 1.9}]
 # Each latch net's track: 0-9 under the P row (L0, downward), 10-19 in the
@@ -293,12 +293,15 @@ set yVSl [expr {$YLN + 1.9}]
 # halves of a net that changes track at the axis. Each pair of inner nets
 # sits at equal heights on its two sides; the nets that cross the axis
 # (MX/MBX, RX/RBX, SBX/SX) take one track on one side and the other track
-# on the other, and swap once, at the axis.
+# on the other, and swap once, at the axis. The X tracks are 1 um apart,
+# ordered so that neighbours switch the same way at CK2's edges (RE, PC, ENB
+# and CKD rise when CK2 falls; CKB, EN and REB fall), with a double gap
+# between the two groups.
 set trk(L) [dict create \
   OP 0 ON 0 Q 0 QB 0 REB/P 1 RE/P 1 CKB/P 1 CKD/P 1 ENB/P 2 \
   RX/L 3 RBX/R 3 RBX/L 4 RX/R 4 SBX/L 5 SX/R 5 SX/L 6 SBX/R 6 \
   M 10 MB 10 RB 10 R 10 S 10 SB 10 MBS 11 MS 11 MBX/L 11 MX/R 11 MX/L 12 MBX/R 12 \
-  RE/N 20 REB/N 21 EN 22 PC 23 CKD/N 24 CKB/N 25 ENB 26]
+  RE/N 20 PC 21 ENB 22 CKD/N 23 CKB/N 25 EN 26 REB/N 27]
 # tracks drawn as one piece on each side of the axis, each fed by its own drop
 set split {REB/P RE/P CKB/P CKD/P ENB/P}
 proc ytrk {blk net} {
@@ -307,7 +310,7 @@ proc ytrk {blk net} {
   if {$blk eq "C"} { return [expr {$y0 + 0.7 * $i}] }
   if {$i < 10} { return [expr {$YLP - 2.0 - 0.7 * $i}] }
   if {$i < 20} { return [expr {$YLP + 0.9 + 0.7 * ($i - 10)}] }
-  return [expr {$yX0 + 0.7 * ($i - 20)}]
+  return [expr {$yX0 + 1.0 * ($i - 20)}]
 }
 # the track key of a net met at x on a device of this row
 proc tkey {blk net row x} {
@@ -324,10 +327,10 @@ proc tkey {blk net row x} {
 # to slot L and its N gate to slot R (FA, TB, FC), one column pitch wider.
 set y0 [expr {$YCN + 1.2}]
 set trk(C) [dict create \
-  PC 0 RE 0 net1 0 SELX 0 CKD 0 CK 0 DS1 0 PA 0 PBB 0 \
-  net3 1 net2 1 ENB 1 SELB 1 CK2SB 1 \
-  REB 2 EN 2 SEL 2 CKB 2 PAB 2 \
-  CK2B 3 CK2S 3 CK2D 4 PAF 4 CK2 5 PB 6 PBF 7]
+  PC 0 RE 0 net1 0 SELX 0 CKD 0 CK 0 DS1 0 PAF 0 \
+  net3 1 net2 1 ENB 1 SELB 1 CKB 1 CK2SB 1 \
+  REB 2 EN 2 SEL 2 PA 2 \
+  CK2B 3 CK2S 3 CK2D 4 PAB 4 CK2 5 PBB 5 PB 6 PBF 7]
 # One side of the latches (side A: OP, M, ...), from the axis outward:
 #   name type w row xc c0 c1 gate slot
 set latchA {
@@ -372,7 +375,9 @@ foreach {n t w row x a b gn sl} $latchA {
   lappend latch $n2 $t $w $row [expr {-$x}] $a2 $b2 $g2 $sl
 }
 # The clock block. Right of the axis: the CK2 inverters (CK2B, CK2D), the
-# CK2S delay (XDS1..3) and the phase detector's latches A (PA) and B (PB);
+# CK2S delay (XDS1..3) and the phase detector's latches A (PA) and B (PB),
+# their transfer gates gathered round XDS2 and XDS3 so that CK2S and CK2SB
+# stay short, their inverters outside;
 # left: the CK inverters (CKB, CKD), latch C (SEL), the EN gate and its
 # inverter, the RE and PC gates and RE's inverter. The clock inverters' P
 # devices are single tall devices (W 3.36).
@@ -385,24 +390,24 @@ set clock {
   DS1N   nmos 0.42 N 3.6    DS1   VSSA CK2D  R
   DS2P   pmos 0.84 P 5.24   CK2S  VDDD DS1   R
   DS2N   nmos 0.42 N 5.24   CK2S  VSSA DS1   R
-  DS3P   pmos 0.84 P 6.88   CK2SB VDDD CK2S  R
-  DS3N   nmos 0.42 N 6.88   CK2SB VSSA CK2S  R
-  TAP    pmos 0.42 P 8.32   CKB   PA   CK2S  R
-  TAN    nmos 0.42 N 8.32   CKB   PA   CK2SB R
-  IPAP   pmos 0.84 P 9.76   PAB   VDDD PA    R
-  IPAN   nmos 0.42 N 9.76   PAB   VSSA PA    R
-  IPFP   pmos 0.84 P 11.2   PAF   VDDD PAB   R
-  IPFN   nmos 0.42 N 11.2   PAF   VSSA PAB   R
-  FAP    pmos 0.42 P 13.36  PAF   PA   CK2SB L
-  FAN    nmos 0.42 N 13.36  PAF   PA   CK2S  R
-  TBP    pmos 0.42 P 15.52  PAB   PBB  CK2SB L
-  TBN    nmos 0.42 N 15.52  PAB   PBB  CK2S  R
-  IPBP   pmos 0.84 P 16.96  PB    VDDD PBB   R
-  IPBN   nmos 0.42 N 16.96  PB    VSSA PBB   R
-  IQBP   pmos 0.84 P 18.4   PBF   VDDD PB    R
-  IQBN   nmos 0.42 N 18.4   PBF   VSSA PB    R
-  FBP    pmos 0.42 P 19.84  PBF   PBB  CK2S  R
-  FBN    nmos 0.42 N 19.84  PBF   PBB  CK2SB R
+  TAP    pmos 0.42 P 6.88   CKB   PA   CK2S  R
+  TAN    nmos 0.42 N 6.88   CKB   PA   CK2SB R
+  FAP    pmos 0.42 P 9.04   PAF   PA   CK2SB L
+  FAN    nmos 0.42 N 9.04   PAF   PA   CK2S  R
+  DS3P   pmos 0.84 P 10.48  CK2SB VDDD CK2S  R
+  DS3N   nmos 0.42 N 10.48  CK2SB VSSA CK2S  R
+  TBP    pmos 0.42 P 12.64  PAB   PBB  CK2SB L
+  TBN    nmos 0.42 N 12.64  PAB   PBB  CK2S  R
+  FBP    pmos 0.42 P 14.08  PBF   PBB  CK2S  R
+  FBN    nmos 0.42 N 14.08  PBF   PBB  CK2SB R
+  IPAP   pmos 0.84 P 15.52  PAB   VDDD PA    R
+  IPAN   nmos 0.42 N 15.52  PAB   VSSA PA    R
+  IPFP   pmos 0.84 P 16.96  PAF   VDDD PAB   R
+  IPFN   nmos 0.42 N 16.96  PAF   VSSA PAB   R
+  IPBP   pmos 0.84 P 18.4   PB    VDDD PBB   R
+  IPBN   nmos 0.42 N 18.4   PB    VSSA PBB   R
+  IQBP   pmos 0.84 P 19.84  PBF   VDDD PB    R
+  IQBN   nmos 0.42 N 19.84  PBF   VSSA PB    R
   ICP    pmos 3.36 P -0.72  CKB   VDDD CK    R
   ICN    nmos 1.68 N -0.72  CKB   VSSA CK    R
   ICDP   pmos 3.36 P -2.16  CKD   VDDD CKB   R
@@ -528,7 +533,7 @@ set xl [block L $latch $YLP $YLN $yVDl $yVSl 1 m1]
 set mL {OP -3.2 ON 3.2 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
         RX/L -0.72 RX/R 0.72 RBX/L 0 RBX/R 0 SBX/L -0.72 SBX/R 0.72 SX/L 0 SX/R 0
         RE/N {-16.2 -10.86 10.86} REB/N {-18.22 -7.98 7.98} EN -13.9 PC -20.4
-        CKD/N {-2.4 -15.18 15.18} CKB/N {2.4 -12.3 12.3} ENB {-11.7 -5.1 5.1}
+        CKD/N {-2.6 -15.18 15.18} CKB/N {2.6 -12.3 12.3} ENB {-11.2 -5.1 5.1}
         REB/P {-7.98 7.98} RE/P {-10.86 10.86} CKB/P {-12.3 12.3} CKD/P {-15.18 15.18}
         ENB/P {-5.1 5.1}}
 tracks L $xl $mL
@@ -543,8 +548,8 @@ pin QB m3 18.3 [ytrk L QB]
 
 # ---- clock block ---------------------------------------------------------------
 set xc [block C $clock $YCP $YCN $yVDc $yVSc 0 m2]
-set mC {CKB 2.4 CKD -2.4 RE -16.2 REB -18.22 EN -13.9 ENB -11.7 PC -20.4
-        CK2B {-1.2 1.2} CK2D 0 CK2 1.0}
+set mC {CKB 2.6 CKD -2.6 RE -16.2 REB -18.22 EN -13.9 ENB -11.2 PC -20.4
+        CK2B {-1.8 1.8} CK2D 0 CK2 1.0}
 tracks C $xc $mC
 rail n -22.4 22.4 $yVDc
 r nwell -22.6 [expr {$YCP - 1.6}] 22.6 [expr {$yVDc + 0.5}]
@@ -556,8 +561,8 @@ pin VDDD m2 -14.5 $yVDc
 # ---- between the blocks and the front end -----------------------------------------
 # Clock drops on metal4: one from the clock channel to each latch clock's X
 # track; from there a mirrored pair across the latches to its L0 track.
-foreach {net key x} {CKB CKB/N 2.4 CKD CKD/N -2.4 RE RE/N -16.2 REB REB/N -18.22
-                     EN EN -13.9 ENB ENB -11.7 PC PC -20.4} {
+foreach {net key x} {CKB CKB/N 2.6 CKD CKD/N -2.6 RE RE/N -16.2 REB REB/N -18.22
+                     EN EN -13.9 ENB ENB -11.2 PC PC -20.4} {
   v3 $x [ytrk C $net]; m4 $x [ytrk C $net] $x [ytrk L $key]; v3 $x [ytrk L $key]
 }
 foreach {from to x} {RE/N RE/P 10.86 REB/N REB/P 7.98 CKB/N CKB/P 12.3
@@ -566,12 +571,12 @@ foreach {from to x} {RE/N RE/P 10.86 REB/N REB/P 7.98 CKB/N CKB/P 12.3
     v3 $xx [ytrk L $from]; m4 $xx [ytrk L $from] $xx [ytrk L $to]; v3 $xx [ytrk L $to]
   }
 }
-# CK2D down the axis, CK2B as a mirrored pair 1.2 from it, to the front end
+# CK2D down the axis, CK2B as a mirrored pair 1.8 from it, to the front end
 v3 0 [ytrk C CK2D]; m4 0 [ytrk C CK2D] 0 $yck
 foreach s {-1 1} {
   set y [expr {$ylg + 0.045}]
-  v3 [expr {$s * 1.2}] [ytrk C CK2B]; m4 [expr {$s * 1.2}] [ytrk C CK2B] [expr {$s * 1.2}] $y
-  v3 [expr {$s * 1.2}] $y; m3 [expr {$s * 1.2}] $y [expr {$s * 0.8}] $y
+  v3 [expr {$s * 1.8}] [ytrk C CK2B]; m4 [expr {$s * 1.8}] [ytrk C CK2B] [expr {$s * 1.8}] $y
+  v3 [expr {$s * 1.8}] $y; m3 [expr {$s * 1.8}] $y [expr {$s * 0.8}] $y
 }
 # OP and ON step out from the front end's risers to the latch inputs.
 foreach s {1 -1} {
