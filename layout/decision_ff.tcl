@@ -108,11 +108,13 @@ m3 -0.24 $yTu 0.24 $yTu
 v3 0 $yTu; m4 0 $yTu 0 $yT; v3 0 $yT
 # Gates in the gap: A (INP) lower -0.48 to upper 0.48 on metal1, B (INN)
 # lower 0.48 to upper -0.48 on metal2; they cross once, at right angles.
+# INP's metal1 crossing runs 0.38 past each gate column, so that its route
+# carries as much capacitance as INN's metal2 one (make paircap).
 set ya [expr {$Y1 + 1.025}]
 set yb [expr {$Y2 - 1.025}]
 set yp [expr {$ya + 0.45}]
 set yn [expr {$ya + 0.90}]
-m1 -0.48 $ya -0.48 $yp; m1 -0.48 $yp 0.48 $yp; m1 0.48 $yp 0.48 $yb
+m1 -0.48 $ya -0.48 $yp; m1 -0.86 $yp 0.86 $yp; m1 0.48 $yp 0.48 $yb
 v1h 0.48 $ya; v1h -0.48 $yb
 m2 0.48 $ya 0.48 $yn; m2 0.48 $yn -0.48 $yn; m2 -0.48 $yn -0.48 $yb
 pin INP m1 0 $yp
@@ -122,15 +124,15 @@ m3 -0.72 $yD -2.2 $yD; m3 0.72 $yD 2.2 $yD
 m3 -1.18 $yDu -0.72 $yDu; m3 0.72 $yDu 1.18 $yDu
 # Crossing: D1 (lower left to upper right) and D2 (lower right to upper
 # left) on the same metals: up on metal3, across on metal4, down on metal3.
-# D1 crosses 0.7 higher; D2's two metal3 legs run on to D1's height, so
-# that both carry the same metal3 and each passes once under the other's
-# metal4.
+# D1 crosses 0.7 higher; D2's rising metal3 leg runs on to D1's height,
+# which evens the two nets' capacitance (make paircap); each passes once
+# under the other's metal4.
 set yx2 [expr {$Y2 + 3.0}]
 set yx1 [expr {$Y2 + 3.7}]
 m3 -2.2 $yD -2.2 $yx1; v3 -2.2 $yx1
 m4 -2.2 $yx1 0.96 $yx1; v3 0.96 $yx1; m3 0.96 $yx1 0.96 $yDu
 m3 2.2 $yD 2.2 $yx1; v3 2.2 $yx2
-m4 2.2 $yx2 -0.96 $yx2; v3 -0.96 $yx2; m3 -0.96 $yx1 -0.96 $yDu
+m4 2.2 $yx2 -0.96 $yx2; v3 -0.96 $yx2; m3 -0.96 $yx2 -0.96 $yDu
 # the pair's end dummies to the VSSA spines
 foreach s {1 -1} { foreach y [list $Y1 $Y2] { m1 [expr {$s * 1.65}] $y [expr {$s * 7.2}] $y; via [expr {$s * 7.2}] $y 1 3 } }
 
@@ -529,15 +531,20 @@ proc cross {ya yb {c 0.72}} {
 # ---- latch block ---------------------------------------------------------------
 set xl [block L $latch $YLP $YLN $yVDl $yVSl 1 m1]
 # OP/ON arrive from the front end's risers; each crossing net's halves reach
-# the axis (A at 0.72 from it, B at it); the clocks' drops land on their tracks
-set mL {OP -3.2 ON 3.2 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
-        RX/L -0.72 RX/R 0.72 RBX/L 0 RBX/R 0 SBX/L -0.72 SBX/R 0.72 SX/L 0 SX/R 0
+# the axis (A at 0.72 from it, B at it); the clocks' drops land on their tracks.
+# Trims, each set by make paircap: ON runs 0.12 past its column, MB 0.38, RBX
+# 0.3, and MBX takes a 1 um metal2 stub beside M's column (below), which
+# balance the swap's metal2 bridge and the neighbours that differ by side.
+set mL {OP -3.2 ON {3.2 5.72} MB 6.92 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
+        RX/L -0.72 RX/R 0.72 RBX/L 0 RBX/R {0 13.1} SBX/L -0.72 SBX/R 0.72 SX/L 0 SX/R 0
         RE/N {-16.2 -10.86 10.86} REB/N {-18.22 -7.98 7.98} EN -13.9 PC -20.4
         CKD/N {-2.6 -15.18 15.18} CKB/N {2.6 -12.3 12.3} ENB {-11.2 -5.1 5.1}
         REB/P {-7.98 7.98} RE/P {-10.86 10.86} CKB/P {-12.3 12.3} CKD/P {-15.18 15.18}
         ENB/P {-5.1 5.1}}
 tracks L $xl $mL
 cross [ytrk L MX/L] [ytrk L MX/R]
+# MBX's stub
+v2 -3.66 [ytrk L MBX/L]; m2 -3.66 [ytrk L MBX/L] -3.66 [expr {[ytrk L MBX/L] + 1.0}]
 cross [ytrk L RX/L] [ytrk L RX/R]
 cross [ytrk L SBX/L] [ytrk L SBX/R]
 rail n -22.4 22.4 $yVDl m1
