@@ -82,25 +82,32 @@ crossings, doc/results/crossings.txt).
 ### The drawn decision flip-flop
 
 layout/decision_ff.tcl draws the cell with the kit's device generators in Magic (`make layout`;
-the GDS stays in build/). Its own configuration, signoff/decision_ff.toml, feeds it alone as
-postamp2 does (postamp2's kit load resistor at its output common mode, its band-limit
-capacitor, the wire, kit clock buffers) and ends **SIGNOFF PASS**:
+the GDS stays in build/); the few painting helpers (wires, vias, taps, rails, pins, a device
+placed by its centre) are in layout/paint.tcl, which later cells' scripts source too. Its own
+configuration, signoff/decision_ff.toml, feeds it alone as postamp2 does (postamp2's kit load
+resistor at its output common mode, its band-limit capacitor, the wire, kit clock buffers). The
+drawing of the retiming flip-flop (phase detector, retiming latch, filtered tail gate) passes DRC
+and LVS and decides right at tt and ff_hot, but not yet at ss_cold (doc/failures.md):
 
 | check or row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DRC (kit KLayout deck and Magic's rules) | 0 errors | 0 | | |
 | LVS (Magic and Netgen) | match | match | | |
-| wiring capacitance (C only) and area | | 220.5 fF, 2210 um2 | | |
-| ff_decision, 100 mV pp, extracted | 0 errors of 40 | 0 | 0 | 0 |
-| ff_decision_ck_late (project row: CK 0.6 ns late), extracted | 0 errors | 0 | 0 | 0 |
-| decision voltage X, extracted (make ff_x) | | 8 mV | 12 mV | 8 mV |
-| decision voltage X, schematic (make ff_x) | | 4 mV | 5.5 mV | 5.5 mV |
-| mean power W at 100 mV, extracted | | 406 uW | 288 uW | 630 uW |
-| index 20 log10(VDD/X) F/W, F = 250 MHz, extracted | | 2.9e13 | 3.7e13 | 1.9e13 dB Hz/W |
+| wiring capacitance (C only) and area | | 345.4 fF, 3305 um2 | | |
+| paired nets' wiring, largest difference (make paircap) | 0.02 fF | 0.017 fF (M/MB); Miller pair 0.019 fF | | |
+| ff_decision, 100 mV pp, extracted | 0 errors of 40 | 0 | 19 | 0 |
+| the same with CK 0.25 ns early / 0.6 ns late / 0.85 ns late, extracted | 0 errors | 0 / 0 / 0 | 19 / 19 / 19 | 0 / 0 / 0 |
+| the same with CK2 duty 40 % / 60 %, extracted | 0 errors | 12 / 0 | | 0 / 0 |
+| mean current of both supplies (ff_ua) at 100 mV, extracted | | 363.3 uA | 221.6 uA | 450.1 uA |
+| the same on the schematic | | 151.3 uA | 111.0 uA | |
 
-X has no noise and no mismatch in it (the input pair's offset is trimmed with the rest). The
-planted layout fault pair_gates_uncrossed (the input pair's gates run straight instead of
-crossing) fails LVS and nothing else.
+Figures from `signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=0.1 --at
+ckskew=S` (or `--at duty=D`), the flip-flop extracted, and `--schematic` for the last row; DRC
+and LVS from `signoff run signoff/decision_ff.toml --only drc,lvs,pex`. The decision voltage X
+(make ff_x) has not been measured on this drawing yet.
+
+The planted layout fault pair_gates_uncrossed (the input pair's gates run straight instead of
+crossing) fails LVS.
 
 ![decision flip-flop schematic](doc/img/decision_ff_sch.png)
 ![decision flip-flop layout](doc/img/decision_ff_layout.png)
@@ -198,7 +205,8 @@ switching and the test current can each be read at their own pin.
 
 - xschem/BLOCK.sch: the seven leaf cells, each drawn as a circuit in xschem and its own source,
   with the reason for each size beside the device; build/netlist/BLOCK.spice is xschem's netlist.
-- layout/decision_ff.tcl: the flip-flop's layout, a Magic script with the kit's generators.
+- layout/decision_ff.tcl: the flip-flop's layout, a Magic script with the kit's generators;
+  layout/paint.tcl: the painting helpers that each cell's layout script sources.
 - spice/rx_top.spice: the receiver, with estimated wire loads between the blocks.
 - benches/: plain ngspice decks; command benches rx_prbs.tcl (the whole circuit), model.tcl
   (the model's fit, tester and sensitivity), logic_tb, logic_reset and flow/ (the stock

@@ -314,16 +314,17 @@ receiver the flip-flop's input sees 400 mV pp from the 15.7 uA pp of the test le
 ## 8 Layout
 
 Only the decision flip-flop is drawn: layout/decision_ff.tcl, a Magic script with the kit's
-device generators (`make layout`; the GDS stays in build/). The input pair, load resistors,
-drain switches and cross-coupled pair are matched (the input pair as a cross-quad), with dummies
-at the row ends; each matched row is its own mirror image about the cell's axis.
+device generators and the painting helpers of layout/paint.tcl (`make layout`; the GDS stays in
+build/). The input pair, load resistors, drain switches and cross-coupled pair are matched (the
+input pair as a cross-quad), with dummies at the row ends; each matched row is its own mirror
+image about the cell's axis.
 
 | check | result | run |
 |---|---|---|
-| DRC, the kit's KLayout deck and Magic's rules | 0 errors | README (signoff run signoff/decision_ff.toml: SIGNOFF PASS) |
+| DRC, the kit's KLayout deck and Magic's rules | 0 errors | README (signoff run signoff/decision_ff.toml --only drc,lvs,pex) |
 | LVS, Magic and Netgen | match ("Circuits match uniquely") | README; again in each DS run of the flip-flop (build/datasheet/ff_tran_C/cells/decision_ff/netgen.out) |
-| area | 2210 um2 | README |
-| wiring capacitance (extraction, C only) | 220.5 fF | README |
+| area | 3305 um2 | README (signoff run signoff/decision_ff.toml --only drc,lvs,pex, the retiming flip-flop's drawing) |
+| wiring capacitance (extraction, C only) | 345.4 fF | README (the same run) |
 | planted layout fault pair_gates_uncrossed | fails LVS, nothing else | README |
 
 ![decision flip-flop layout](img/decision_ff_layout.png)

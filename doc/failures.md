@@ -527,3 +527,66 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
   filter, res_high_po 4 x 0.35 x 25 um (about 95 kOhm) and a 8 x 8 um MIM (0.134 pF) to VSSA: ff_tran
   5.0 / 3.7 / 7.1 mV pp (schematic), rx_prbs at tt 0.96 mV pp (schematic flip-flop, `signoff sim
   signoff/wigdec.toml rx_prbs --schematic --corner tt`).
+
+## Decision flip-flop layout, third pass: the retiming flip-flop drawn
+
+Met while drawing the flip-flop of xschem/decision_ff.sch (phase detector, retiming latch,
+filtered tail gate) in layout/decision_ff.tcl, with the painting helpers moved to
+layout/paint.tcl. Figures from `make paircap`, `signoff extract` and `signoff sim
+signoff/decision_ff.toml ff_tran --corner C` on the extracted cell, unless said otherwise.
+
+- **The VBN filter's resistor drawn as one snake was 3.8 % short.** The kit generator's snake
+  (nx 4, l 25) extracts as one res_high_po of l 96.23 against the schematic's four of 25 in
+  series, outside LVS's 1 %. Fix: four straight segments (nx 4) joined on metal1 at alternate
+  ends; each extracts at l 25 and the series merge matches.
+- **A port label on a generator's metal is not a top-cell shape.** VBN labelled on the
+  resistor's own metal1 head: signoff extract "the port VBN has no label on a drawn shape of
+  the top cell". Fix: a metal1 pad of the top cell under the label.
+- **MIM capacitor against a metal3 strap (capm.11).** A metal3 strap from the VSSA spine onto
+  XCF's bottom plate: Magic's "MiM cap spacing to unrelated metal3 < 1.34um", 17 boxes beside
+  the strap. Fix: no metal3 near the cap; the bottom plate reaches the spine through the
+  generator's own metal4 strip and a metal4 run under the cell, the cap moved so its capm keeps
+  1.34 um from the spine.
+- **Two clock drops too close once the X tracks were reordered (met4.2).** The ENB drop from the
+  clock channel at x = -11.7 ended on a track that now lay below CKB's, so it ran beside CKB's
+  mirrored drop at -12.3 for three tracks: 18 boxes. Fix: ENB's drop at -11.2, where it meets
+  no other drop's span.
+- **A transfer gate's two gates in one slot need an order of tracks that its latch breaks.**
+  In the clock block a P and an N gate sharing a metal2 slot need the N gate's net on the lower
+  track: TA (N on CK2SB, P on CK2S) asks CK2SB under CK2S, FA and TB the opposite. Fix: FA, TB
+  and FC take the P gate to the slot on their left and the N gate to the one on their right,
+  half a pitch wider; the LVS matched at the first extraction.
+- **Paired nets that would not balance at first.** With MX/MBX, RX/RBX and SBX/SX swapping once
+  at the axis (the net that bridges on metal2 against the one that turns on metal3), D1/D2 on the
+  same metals and the INP/INN crossing kept, make paircap gave MX/MBX 0.092, INP/INN -0.074,
+  D1/D2 -0.023 (D2 with both legs run on to D1's height), OP/ON 0.020 fF and the Miller pair
+  M-MBX/MB-MX 1.115/1.156 fF. Cause: the metal2 bridge of each swap couples to both sides' M
+  columns, INN's metal2 crossing carries more than INP's metal1 one, and the far ends of ON and
+  MB see other neighbours than OP and M. Fix: trims set by make paircap: INP's metal1 crossing
+  0.38 um past each gate column, one D2 leg only, ON 0.12 um, MB 0.38 um and RBX 0.3 um past
+  their last column, and a 1 um metal2 stub on MBX beside M's column; every pair then within
+  0.017 fF and the Miller pair 1.174/1.156 fF (0.019).
+- **Clock wiring: VDDD current.** ff_tran at tt, extracted: ff_ua 369.2 uA (front_ua 67.4) on
+  the first drawing against 151.3 (59.7) on the schematic; the same deck with every wiring
+  capacitor of the extraction set to zero (a scratch copy of the run folder) gave 153.7 uA, so
+  the wiring costs about 210 uA. Complementary clocks ran side by side: CK2B and CK2D 5.5 fF,
+  RE and REB 4.85 fF, CKB and CKD 5.07 fF. Fix, in part: X tracks 1 um apart, ordered so that
+  neighbours switch the same way at CK2's edges, CK2B's drops 1.8 um from the axis (RE-REB 1.99,
+  CKB-CKD 3.17, CK2B-CK2D 4.79 fF): 363.3 uA at tt. Open: the clock nets still carry 10 to 21 fF
+  each (RE 18.0, REB 20.5, CK2B 20.8, CKB 21.7 fF), most of it in tracks that span the latches.
+- **The extracted flip-flop fails at ss_cold (open).** ff_tran at ss_cold, extracted: 19 of 40
+  wrong, every sent one read as 0, at CK -0.25, 0 and +0.85 ns; tt and ff_hot 0 of 40 at all
+  three; the schematic 0 of 40 at all three at ss_cold. Cause, from scratch copies of the
+  ss_cold run folder with node voltages saved: (1) CK2S rises 0.66 ns after CK2D instead of the
+  schematic's 0.27 ns (XDS1 and XDS2, L 0.35, drive 4.1 fF of DS1 and 10.1 fF of CK2S wiring),
+  so latch A samples CKB after it has fallen, PB stays at 0, PBF at 1, and RE never rises: R, S
+  and Q stay at 0; (2) with the wiring of the phase detector and of the EN, RE and PC gates
+  scaled by 0.3 the master still fails: at 3.5 ns M has reached 0.72 V (schematic 0.79 V)
+  against its inverters' trip of about 0.75 V, RE rises about 0.25 ns later, and the master
+  resolves the wrong way (every sent zero read as 1). The extracted netlist passes at
+  ss_cold with every wiring capacitor scaled by 0.25 and fails at 0.5 (15 of 40) and 1. Fix: not
+  found in the layout alone, which would need the clock and master wiring cut to about a third;
+  the schematic's margins at ss_cold (the CK2S delay, the master's charge within EN, RE's rise)
+  have to allow for drawn wiring. At 40 % CK2 duty the extracted cell fails at tt as well (12 of
+  40, every one read as 0; the schematic 0 of 40; ff_hot 0, and 0 at 60 % duty at tt and
+  ff_hot); not diagnosed further.
