@@ -583,10 +583,15 @@ signoff/decision_ff.toml ff_tran --corner C` on the extracted cell, unless said 
   and Q stay at 0; (2) with the wiring of the phase detector and of the EN, RE and PC gates
   scaled by 0.3 the master still fails: at 3.5 ns M has reached 0.72 V (schematic 0.79 V)
   against its inverters' trip of about 0.75 V, RE rises about 0.25 ns later, and the master
-  resolves the wrong way (every sent zero read as 1). The extracted netlist passes at
-  ss_cold with every wiring capacitor scaled by 0.25 and fails at 0.5 (15 of 40) and 1. Fix: not
-  found in the layout alone, which would need the clock and master wiring cut to about a third;
-  the schematic's margins at ss_cold (the CK2S delay, the master's charge within EN, RE's rise)
-  have to allow for drawn wiring. At 40 % CK2 duty the extracted cell fails at tt as well (12 of
-  40, every one read as 0; the schematic 0 of 40; ff_hot 0, and 0 at 60 % duty at tt and
-  ff_hot); not diagnosed further.
+  resolves the wrong way (every sent zero read as 1). The extracted netlist passes at ss_cold
+  with every wiring capacitor scaled by 0.25 and fails at 0.5 (15 of 40) and 1. By groups, with
+  every other net's wiring at a quarter: the master's and front end's nets alone at full wiring
+  (M/MB 7.2, OP/ON 8.7, MX/MBX 5.0 fF; the first cut's drawing, which passed at ss_cold, had
+  M/MB 6.7/6.8 fF) give 16 of 40 wrong, the phase detector's alone 19; the clocks' (CK2B, CK2D,
+  CKB, CKD), the EN, RE and PC gates' and the retiming and slave latches' alone 0; the phase
+  detector's and the master's at a quarter with all else at full, 15. Fix: not found in the
+  layout alone, which would need the clock and master wiring cut to about a third; the
+  schematic's margins at ss_cold (the CK2S delay, the master's charge within EN, RE's rise) have
+  to allow for drawn wiring. At 40 % CK2 duty the extracted cell fails at tt as well (12 of 40,
+  every one read as 0; the schematic 0 of 40; ff_hot 0, and 0 at 60 % duty at tt and ff_hot);
+  not diagnosed further.
