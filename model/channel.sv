@@ -7,8 +7,9 @@
 //   v_tia    = Zt w1^2 / (s^2 + s w1/Q1 + w1^2) i_in                         TIA, OUTR - OUTM
 //   v_lin    = Apa w2^2 / (s^2 + s w2/Q2 + w2^2) v_tia                       post-amplifier
 //   v_dec    = Vlim tanh(v_lin / Vlim)                                        its limiting
-//   at CK's rising edge: v = v_dec(t_ck - T_SAMPLE_NS) + n,  n ~ N(0, sigma Zt Apa)
+//   at CK's rising edge: v = v_dec(t_ck - T_SAMPLE_NS) + n - Vos,  n ~ N(0, sigma Zt Apa)
 //     dout = (v > 0) where |v| >= X/2, else dout keeps its last decision
+// Vos is the flip-flop's own input offset (benches/ff_offset.sp: it reads 1 above v = Vos).
 //
 // The biquads are bilinear-transform difference equations at the step DT_NS, prewarped at
 // their own w; Zt, w1, Q1 and Apa, w2, Q2 are fits of the transistors' AC response, Vlim of
@@ -34,6 +35,7 @@ module channel #(
     parameter real IOFF_UA     = 0.000213,  // input offset, as a current into IN
     parameter real SIGMA_UA    = 0.1699,    // rms noise at the decision, referred to IN
     parameter real X_MV        = 8,         // the flip-flop's decision voltage, peak-to-peak
+    parameter real VOS_MV      = 0.0,       // the flip-flop's input offset at its decision
     parameter real T_SAMPLE_NS = 1.0,       // sampling instant before CK's edge (frame 2.5 ns)
     parameter real LATENCY_NS  = 0.9743,    // td edge to the zero crossing at the FF input
     parameter real IPP_UA      = 10.0,      // light's amplitude unless +ipp_ua= is given
@@ -160,7 +162,7 @@ module channel #(
     nsamp = $rtoi(T_SAMPLE_NS / DT_NS + 0.5);
     v_lin_s = hist_lin[(wp - nsamp + NHIST) % NHIST];
     v_dec_s = hist_dec[(wp - nsamp + NHIST) % NHIST];
-    v_s = v_dec_s + SIGMA_UA * ZT_KOHM * APA * gauss();
+    v_s = v_dec_s + SIGMA_UA * ZT_KOHM * APA * gauss() - VOS_MV;
     if (v_s >= X_MV / 2.0) dout <= #0.05 1'b1;
     else if (v_s <= -X_MV / 2.0) dout <= #0.05 1'b0;
   end

@@ -11,7 +11,10 @@
 #   fit::erfc $x, fit::ber $q      ;# error ratio 1/2 erfc(Q / sqrt 2)
 #   fit::eye $sent $v              ;# inner levels: lowest 1, highest 0, over a record
 #   fit::q_at $eye $p              ;# Q of an eye (uA at IN) with the threshold moved by p
+#   fit::q_worst $eye $s $xh $pr ?$prlo?  ;# Q at the worst placement in [-prlo, +pr]
 #   fit::sens $eye_a $eye_b $p_range $q  ;# least Ipp with Q >= q over a placement range
+#   fit::worst_abs $values         ;# the value of largest magnitude, its sign kept
+#   fit::refer_vos $vos $vlim $zdc ;# an offset at the decision (mV) referred to IN (uA)
 package require Tcl 8.6
 namespace eval fit {}
 
@@ -170,20 +173,25 @@ proc fit::q_at {eye sigma xh p} {
     dict create q [expr {min($q1, $q0)}] q1 $q1 q0 $q0
 }
 
-# Q at the worst placement within [-pr, pr]: ones at +pr, zeros at -pr.
-proc fit::q_worst {eye sigma xh pr} {
+# Q at the worst placement within [-prlo, pr] (prlo = pr unless given): ones at +pr, zeros at
+# -prlo.
+proc fit::q_worst {eye sigma xh pr {prlo ""}} {
+    if {$prlo eq ""} { set prlo $pr }
+    foreach w [list $pr $prlo] { if {[num $w q_worst] < 0} { error "q_worst: a placement bound '$w' is negative" } }
     set a [q_at $eye $sigma $xh $pr]
-    set b [q_at $eye $sigma $xh [expr {-$pr}]]
+    set b [q_at $eye $sigma $xh [expr {-$prlo}]]
     set q1 [dict get $a q1]; set q0 [dict get $b q0]
     dict create q [expr {min($q1, $q0)}] q1 $q1 q0 $q0
 }
 
-# The least Ipp at which Q at the worst placement reaches qt, from the eyes of two records of
-# the same pattern at ipp_a != ipp_b (the chain is linear before its limiter, so each inner level
-# is a + b Ipp). Returns dict ipp, q1 and q0 there; an Ipp that no amplitude reaches (the zeros
-# short, or the ones not rising) is an error.
-proc fit::sens {ipp_a eye_a ipp_b eye_b sigma xh pr {qt 6.0}} {
-    foreach w [list $ipp_a $ipp_b $sigma $xh $pr $qt] { num $w sens }
+# The least Ipp at which Q at the worst placement (ones at +pr, zeros at -prlo; prlo = pr unless
+# given) reaches qt, from the eyes of two records of the same pattern at ipp_a != ipp_b (the
+# chain is linear before its limiter, so each inner level is a + b Ipp). Returns dict ipp, q1
+# and q0 there; an Ipp that no amplitude reaches (the zeros short, or the ones not rising) is an
+# error.
+proc fit::sens {ipp_a eye_a ipp_b eye_b sigma xh pr {qt 6.0} {prlo ""}} {
+    if {$prlo eq ""} { set prlo $pr }
+    foreach w [list $ipp_a $ipp_b $sigma $xh $pr $qt $prlo] { num $w sens }
     if {$ipp_a == $ipp_b} { error "sens: two records at the same Ipp" }
     set s1 [expr {([dict get $eye_b m1] - [dict get $eye_a m1]) / ($ipp_b - $ipp_a)}]
     set c1 [expr {[dict get $eye_a m1] - $s1 * $ipp_a}]
@@ -193,8 +201,31 @@ proc fit::sens {ipp_a eye_a ipp_b eye_b sigma xh pr {qt 6.0}} {
     # (c1 + s1 Ipp - pr - xh) / sigma = qt
     set ipp [expr {($qt * $sigma + $pr + $xh - $c1) / $s1}]
     if {$ipp < 0} { set ipp 0.0 }
-    set q0 [expr {(-$pr - ($c0 + $s0 * $ipp) - $xh) / $sigma}]
+    set q0 [expr {(-$prlo - ($c0 + $s0 * $ipp) - $xh) / $sigma}]
     if {$q0 < $qt} { error [format "sens: the zeros reach only Q %.2f at %.2f uA: no Ipp gives Q %.1f" $q0 $ipp $qt] }
     set q1 [expr {($c1 + $s1 * $ipp - $pr - $xh) / $sigma}]
     dict create ipp $ipp q1 $q1 q0 $q0
+}
+
+# The value of largest magnitude in a list, its sign kept (the first of two equal magnitudes).
+# An empty list or a word that is not a number is an error.
+proc fit::worst_abs {values} {
+    if {![llength $values]} { error "worst_abs: no values" }
+    set w {}
+    foreach v $values {
+        set v [num $v worst_abs]
+        if {$w eq "" || abs($v) > abs($w)} { set w $v }
+    }
+    return $w
+}
+
+# An offset vos (mV) at the flip-flop, which decides on v_dec = vlim tanh(v_lin / vlim), referred
+# to IN: the input current whose v_lin gives v_dec = vos, vlim atanh(vos / vlim) / zdc (uA, zdc in
+# kOhm = mV/uA). An offset at or beyond the limiting level can't be reached: an error.
+proc fit::refer_vos {vos vlim zdc} {
+    set vos [num $vos refer_vos]; set vlim [num $vlim refer_vos]; set zdc [num $zdc refer_vos]
+    if {$vlim <= 0 || $zdc <= 0} { error "refer_vos: vlim and zdc must be positive" }
+    if {abs($vos) >= $vlim} { error "refer_vos: offset $vos mV at or beyond the limiting level $vlim mV" }
+    set x [expr {$vos / $vlim}]
+    expr {$vlim * 0.5 * log((1 + $x) / (1 - $x)) / $zdc}
 }

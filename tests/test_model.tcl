@@ -100,6 +100,31 @@ test q-2 {a higher threshold helps the zeros and hurts the ones, by p / sigma ea
     set b [fit::q_at [lin_eye 10] 0.2 0.1 -0.5]
     list [near [expr {[dict get $a q1] - [dict get $b q1]}] -5.0 1e-9] [near [expr {[dict get $a q0] - [dict get $b q0]}] 5.0 1e-9]
 } -result {1 1}
+test q-3 {unequal placement bounds: ones at +pr, zeros at -prlo, not swapped; a negative bound fails} -body {
+    set a [fit::q_worst [lin_eye 10] 0.2 0.1 2.0 1.0]
+    set b [fit::q_worst [lin_eye 10] 0.2 0.1 1.0 2.0]
+    list [near [dict get $a q1] 18.5 1e-9] [near [dict get $a q0] 14.0 1e-9] \
+        [near [dict get $b q1] 23.5 1e-9] [near [dict get $b q0] 9.0 1e-9] [catch {fit::q_worst [lin_eye 10] 0.2 0.1 2.0 -1.0}]
+} -result {1 1 1 1 1}
+test sens-5 {the zeros' side of the placement moves the zeros' Q only: prlo 1 against 2} -body {
+    set a [fit::sens 4 [lin_eye 4] 16 [lin_eye 16] 0.2 0.1 2.0 6.0 1.0]
+    list [near [dict get $a ipp] 7.44898 1e-4] [near [dict get $a q0] 14.1276 1e-3]
+} -result {1 1}
+test worst-1 {the offset of largest magnitude, its sign kept, in either order} -body {
+    list [fit::worst_abs {3 -5 4}] [fit::worst_abs {-5 4.9}] [fit::worst_abs {4.9 -5}] \
+        [fit::worst_abs {5.1 -5}] [fit::worst_abs {-5 5.1}]
+} -result {-5.0 -5.0 -5.0 5.1 5.1}
+test worst-2 {no offsets, or a garbled one, fail} -body {
+    list [catch {fit::worst_abs {}}] [catch {fit::worst_abs {3 x 4}}]
+} -result {1 1}
+test refer-1 {an offset at the decision referred to IN through the limiter: sign kept, atanh beyond the linear} -body {
+    # 10 mV, Vlim 650 mV, Zdc 30.77 kOhm: 650 atanh(10/650)/30.77 = 0.32502 uA; 325 mV: 650 atanh(0.5)/30.77 = 11.604 uA
+    list [near [fit::refer_vos 10 650 30.77] 0.32502 1e-5] [near [fit::refer_vos -10 650 30.77] -0.32502 1e-5] \
+        [near [fit::refer_vos 325 650 30.77] 11.6038 1e-3] [fit::refer_vos 0 650 30.77]
+} -result {1 1 1 0.0}
+test refer-2 {an offset beyond the limiting level, or garbled, fails} -body {
+    list [catch {fit::refer_vos 700 650 30.77}] [catch {fit::refer_vos x 650 30.77}] [catch {fit::refer_vos 10 0 30.77}]
+} -result {1 1 1}
 test sens-1 {the least Ipp for Q 6, from two records, in both orders} -body {
     set a [fit::sens 4 [lin_eye 4] 16 [lin_eye 16] 0.2 0.1 2.0 6.0]
     set b [fit::sens 16 [lin_eye 16] 4 [lin_eye 4] 0.2 0.1 2.0 6.0]
@@ -164,7 +189,8 @@ test limiter-2 {a sweep short of the limits, or falling, fails} -body {
 # ---- the tester ----------------------------------------------------------------------------------
 # L9 (ff_hot, Iu 1.016 uA): error-free thresholds 2.2 to 14.06 uA; codes at 2.30 + 2.032 j uA; the
 # six at 2.30 ... 12.46 are error-free, their midpoint 7.38 lies between 6.364 and 8.396; the one
-# with the lower threshold (6.364) is kept.
+# with the higher threshold (8.396) is kept, so that the threshold lies at most Iu below the true
+# centre 8.13 (the zeros' side, which sets the error ratio's floor) and at most 2 Iu above it.
 proc l9_rows {first_code dir offset} {
     set rows {}
     for {set j -3} {$j <= 8} {incr j} {
@@ -174,19 +200,19 @@ proc l9_rows {first_code dir offset} {
     }
     return $rows
 }
-test tester-1 {L9's six-code case: midpoint 7.38, code at 6.364 kept} -body {
+test tester-1 {L9's six-code case: midpoint 7.38, the higher code at 8.396 kept (centre 8.13: +0.27 Iu)} -body {
     set c [tester::centre [l9_rows 10 1 0.0]]
     list [dict get $c lo] [dict get $c hi] [near [dict get $c mid_ua] 7.38 1e-9] [dict get $c code] \
-        [near [dict get $c code_ua] 6.364 1e-9] [dict get $c between]
-} -result {10 15 1 12 1 1}
-test tester-2 {its mirror image (thresholds 16.26 - t): midpoint 8.88, code at 7.864 kept} -body {
+        [near [dict get $c code_ua] 8.396 1e-9] [dict get $c between]
+} -result {10 15 1 13 1 1}
+test tester-2 {its mirror image (thresholds 16.26 - t): midpoint 8.88, code at 9.896 kept (centre 8.13: +1.74 Iu)} -body {
     set rows {}
     foreach r [l9_rows 10 1 0.0] { lassign $r c t e; lappend rows [list [expr {31 - $c}] [expr {16.26 - $t}] $e] }
     set rows [lsort -integer -index 0 $rows]
     set c [tester::centre $rows]
     list [dict get $c lo] [dict get $c hi] [near [dict get $c mid_ua] 8.88 1e-9] [dict get $c code] \
-        [near [dict get $c code_ua] 7.864 1e-9]
-} -result {16 21 1 18 1}
+        [near [dict get $c code_ua] 9.896 1e-9]
+} -result {16 21 1 19 1}
 test tester-3 {rows in any order give the same centre} -body {
     set a [tester::centre [l9_rows 10 1 0.0]]
     set b [tester::centre [lreverse [l9_rows 10 1 0.0]]]
@@ -213,6 +239,57 @@ test tester-6 {k nearest half the target: L9's Iu, leg 16 Iu; tt's figures} -bod
     list [tester::choose_k 1.016 16.256 8] [tester::choose_k 1.016 16.256 12] \
         [tester::choose_k 0.853 13.21 8] [tester::choose_k 0.732 11.49 12]
 } -result {2 1 2 0}
+test tester-9 {k with the zeros' floor: ff_hot's figures (Iu 1.047, leg 16.054, X/2 0.157, sigma 0.2146)} -body {
+    # k = 2: threshold 3.839 uA; placement's zeros' side Iu + DNL = 1.172 gives Q0 (3.839 - 1.172
+    # - 0.157) / 0.2146 = 11.70, kept; with 2 Iu + DNL = 2.219, Q0 = 6.82 < 7.035 and k = 1 is chosen.
+    set fl [dict create prlo 1.172 xh 0.157 sigma 0.2146 q 7.035]
+    set fl2 [dict replace $fl prlo 2.219]
+    list [tester::choose_k 1.047 16.054 8 3 $fl] [tester::choose_k 1.047 16.054 8 3 $fl2] \
+        [tester::choose_k 1.047 16.054 8] [catch {tester::choose_k 1.047 16.054 8 3 [dict remove $fl sigma]}] \
+        [catch {tester::choose_k 1.047 16.054 8 3 [dict replace $fl q 99]}]
+} -result {2 1 2 1 1}
+test tester-10 {placement: ones' side 2 Iu + DNL, zeros' side Iu + DNL; not swapped; bad input fails} -body {
+    set p [tester::placement 1.016 0.125]
+    list [near [dict get $p hi] 2.157 1e-9] [near [dict get $p lo] 1.141 1e-9] \
+        [catch {tester::placement 0 0.1}] [catch {tester::placement 1.0 -0.1}] [catch {tester::placement x 0.1}]
+} -result {1 1 1 1 1}
+# The offset cancelled by the centring: codes at (2 c - 31) Iu, each read through an offset vos
+# (uA at IN, unknown to the tester), error-free where the true threshold (2 c - 31) Iu + vos lies
+# in [m, Ileg - m]. The held centre's true threshold lies within -Iu .. +2 Iu of Ileg/2 (one
+# step), whatever vos: unequal offsets in both signs, and a sweep over two steps.
+proc vos_rows {iu ileg m vos} {
+    set rows {}
+    for {set c 0} {$c < 32} {incr c} {
+        set t [expr {(2 * $c - 31) * $iu}]
+        set tt [expr {$t + $vos}]
+        lappend rows [list $c $t [expr {($tt >= $m && $tt <= $ileg - $m) ? 0 : 5}]]
+    }
+    return $rows
+}
+proc vos_err {iu ileg m vos} {
+    set c [tester::centre [vos_rows $iu $ileg $m $vos]]
+    expr {(2 * [dict get $c code] - 31) * $iu + $vos - $ileg / 2.0}
+}
+test tester-11 {the centring cancels an offset of +0.93 or -1.37 uA (Iu 0.853, leg 16 Iu) within one step} -body {
+    set a [vos_err 0.853 13.648 0.9 0.93]
+    set b [vos_err 0.853 13.648 0.9 -1.37]
+    set a0 [vos_err 0.853 13.648 0.9 0.0]
+    # known answers: vos 0, window 17..22 (six codes), midpoint 6.824 between codes 19 and 20,
+    # the higher (20, 9 Iu = 7.677) kept: +Iu; vos +0.93, window 16..22, code 19 (7 Iu + 0.93):
+    # +0.077; vos -1.37, window 17..23, code 20 (9 Iu - 1.37): -0.517
+    list [near $a0 0.853 1e-9] [near $a [expr {7 * 0.853 + 0.93 - 6.824}] 1e-9] \
+        [near $b [expr {9 * 0.853 - 1.37 - 6.824}] 1e-9] \
+        [expr {$a > -0.853 && $a <= 2 * 0.853}] [expr {$b > -0.853 && $b <= 2 * 0.853}]
+} -result {1 1 1 1 1}
+test tester-12 {a sweep of the offset over two steps: the held threshold stays within -Iu .. +2 Iu} -body {
+    set bad {}
+    for {set j -40} {$j <= 40} {incr j} {
+        set vos [expr {$j * 0.0437}]
+        set e [vos_err 1.016 16.256 1.1 $vos]
+        if {$e <= -1.016 - 1e-9 || $e > 2 * 1.016 + 1e-9} { lappend bad $vos }
+    }
+    set bad
+} -result {}
 test tester-7 {k: a garbled or zero Iu fails; hold below code 0 fails} -body {
     list [catch {tester::choose_k x 16 8}] [catch {tester::choose_k 0 16 8}] \
         [catch {tester::hold [dict create code 1] 2}] [tester::hold [dict create code 19] 2]
@@ -221,7 +298,9 @@ test tester-7 {k: a garbled or zero Iu fails; hold below code 0 fails} -body {
 # ---- the model itself (Icarus) ------------------------------------------------------------------
 # The channel's defaults, read from its source.
 set f [open [file join $root model channel.sv] r]; set src [read $f]; close $f
-foreach p {ZT_KOHM APA F1_GHZ Q1 IOFF_UA IDAC_18 X_MV} {
+set idac_names {}
+for {set c 0} {$c < 32} {incr c} { lappend idac_names [format IDAC_%02d $c] }
+foreach p [concat {ZT_KOHM APA F1_GHZ Q1 IOFF_UA X_MV VLIM_MV ILEG_UA VOS_MV} $idac_names] {
     if {![regexp "parameter real $p\\s*=\\s*(\[-0-9.eE+\]+)" $src -> def($p)]} { error "no default of $p in channel.sv" }
 }
 set zdc [expr {$def(ZT_KOHM) * $def(APA)}]
@@ -283,5 +362,47 @@ test model-3 {the model's TIA bandwidth from a sine sweep against w0^2/(s^2 + s 
 test model-4 {a record with no mode does not run to its end (the bench needs "done")} -body {
     regexp -line {^done$} [run_model]
 } -result 0
+
+# The flip-flop's offset in the model, cancelled by the tester's centring on the checker: the
+# defaults with VOS_MV +60 and -45 mV (1.95 and -1.46 uA at IN: unequal, both signs, each more
+# than half a step), the leg running PRBS7 over codes 12 to 26, the checker's LOCK and ERRCNT
+# read at each record's end as the tester reads them. The true threshold of the kept code, its
+# DAC current less the input offset plus the flip-flop's offset referred to IN, lies within
+# -Iu .. +2 Iu (one step) of the leg's mean, and the code moves down for +60 mV and up for -45.
+proc vos_centre {vos_mv} {
+    global root mdir rtl def
+    set d [file join $mdir vos_$vos_mv]
+    file mkdir $d
+    set f [open [file join $d channel_params.svh] w]
+    puts $f "`define CHANNEL_PARAMS .VOS_MV($vos_mv)"
+    close $f
+    exec iverilog -g2012 -DCHANNEL_PARAMS_FILE -I $d -o [file join $d model_tb.vvp] \
+        [file join $root model channel.sv] {*}$rtl [file join $root benches model_tb.sv] 2>@1
+    set here [pwd]; cd $d
+    set failed [catch {exec vvp -n model_tb.vvp +mode=codes +code_lo=12 +code_hi=26 +nbits=127 2>@1} out]
+    cd $here
+    if {$failed} { error "vvp: $out" }
+    set rows {}
+    for {set c 12} {$c <= 26} {incr c} {
+        if {![regexp -line "^chk $c (\[01\]) (\\d+)\\s*\$" $out -> lock cnt]} { error "code $c: no checker line" }
+        lappend rows [list $c [expr {$def([format IDAC_%02d $c]) - $def(IOFF_UA)}] $cnt $lock]
+    }
+    set cen [tester::centre $rows]
+    set code [dict get $cen code]
+    set vos_ua [fit::refer_vos $vos_mv $def(VLIM_MV) [expr {$def(ZT_KOHM) * $def(APA)}]]
+    set err [expr {$def([format IDAC_%02d $code]) - $def(IOFF_UA) + $vos_ua - $def(ILEG_UA) / 2.0}]
+    list $code $err $vos_ua
+}
+test model-5 {the model's default offset at the decision is 0} -body { set def(VOS_MV) } -result 0.0
+test model-6 {the tester's centring on the checker cancels the flip-flop's offset within one step, +60 and -45 mV} -body {
+    if {!$compiled} { error "iverilog failed" }
+    set iu [expr {($def(IDAC_31) - $def(IDAC_00)) / 62.0}]
+    lassign [vos_centre 60] c1 e1 u1
+    lassign [vos_centre -45] c2 e2 u2
+    lassign [vos_centre 0] c0 e0 u0
+    list [near $u1 1.953 0.01] [near $u2 -1.464 0.01] [expr {$c1 < $c0}] [expr {$c2 > $c0}] \
+        [expr {$e1 > -$iu - 0.05 && $e1 < 2 * $iu + 0.05}] [expr {$e2 > -$iu - 0.05 && $e2 < 2 * $iu + 0.05}] \
+        [expr {$e0 > -$iu - 0.05 && $e0 < 2 * $iu + 0.05}] $c0 $c1 $c2
+} -result {1 1 1 1 1 1 1 19 18 20}
 
 cleanupTests
