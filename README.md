@@ -95,6 +95,7 @@ capacitor, the wire, kit clock buffers) and ends **SIGNOFF PASS**:
 | ff_decision_ck_late (project row: CK 0.6 ns late), extracted | 0 errors | 0 | 0 | 0 |
 | decision voltage X, extracted (make ff_x) | | 8 mV | 12 mV | 8 mV |
 | decision voltage X, schematic (make ff_x) | | 4 mV | 5.5 mV | 5.5 mV |
+| ff_input_offset (project row, reported: ff_offset, 20 fixed seeds, extracted), sigma; range | | 14.4; -34.2 .. 22.4 mV | 19.3; -36.8 .. 36.1 mV | 15.1; -35.4 .. 21.8 mV |
 | mean power W at 100 mV, extracted | | 406 uW | 288 uW | 630 uW |
 | index 20 log10(VDD/X) F/W, F = 250 MHz, extracted | | 2.9e13 | 3.7e13 | 1.9e13 dB Hz/W |
 
@@ -124,26 +125,33 @@ wiring, and the crossings stay centred in CK2's low phase.
 
 The model bench (benches/model.tcl, bench model of signoff/wigdec.toml) simulates at each corner
 the TIA and the chain (.ac, .dc, .noise), the trim DAC's 32 codes and the test leg (.op, nominal
-and 10 mismatch seeds for the DNL) and the extracted flip-flop's X (ff_tran stepping the
-amplitude down), fits model/channel.sv (two second-order sections, a tanh limiter, the offset,
-each code's current, the leg, Gaussian noise of sigma at the decision, a decision at the
-sampling instant with X), and runs the tester (model/tester.tcl) on it: with the leg running
+and 10 mismatch seeds for the DNL), the extracted flip-flop's X (ff_tran stepping the
+amplitude down) and its input offset at 20 fixed mismatch seeds (ff_offset), fits
+model/channel.sv (two second-order sections, a tanh limiter, the offset, each code's current,
+the leg, Gaussian noise of sigma at the decision, a decision at the sampling instant with X and
+the flip-flop's offset), and runs the tester (model/tester.tcl) on it: with the leg running
 PRBS7 it steps the 32 codes, keeps those with the test-mode checker locked and ERRCNT 0 after a
-64-bit preamble, takes the window's centre and lowers it by k steps, k chosen from the measured
-Iu and leg current so that the threshold lands nearest 4 uA (half the 8 uA stretch). With the leg
-off and a 0-to-Ipp PRBS7 photocurrent, the sensitivity is the least Ipp at which Q of the inner
-eye reaches 6 (BER 1e-9), the threshold swept over +-(2 Iu + DNL) about its ideal place. Terms as
-the model printed them (signoff run, 2026-12-25; doc/results/model.txt):
+64-bit preamble, takes the window's centre (the higher of two middle codes) and lowers it by k
+steps, k chosen from the measured Iu and leg current so that the threshold lands nearest 4 uA
+(half the 8 uA stretch) with the zeros' Q at least 7.035. With the leg off and a 0-to-Ipp PRBS7
+photocurrent, the sensitivity is the least Ipp at which Q of the inner eye reaches 6 (BER 1e-9),
+the threshold swept over -(Iu + DNL) .. +(2 Iu + DNL) about its ideal place, with the worst of
+the 20 flip-flop offsets in the model. Terms as the model printed them (`make model`, schematic
+cells and extracted flip-flop, 2026-12-25; doc/results/model.txt):
 
 | term (uA pp at IN) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| window of error-free codes (checker locked, ERRCNT 0), centre, k, held code | 16-22, 19, 2, 17 | 16-23, 19, 1, 18 | 16-22, 19, 2, 17 |
+| window of error-free codes (checker locked, ERRCNT 0), centre, k, held code | 17-23, 20, 2, 18 | 16-22, 19, 1, 18 | 17-23, 20, 2, 18 |
 | threshold, leg mean - 2k Iu | 3.19 | 4.28 | 3.84 |
-| placement, 2 Iu + DNL | 1.85 | 1.63 | 2.22 |
+| placement, ones' side 2 Iu + DNL | 1.85 | 1.63 | 2.22 |
+| placement, zeros' side Iu + DNL | 1.00 | 0.90 | 1.17 |
 | 6 sigma (sigma at the decision, rx_noise's .noise to 10 GHz) | 1.02 | 0.82 | 1.29 |
 | ISI at the sensitivity | 0.00 | 0.00 | 0.02 |
 | X/2 referred to IN | 0.13 | 0.19 | 0.16 |
+| flip-flop offset, worst of 20 seeds (mV at its input; uA at IN) | -34.1; -1.11 | 36.9; 1.16 | -35.3; -1.39 |
+| what that offset adds to the sensitivity (cancelled by the tester) | 0.00 | 0.00 | 0.00 |
 | **sensitivity, sens_uapp** | **6.19** | **6.92** | **7.52** |
+| error ratio's floor: Q with the leg's 16 Iu as light (row: at least 7.035, 1e-12) | 12.1 | 23.4 | 11.5 |
 
 The model's sigma is a .noise estimate of one static state (ngspice has no periodic noise), and
 X has no noise or mismatch in it. `make budget` (doc/results/budget.txt), the same sum by hand

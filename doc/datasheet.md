@@ -147,11 +147,20 @@ model bench printed them in that run (doc/results/model.txt, `make model`, gives
 | term (uA pp at IN) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | threshold after the tester, leg mean - 2k Iu (k = 2 / 1 / 2) | 3.19 | 4.28 | 3.84 |
-| placement, 2 Iu + DNL (DNL the worst of 10 mismatch seeds) | 1.85 | 1.63 | 2.22 |
+| placement, ones' side 2 Iu + DNL (DNL the worst of 10 mismatch seeds) | 1.85 | 1.63 | 2.22 |
+| placement, zeros' side Iu + DNL (the tester keeps the higher of two middle codes) | 1.00 | 0.90 | 1.17 |
 | 6 sigma at the decision | 1.02 | 0.82 | 1.29 |
 | ISI at the sensitivity | 0.00 | 0.00 | 0.02 |
 | X/2 referred to IN | 0.13 | 0.19 | 0.16 |
 | sensitivity at BER 1e-9 | 6.19 | 6.92 | 7.52 |
+| flip-flop offset, worst of 20 fixed seeds, at IN (what it adds: 0.00 at each corner) | -1.11 | 1.16 | -1.39 |
+| error ratio's floor, Q with the leg's 16 Iu as light (row error_ratio_floor, at least 7.035) | 12.1 | 23.4 | 11.5 |
+
+The last two rows and the zeros' side are from `make model` after the flip-flop's offset joined
+the model (schematic cells, extracted flip-flop, 2026-12-25; doc/results/model.txt); the
+sensitivity there is the same to the digits above. Before the tester kept the higher middle
+code, the floor was Q 7.11 / 17.98 / 6.66 (error ratio 5.8e-13 at tt, 1.4e-11 at ff_hot;
+doc/failures.md).
 
 A budget by hand from the same kind of terms (`make budget`, doc/results/budget.txt, k = 2 at
 every case) gave 6.42 / 5.67 / 7.87 uA pp, and 7.83 and 5.37 uA pp at the ss res-low and ff
@@ -264,16 +273,20 @@ Procedure of the tester (model/tester.tcl; architecture, S1 and L9), as it runs 
 
 1. Run the test leg near sensitivity (TEN = 1, PRBS7 on TD) with the logic locked.
 2. Step the code over 0 to 31 and keep the codes whose record is error-free with LOCK high.
-3. Take the centre of that window: it cancels the offset and the leg's mean of 8 Iu.
+3. Take the centre of that window: it cancels the offset (the front end's and the flip-flop's)
+   and the leg's mean of 8 Iu. Of two middle codes, keep the higher.
 4. Lower the code by k steps of 2 Iu, so that the threshold sits near half the target
-   photocurrent (k = 1: 6 Iu; k = 2: 4 Iu), with k chosen from the measured Iu; hold that code.
+   photocurrent (k = 1: 6 Iu; k = 2: 4 Iu), with k chosen from the measured Iu among those that
+   keep the zeros' Q at 7.035 or more (error ratio 1e-12); hold that code.
 5. With the leg off, the sensitivity is the smallest 0-to-Ipp photocurrent at which Q reaches 6,
-   with the offset placed at the worst point within +-(2 Iu + DNL) of the centre (the window's
-   centre is quantised twice, L9).
+   with the offset placed at the worst point within -(Iu + DNL) .. +(2 Iu + DNL) of the centre
+   (the window's centre is quantised twice, L9; keeping the higher middle code bounds it so).
 
-On the model (bench model, README): the error-free windows with the checker locked are codes
-16-22, 16-23 and 16-22 at tt, ss_cold and ff_hot, centre 19 at each, and the tester holds 17, 18
-and 17 (k = 2, 1, 2: the threshold nearest 4 uA, half the 8 uA stretch target). On transistors,
+On the model (bench model, README; `make model`, with the worst of the flip-flop's 20 offsets):
+the error-free windows with the checker locked are codes 17-23, 16-22 and 17-23 at tt, ss_cold
+and ff_hot, centre 20, 19 and 20, and the tester holds 18, 18 and 18 (k = 2, 1, 2: the threshold
+nearest 4 uA, half the 8 uA stretch target); without the flip-flop's offset, centres 19, 20
+and 19, held 17, 19 and 17. On transistors,
 rx_prbs trims by operating points instead (step 2 of section 5) and chose code 19 at every
 corner (DS): (2 x 19 - 31) Iu = 7 Iu net from IN, next to the leg's mean of 8 Iu.
 

@@ -486,3 +486,45 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
   every 100 ns block after reset (mean 781.7 mV); the review's figure came from scratch decks
   with imitated extraction. Open: the flip-flop's tail on a bias of its own (N3) is to bring it
   below 10 mV pp.
+
+## The flip-flop's own offset and the error ratio's floor
+
+- **The error ratio stopped falling at about 5.8e-13 at tt and 1.4e-11 at ff_hot** (model,
+  schematic cells and extracted flip-flop: `make model` before this change, doc/results/model.txt
+  at commit f16ad6d; Q 7.11 and 6.66 at 16 uA, the same from 7 uA up). Cause, from the model's
+  equations: with the code held, the zeros' level stays at no light, so their Q,
+  (threshold - placement - X/2) / sigma, has no Ipp in it; only the ones' Q rises. At k = 2 the
+  threshold is the leg's mean less 4 Iu (3.19 uA tt, 3.84 uA ff_hot), and the placement swept
+  below it was the full 2 Iu + DNL (1.85 and 2.22 uA), because the tester kept the lower of two
+  middle codes: (3.84 - 2.22 - 0.16) / 0.215 = 6.8 at ff_hot. Taking k = 1 there instead would
+  have kept the floor but cost the stretch (about 9.6 uA pp). Fix, in the tester: the window's
+  end codes lie within one step inside its ends, so their midpoint lies within Iu of the leg's
+  mean, and an even window puts the two middle codes half a step either side of it; keeping the
+  higher one bounds the held threshold to -(Iu + DNL) .. +(2 Iu + DNL) of its ideal place
+  (tester::placement), so the zeros lose at most Iu + DNL and the ones, which set the
+  sensitivity, still 2 Iu + DNL. tester::choose_k now also refuses a k whose zeros' Q at the
+  lowest placement is under 7.035 (1e-12). After (`make model`, same views, with the flip-flop's
+  worst offset in the model): Q at the leg's 16 Iu 12.14 / 23.36 / 11.54 at tt / ss_cold /
+  ff_hot (error ratio 3e-34 or less), held by the new row error_ratio_floor (Q at least 7.035);
+  sens_uapp unchanged, 6.19 / 6.92 / 7.52 uA pp.
+- **The flip-flop's offset is twice the estimate for its input pair.** ff_offset (extracted, 20
+  fixed seeds, `signoff sim signoff/decision_ff.toml ff_offset --corner C --samples 20`): sigma
+  14.4 / 19.3 / 15.1 mV at tt / ss_cold / ff_hot, from -34.2 to 22.4, -36.8 to 36.1 and -35.4 to
+  21.8 mV, against about 7.5 mV from Pelgrom for the 3/0.15 um pair alone; the cross-coupled
+  0.42/0.5 um PMOS pair, the loads and the drain switches add to it. Not a failure of a row: the
+  tester's centring on the checker cancels it within one step (model bench: the held threshold
+  with the worst seed's offset, -1.11 / +1.16 / -1.39 uA at IN, lies -0.04 / +0.55 / -0.17 uA
+  from its ideal place, and the sensitivity moves by under 1e-5 uA at each corner). It does use
+  trim range: the window of error-free codes moved by one code (centre 20 for 19 at tt and
+  ff_hot). At ss_cold the same seed read up to 3.5 mV apart in the model's netlist and in the
+  flip-flop's own (sample 15: 18.5 and 15.0 mV): inside X/2 (6 mV there) the decision follows
+  the solver's steps, so ff_offset resolves the offset to about X/4, not to its 0.125 mV step.
+- **ff_offset's first input check fired on settled data.** It compared the input with the test
+  level at 0.45 ns of the frame, where the Thevenin feed (about 5.8 kOhm with postamp2's MIM, the
+  wire and the pair: tau about 0.19 ns) still carried 10.6 mV of the previous 150 mV frame. Fix:
+  the check reads at 2.45 ns, before the master's evaluation window, where the level has settled.
+- **A behavioural flip-flop of XSPICE gates decided nothing on the second trial** of one
+  ngspice session (alter, then tran again), so the first cut of tests/test_ff_offset.tcl failed
+  on the stand-in, not on the bench. Fix: the stand-in is a switch-and-capacitor master and slave.
+- **fit::refer_vos divided integers** (10 mV / 650 mV read 0), caught by its own known-answer
+  test (refer-1) before any run used it. Fix: its inputs are taken as doubles.
