@@ -272,13 +272,18 @@ m4 $x [expr {$ycf - 3.0}] $x $yvss; m4 $x $yvss 7.2 $yvss; v3 7.2 $yvss
 # column share a net, one metal2 line joins them and runs on to the net's
 # metal3 track; sources go outward to their rails. A device wider than 0.84
 # keeps its gate edge in line with the others and grows toward its rail.
-# Latches (master M, retiming R, slave S): P row below, N row above a gap
-# that holds only their inner nets. The P gates' clocks, OP/ON, the
-# crossing nets RX/RBX and SX/SBX and Q/QB run on tracks under the P row
-# (L0), the N gates' clocks on tracks over the N row (X). Each clock comes
-# down from the clock block on one metal4 drop to its X track and, where P
-# gates need it too, crosses the latches to its L0 track as a mirrored pair
-# of drops, so that the two sides see the same clock wiring.
+# Latches: P row below, N row above a gap that holds inner nets. The master
+# (M) is drawn as a mirror image about the axis; the retiming latch (R) and
+# the slave (S) follow it on the left only, each latch's two halves side by
+# side, so that their cross-held nets stay a few columns long (drawn as
+# mirror images across the whole row they ran 10 to 14 fF each and the cell
+# missed its decisions at ss_cold). The P gates' clocks, OP/ON, MS (from
+# the right half of the master to the retiming latch), RX, RBX, SX and Q/QB
+# run on tracks under the P row (L0), the N gates' clocks on tracks over the
+# N row (X). Each clock comes down from the clock block on one metal4 drop
+# to its X track and, where P gates need it too, on to its L0 track; the
+# master's REB and ENB do so as a mirrored pair of drops, so that its two
+# halves see the same clock wiring.
 # Clocks: P row on top, N row below, their own channel between.
 set YLP 45.0 ;# latch P row
 set YLN 48.7 ;# latch N row
@@ -292,18 +297,17 @@ set yVSl [expr {$YLN + 1.9}]
 # Each latch net's track: 0-9 under the P row (L0, downward), 10-19 in the
 # gap, 20 on over the N row (X); NET/P and NET/N where a clock reaches P
 # gates from below and N gates from above, NET/L and NET/R for the two
-# halves of a net that changes track at the axis. Each pair of inner nets
-# sits at equal heights on its two sides; the nets that cross the axis
-# (MX/MBX, RX/RBX, SBX/SX) take one track on one side and the other track
-# on the other, and swap once, at the axis. The X tracks are 1 um apart,
-# ordered so that neighbours switch the same way at CK2's edges (RE, PC, ENB
-# and CKD rise when CK2 falls; CKB, EN and REB fall), with a double gap
-# between the two groups.
+# halves of a net that changes track at the axis. Each pair of the master's
+# inner nets sits at equal heights on its two sides; MX/MBX, which cross the
+# axis, take one track on one side and the other track on the other, and
+# swap once, at the axis. Nets that share a track lie apart along it. The X
+# tracks are 1 um apart, ordered so that neighbours switch the same way at
+# CK2's edges (RE, PC, ENB and CKD rise when CK2 falls; CKB, EN and REB
+# fall), with a double gap between the two groups.
 set trk(L) [dict create \
-  OP 0 ON 0 Q 0 QB 0 REB/P 1 RE/P 1 CKB/P 1 CKD/P 1 ENB/P 2 \
-  RX/L 3 RBX/R 3 RBX/L 4 RX/R 4 SBX/L 5 SX/R 5 SX/L 6 SBX/R 6 \
-  M 10 MB 10 RB 10 R 10 S 10 SB 10 MBS 11 MS 11 MBX/L 11 MX/R 11 MX/L 12 MBX/R 12 \
-  RE/N 20 PC 21 ENB 22 CKD/N 23 CKB/N 25 EN 26 REB/N 27]
+  OP 0 ON 0 Q 0 QB 0 REB/P 1 RE/P 1 CKB/P 1 CKD/P 1 ENB/P 2 RX 2 MS 3 RBX 3 SX 4 \
+  M 10 MB 10 R 10 S 10 MBS 11 SBX 11 MBX/L 11 MX/R 11 MX/L 12 MBX/R 12 RB 12 SB 12 \
+  RE/N 20 PC 21 ENB 22 CKD/N 23 EQ 24 CKB/N 25 EN 26 REB/N 27]
 # tracks drawn as one piece on each side of the axis, each fed by its own drop
 set split {REB/P RE/P CKB/P CKD/P ENB/P}
 proc ytrk {blk net} {
@@ -331,9 +335,9 @@ set y0 [expr {$YCN + 1.2}]
 set trk(C) [dict create \
   PC 0 RE 0 net1 0 SELX 0 CKD 0 CK 0 DS1 0 PAF 0 \
   net3 1 net2 1 ENB 1 SELB 1 CKB 1 CK2SB 1 \
-  REB 2 EN 2 SEL 2 PA 2 \
-  CK2B 3 CK2S 3 CK2D 4 PAB 4 CK2 5 PBB 5 PB 6 PBF 7]
-# One side of the latches (side A: OP, M, ...), from the axis outward:
+  HX 2 EN 2 PA 2 \
+  CK2B 3 CK2S 3 CK2D 4 PAB 4 HF 5 REB 5 CK2 5 PBB 5 HB 6 PB 6 SEL 7 PBF 7]
+# One side of the master (side A: OP, M, ...), from the axis outward:
 #   name type w row xc c0 c1 gate slot
 set latchA {
   FMP1  pmos 0.84 P -1.5   MX   M    REB R
@@ -341,33 +345,17 @@ set latchA {
   IMAPa pmos 0.84 P -2.94  MBX  VDDD M   R
   IMAN  nlvt 1.26 N -2.94  MBX  VSSA M   R
   IMAPb pmos 0.84 P -4.38  MBX  VDDD M   R
-  PC1   nmos 0.42 N -4.38  VSSA M    PC  R
+  PC1   nlvt 1.26 N -4.38  EQ   M    PC  R
   TMP1  pmos 0.42 P -5.82  M    OP   ENB R
   TMN1  nlvt 0.42 N -5.82  M    OP   EN  R
-  IBAP  pmos 0.84 P -7.26  MBS  VDDD M   R
-  IBAN  nmos 0.42 N -7.26  MBS  VSSA M   R
-  TR2P  pmos 0.42 P -8.7   RB   MBS  REB R
-  TR2N  nmos 0.42 N -8.7   RB   MBS  RE  R
-  IRBP  pmos 0.84 P -10.14 RX   VDDD RB  R
-  IRBN  nmos 0.42 N -10.14 RX   VSSA RB  R
-  FR2P  pmos 0.42 P -11.58 RBX  RB   RE  R
-  FR2N  nmos 0.42 N -11.58 RBX  RB   REB R
-  TSP1  pmos 0.42 P -13.02 S    RX   CKB R
-  TSN1  nmos 0.42 N -13.02 S    RX   CKD R
-  ISAP  pmos 0.84 P -14.46 SBX  VDDD S   R
-  ISAN  nmos 0.42 N -14.46 SBX  VSSA S   R
-  FSP1  pmos 0.42 P -15.9  SX   S    CKD R
-  FSN1  nmos 0.42 N -15.9  SX   S    CKB R
-  OQPa  pmos 0.84 P -17.34 Q    VDDD SBX R
-  OQN   nmos 0.84 N -17.34 Q    VSSA SBX R
-  OQPb  pmos 0.84 P -18.78 Q    VDDD SBX R
+  IBAPa pmos 0.84 P -7.26  MBS  VDDD M   R
+  IBAN  nmos 0.84 N -7.26  MBS  VSSA M   R
+  IBAPb pmos 0.84 P -8.7   MBS  VDDD M   R
 }
 # side B is side A mirrored about the axis, with these names exchanged
-set swap {OP ON M MB MBX MX MX MBX MBS MS RB R RX RBX RBX RX S SB SBX SX SX SBX Q QB
+set swap {OP ON M MB MBX MX MX MBX MBS MS
           FMP1 FMP2 FMN1 FMN2 IMAPa IMBPa IMAN IMBN IMAPb IMBPb PC1 PC2 TMP1 TMP2
-          TMN1 TMN2 IBAP IBBP IBAN IBBN TR2P TR1P TR2N TR1N IRBP IRAP IRBN IRAN
-          FR2P FR1P FR2N FR1N TSP1 TSP2 TSN1 TSN2 ISAP ISBP ISAN ISBN FSP1 FSP2
-          FSN1 FSN2 OQPa OQBPa OQN OQBN OQPb OQBPb}
+          TMN1 TMN2 IBAPa IBBPa IBAN IBBN IBAPb IBBPb}
 set latch {}
 foreach {n t w row x a b gn sl} $latchA {
   lappend latch $n $t $w $row $x $a $b $gn $sl
@@ -376,13 +364,48 @@ foreach {n t w row x a b gn sl} $latchA {
   lassign $m n2 a2 b2 g2
   lappend latch $n2 $t $w $row [expr {-$x}] $a2 $b2 $g2 $sl
 }
+# The retiming latch and the slave, left of the master: each transfer gate
+# beside the inverter it feeds, the feedback gates next, the outputs last.
+lappend latch {*}{
+  TR2P  pmos 0.42 P -10.14 RB   MBS  REB R
+  TR2N  nmos 0.42 N -10.14 RB   MBS  RE  R
+  TR1P  pmos 0.42 P -11.58 R    MS   REB R
+  TR1N  nmos 0.42 N -11.58 R    MS   RE  R
+  IRBP  pmos 0.84 P -13.02 RX   VDDD RB  R
+  IRBN  nmos 0.42 N -13.02 RX   VSSA RB  R
+  IRAP  pmos 0.84 P -14.46 RBX  VDDD R   R
+  IRAN  nmos 0.42 N -14.46 RBX  VSSA R   R
+  FR2P  pmos 0.42 P -15.90 RBX  RB   RE  R
+  FR2N  nmos 0.42 N -15.90 RBX  RB   REB R
+  FR1P  pmos 0.42 P -17.34  RX   R    RE  R
+  FR1N  nmos 0.42 N -17.34  RX   R    REB R
+  TSP1  pmos 0.42 P -18.78 S    RX   CKB R
+  TSN1  nmos 0.42 N -18.78 S    RX   CKD R
+  TSP2  pmos 0.42 P -20.22 SB   RBX  CKB R
+  TSN2  nmos 0.42 N -20.22 SB   RBX  CKD R
+  ISAP  pmos 0.84 P -21.66 SBX  VDDD S   R
+  ISAN  nmos 0.42 N -21.66 SBX  VSSA S   R
+  ISBP  pmos 0.84 P -23.10 SX   VDDD SB  R
+  ISBN  nmos 0.42 N -23.10 SX   VSSA SB  R
+  FSP1  pmos 0.42 P -24.54  SX   S    CKD R
+  FSN1  nmos 0.42 N -24.54  SX   S    CKB R
+  FSP2  pmos 0.42 P -25.98 SBX  SB   CKD R
+  FSN2  nmos 0.42 N -25.98 SBX  SB   CKB R
+  OQPa  pmos 0.84 P -27.42 Q    VDDD SBX R
+  OQN   nmos 0.84 N -27.42 Q    VSSA SBX R
+  OQPb  pmos 0.84 P -28.86 Q    VDDD SBX R
+  OQBPa pmos 0.84 P -30.30 QB   VDDD SX  R
+  OQBN  nmos 0.84 N -30.30 QB   VSSA SX  R
+  OQBPb pmos 0.84 P -31.74  QB   VDDD SX  R
+}
 # The clock block. Right of the axis: the CK2 inverters (CK2B, CK2D), the
 # CK2S delay (XDS1..3) and the phase detector's latches A (PA) and B (PB),
 # their transfer gates gathered round XDS2 and XDS3 so that CK2S and CK2SB
 # stay short, their inverters outside;
 # left: the CK inverters (CKB, CKD), latch C (SEL), the EN gate and its
-# inverter, the RE and PC gates and RE's inverter. The clock inverters' P
-# devices are single tall devices (W 3.36).
+# inverter, the RE gate and RE's inverter, the PC gate (from RE and EN),
+# and latch D (HB) at the end. The clock inverters' P devices and the RE gate's are single tall
+# devices (W 3.36).
 set clock {
   IC2P   pmos 3.36 P 0.72   CK2B  VDDD CK2   R
   IC2N   nmos 1.68 N 0.72   CK2B  VSSA CK2   R
@@ -390,8 +413,8 @@ set clock {
   IC2DN  nmos 1.68 N 2.16   CK2D  VSSA CK2B  R
   DS1P   pmos 0.84 P 3.6    DS1   VDDD CK2D  R
   DS1N   nmos 0.42 N 3.6    DS1   VSSA CK2D  R
-  DS2P   pmos 0.84 P 5.24   CK2S  VDDD DS1   R
-  DS2N   nmos 0.42 N 5.24   CK2S  VSSA DS1   R
+  DS2P   pmos 1.68 P 5.24   CK2S  VDDD DS1   R
+  DS2N   nmos 0.84 N 5.24   CK2S  VSSA DS1   R
   TAP    pmos 0.42 P 6.88   CKB   PA   CK2S  R
   TAN    nmos 0.42 N 6.88   CKB   PA   CK2SB R
   FAP    pmos 0.42 P 9.04   PAF   PA   CK2SB L
@@ -428,19 +451,27 @@ set clock {
   ENN2   nmos 1.68 N -12.24 net1  VSSA SEL   R
   IENP   pmos 1.68 P -13.68 EN    VDDD ENB   R
   IENN   nmos 0.84 N -13.68 EN    VSSA ENB   R
-  REP1   pmos 1.68 P -15.12 net2  VDDD CK2   R
+  REP1   pmos 3.36 P -15.12 net2  VDDD CK2   R
   REN1   nmos 0.84 N -15.12 RE    VSSA CK2   R
-  REP2   pmos 1.68 P -16.56 RE    net2 PBF   R
-  REN2   nmos 0.84 N -16.56 RE    VSSA PBF   R
+  REP2   pmos 3.36 P -16.56 RE    net2 HB    R
+  REN2   nmos 0.84 N -16.56 RE    VSSA HB    R
   IREP   pmos 1.68 P -18.0  REB   VDDD RE    R
   IREN   nmos 0.84 N -18.0  REB   VSSA RE    R
-  PGP1   pmos 1.68 P -19.44 net3  VDDD CK2   R
-  PGN1   nmos 0.84 N -19.44 PC    VSSA CK2   R
-  PGP2   pmos 1.68 P -20.88 PC    net3 PB    R
-  PGN2   nmos 0.84 N -20.88 PC    VSSA PB    R
+  PGP1   pmos 1.68 P -19.44 net3  VDDD RE    R
+  PGN1   nmos 0.84 N -19.44 PC    VSSA RE    R
+  PGP2   pmos 1.68 P -20.88 PC    net3 EN    R
+  PGN2   nmos 0.84 N -20.88 PC    VSSA EN    R
+  TDP    pmos 0.42 P -22.32 SEL   HX   CK2B  L
+  TDN    nmos 0.42 N -22.32 SEL   HX   CK2D  R
+  IHDP   pmos 0.84 P -24.48 HB    VDDD HX    R
+  IHDN   nmos 0.42 N -24.48 HB    VSSA HX    R
+  IHFP   pmos 0.84 P -25.92 HF    VDDD HB    R
+  IHFN   nmos 0.42 N -25.92 HF    VSSA HB    R
+  FDP    pmos 0.42 P -27.36 HF    HX    CK2D  R
+  FDN    nmos 0.42 N -27.36 HF    HX    CK2B  R
 }
-# gate lengths other than 0.15 (the CK2S delay's first two inverters)
-set gl [dict create DS1P 0.35 DS1N 0.35 DS2P 0.35 DS2N 0.35]
+# gate lengths other than 0.15 (the CK2S delay's first inverter)
+set gl [dict create DS1P 0.35 DS1N 0.35]
 # Draw a block: devices, gate jogs, metal2 columns to the tracks, sources to
 # the rails (yVDD, yVSS): on metal1 beside the unused far gate contact when
 # rail = m1 (signals then cross the rails on metal2), else by metal2.
@@ -532,49 +563,46 @@ proc cross {ya yb {c 0.72}} {
 set xl [block L $latch $YLP $YLN $yVDl $yVSl 1 m1]
 # OP/ON arrive from the front end's risers; each crossing net's halves reach
 # the axis (A at 0.72 from it, B at it); the clocks' drops land on their tracks.
-# Trims, each set by make paircap: ON runs 0.12 past its column, MB 0.38, RBX
-# 0.3, and MBX takes a 1 um metal2 stub beside M's column (below), which
-# balance the swap's metal2 bridge and the neighbours that differ by side.
+# Trims, each set by make paircap: ON runs 0.12 past its column, MB 0.38,
+# and MBX takes a 1 um metal2 stub beside M's column (below), which balance
+# the swap's metal2 bridge and the neighbours that differ by side.
 set mL {OP -3.2 ON {3.2 5.72} MB 6.92 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
-        RX/L -0.72 RX/R 0.72 RBX/L 0 RBX/R {0 13.1} SBX/L -0.72 SBX/R 0.72 SX/L 0 SX/R 0
-        RE/N {-16.2 -10.86 10.86} REB/N {-18.22 -7.98 7.98} EN -13.9 PC -20.4
-        CKD/N {-2.6 -15.18 15.18} CKB/N {2.6 -12.3 12.3} ENB {-11.2 -5.1 5.1}
-        REB/P {-7.98 7.98} RE/P {-10.86 10.86} CKB/P {-12.3 12.3} CKD/P {-15.18 15.18}
-        ENB/P {-5.1 5.1}}
+        RE/N {-16.2 -15.9} REB/N {-18.22 -4.0 4.0} EN -13.9 PC -20.4
+        CKD/N {-2.6 -24.54} CKB/N {-0.9 -18.78} ENB {-11.2 -5.1 5.1}
+        REB/P {-4.0 4.0} RE/P -15.9 CKB/P -18.78 CKD/P -24.54 ENB/P {-5.1 5.1}}
 tracks L $xl $mL
 cross [ytrk L MX/L] [ytrk L MX/R]
 # MBX's stub
 v2 -3.66 [ytrk L MBX/L]; m2 -3.66 [ytrk L MBX/L] -3.66 [expr {[ytrk L MBX/L] + 1.0}]
-cross [ytrk L RX/L] [ytrk L RX/R]
-cross [ytrk L SBX/L] [ytrk L SBX/R]
-rail n -22.4 22.4 $yVDl m1
-r nwell -22.6 [expr {$yVDl - 0.45}] 22.6 [expr {$YLP + 1.0}]
-rail p -22.4 22.4 $yVSl m1
-pin Q m3 -18.3 [ytrk L Q]
-pin QB m3 18.3 [ytrk L QB]
+rail n -32.6 22.4 $yVDl m1
+r nwell -32.8 [expr {$yVDl - 0.45}] 22.6 [expr {$YLP + 1.0}]
+rail p -32.6 22.4 $yVSl m1
+pin Q m3 -28.36 [ytrk L Q]
+pin QB m3 -31.24 [ytrk L QB]
 
 # ---- clock block ---------------------------------------------------------------
 set xc [block C $clock $YCP $YCN $yVDc $yVSc 0 m2]
-set mC {CKB 2.6 CKD -2.6 RE -16.2 REB -18.22 EN -13.9 ENB -11.2 PC -20.4
+set mC {CKB -0.9 CKD -2.6 RE -16.2 REB -18.22 EN -13.9 ENB -11.2 PC -20.4
         CK2B {-1.8 1.8} CK2D 0 CK2 1.0}
 tracks C $xc $mC
-rail n -22.4 22.4 $yVDc
-r nwell -22.6 [expr {$YCP - 1.6}] 22.6 [expr {$yVDc + 0.5}]
-rail p -22.4 22.4 $yVSc
+rail n -28.2 22.4 $yVDc
+r nwell -28.4 [expr {$YCP - 1.6}] 22.6 [expr {$yVDc + 0.5}]
+rail p -28.2 22.4 $yVSc
 pin CK m3 0 [ytrk C CK]
 pin CK2 m3 1.0 [ytrk C CK2]
 pin VDDD m2 -14.5 $yVDc
 
 # ---- between the blocks and the front end -----------------------------------------
 # Clock drops on metal4: one from the clock channel to each latch clock's X
-# track; from there a mirrored pair across the latches to its L0 track.
-foreach {net key x} {CKB CKB/N 2.6 CKD CKD/N -2.6 RE RE/N -16.2 REB REB/N -18.22
+# track; from there on to its L0 track, as a mirrored pair where both
+# halves of the master take it (REB, ENB).
+foreach {net key x} {CKB CKB/N -0.9 CKD CKD/N -2.6 RE RE/N -16.2 REB REB/N -18.22
                      EN EN -13.9 ENB ENB -11.2 PC PC -20.4} {
   v3 $x [ytrk C $net]; m4 $x [ytrk C $net] $x [ytrk L $key]; v3 $x [ytrk L $key]
 }
-foreach {from to x} {RE/N RE/P 10.86 REB/N REB/P 7.98 CKB/N CKB/P 12.3
-                     CKD/N CKD/P 15.18 ENB ENB/P 5.1} {
-  foreach xx [list -$x $x] {
+foreach {from to xs} {RE/N RE/P -15.9 REB/N REB/P {-4.0 4.0} CKB/N CKB/P -18.78
+                      CKD/N CKD/P -24.54 ENB ENB/P {-5.1 5.1}} {
+  foreach xx $xs {
     v3 $xx [ytrk L $from]; m4 $xx [ytrk L $from] $xx [ytrk L $to]; v3 $xx [ytrk L $to]
   }
 }
