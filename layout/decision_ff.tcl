@@ -377,26 +377,26 @@ lappend latch {*}{
   IRAN  nmos 0.42 N -14.46 RBX  VSSA R   R
   FR2P  pmos 0.42 P -15.90 RBX  RB   RE  R
   FR2N  nmos 0.42 N -15.90 RBX  RB   REB R
-  FR1P  pmos 0.42 P -17.34  RX   R    RE  R
-  FR1N  nmos 0.42 N -17.34  RX   R    REB R
-  TSP1  pmos 0.42 P -18.78 S    RX   CKB R
-  TSN1  nmos 0.42 N -18.78 S    RX   CKD R
-  TSP2  pmos 0.42 P -20.22 SB   RBX  CKB R
-  TSN2  nmos 0.42 N -20.22 SB   RBX  CKD R
+  FR1P  pmos 0.42 P -17.34 RX   R    RE  R
+  FR1N  nmos 0.42 N -17.34 RX   R    REB R
+  TSP1  pmos 0.84 P -18.78 S    RX   CKB R
+  TSN1  nmos 0.84 N -18.78 S    RX   CKD R
+  TSP2  pmos 0.84 P -20.22 SB   RBX  CKB R
+  TSN2  nmos 0.84 N -20.22 SB   RBX  CKD R
   ISAP  pmos 0.84 P -21.66 SBX  VDDD S   R
   ISAN  nmos 0.42 N -21.66 SBX  VSSA S   R
   ISBP  pmos 0.84 P -23.10 SX   VDDD SB  R
   ISBN  nmos 0.42 N -23.10 SX   VSSA SB  R
-  FSP1  pmos 0.42 P -24.54  SX   S    CKD R
-  FSN1  nmos 0.42 N -24.54  SX   S    CKB R
+  FSP1  pmos 0.42 P -24.54 SX   S    CKD R
+  FSN1  nmos 0.42 N -24.54 SX   S    CKB R
   FSP2  pmos 0.42 P -25.98 SBX  SB   CKD R
   FSN2  nmos 0.42 N -25.98 SBX  SB   CKB R
-  OQPa  pmos 0.84 P -27.42 Q    VDDD SBX R
-  OQN   nmos 0.84 N -27.42 Q    VSSA SBX R
-  OQPb  pmos 0.84 P -28.86 Q    VDDD SBX R
-  OQBPa pmos 0.84 P -30.30 QB   VDDD SX  R
-  OQBN  nmos 0.84 N -30.30 QB   VSSA SX  R
-  OQBPb pmos 0.84 P -31.74  QB   VDDD SX  R
+  OQPa  pmos 0.84 P -27.42 Q    VDDD SB  R
+  OQN   nmos 0.84 N -27.42 Q    VSSA SB  R
+  OQPb  pmos 0.84 P -28.86 Q    VDDD SB  R
+  OQBPa pmos 0.84 P -30.30 QB   VDDD S   R
+  OQBN  nmos 0.84 N -30.30 QB   VSSA S   R
+  OQBPb pmos 0.84 P -31.74 QB   VDDD S   R
 }
 # The clock block. Right of the axis: the CK2 inverters (CK2B, CK2D), the
 # CK2S delay (XDS1..3) and the phase detector's latches A (PA) and B (PB),
