@@ -563,10 +563,11 @@ proc cross {ya yb {c 0.72}} {
 set xl [block L $latch $YLP $YLN $yVDl $yVSl 1 m1]
 # OP/ON arrive from the front end's risers; each crossing net's halves reach
 # the axis (A at 0.72 from it, B at it); the clocks' drops land on their tracks.
-# Trims, each set by make paircap: ON runs 0.12 past its column, MB 0.38,
-# and MBX takes a 1 um metal2 stub beside M's column (below), which balance
-# the swap's metal2 bridge and the neighbours that differ by side.
-set mL {OP -3.2 ON {3.2 5.72} MB 6.92 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
+# Trims, each set by make paircap: ON runs on to x = 6.5 and MB 1.52 past
+# its last column, and MBX takes a 1 um metal2 stub beside M's column
+# (below), which balance the swap's metal2 bridge and the neighbours that
+# differ by side (the retiming latch beside M, MS under OP).
+set mL {OP -3.2 ON {3.2 6.5} MB 9.5 MX/L -0.72 MX/R 0.72 MBX/L 0 MBX/R 0
         RE/N {-16.2 -15.9} REB/N {-18.22 -4.0 4.0} EN -13.9 PC -20.4
         CKD/N {-2.6 -24.54} CKB/N {-0.9 -18.78} ENB {-11.2 -5.1 5.1}
         REB/P {-4.0 4.0} RE/P -15.9 CKB/P -18.78 CKD/P -24.54 ENB/P {-5.1 5.1}}
