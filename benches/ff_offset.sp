@@ -16,10 +16,12 @@
 * so a positive ff_vos_mv asks the data for more than zero to read a 1. ff_hyst_mv = trip0 - trip1
 * is the flip-flop's memory of its last decision. Each trial checks that the +big and -big frames
 * before the tests decided 1 and 0 and that the test levels reached the input.
-* Search range +-vrange with nbis halvings: 128 mV / 2^10 = 0.125 mV resolution (0.004 uA at IN).
+* Search range +-vrange with nbis halvings: 256 mV / 2^11 = 0.125 mV resolution (0.004 uA at IN).
+* The range holds trip points up to +-128 mV: drawn, at ss_cold, the flip-flop's memory of its
+* last decision reaches 90 mV and a seed's offset 40 mV, past the +-64 mV of the first range.
 .param big=0.15
-.param vrange=0.064
-.param nbis=10
+.param vrange=0.128
+.param nbis=11
 * Output common mode of postamp2 and a tenth of its tail current, as in ff_tran.sp (from
 * doc/results/postamp_ac.txt, schematic); the corner is told by its supply.
 .param vcm2={vdd < 1.7 ? 1.3935 : (vdd > 1.9 ? 1.5384 : 1.4905)}

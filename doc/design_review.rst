@@ -320,3 +320,81 @@ worked: noise, supply bounce, the crossings, mismatch beyond three seeds.
      - Gone with M1's pulse, which ends well before CK2 rises at nominal timing; with CK 0.6 ns
        late at ss_cold, CK2B cuts the pulse 0.17 ns into EN.
      - ff_decision_ck_late; ff_decision.
+
+Review of the flip-flop's second pass (N1 to N8)
+------------------------------------------------
+
+The findings N1 to N8 on the drawn flip-flop and its benches, each with the change made and the
+test or run that covers it. Runs named here were made at commit 491f317 or later on the same
+cell: ``signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=0.1 --at ckskew=S --at
+duty=D`` (extracted unless said), ``make ff_x``, ``make paircap``, ``signoff sim
+signoff/decision_ff.toml ff_offset --corner C --samples 20`` and ``signoff sim
+signoff/wigdec.toml rx_prbs --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 25 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - N1
+     - locks up in use
+     - With CK moved against CK2 the old cell (commit f16ad6d, extracted) failed at -0.5 and
+       +1.0 ns at tt (19 of 40) and at -0.5, -0.4, +0.7, +0.85, +1.0 ns at ss_cold (21 of 40).
+     - The master's windows come from CK2 alone: a phase detector samples CK once a CK2 period
+       (latches A, B), latch C selects the CK2 high phase (EN), latch D holds the selection
+       through the low phase after it (RE); a retiming latch holds the decision for the slave
+       on CK. Drawn and sized for its wire (doc/failures.md).
+     - Rows ff_decision_ck_025_early, ff_decision_ck_late (0.6 ns), ff_decision_ck_085_late:
+       0 errors at tt, ss_cold and ff_hot, extracted. Widest span with 0 errors at 50 % duty,
+       extracted: ss_cold -0.4 to +1.0 ns, ff_hot -1.0 to +1.4 ns and beyond, tt -0.6 to +1.1
+       ns (datasheet section 7).
+   * - N2
+     - costs X and power
+     - M/MB 6.71/6.82 fF, Miller pair 0.89/1.06 fF, D1/D2 4.67/4.51 fF; X doubled.
+     - MX/MBX swap once at the axis, D1/D2 on the same metals, trims set by make paircap; the
+       retiming latch and the slave moved off the axis.
+     - make paircap (tools/paircap.tcl, tests/test_paircap.tcl): M/MB 0.018, MX/MBX 0.006,
+       OP/ON 0.012, D1/D2 0.003, INP/INN 0.001 fF, Miller pair 0.019 fF. make ff_x prints a1
+       and a0 apart (tools/ff_x.tcl): extracted X 6.75 / 100 / 5.5 mV at tt / ss_cold / ff_hot
+       (schematic 4 / 5.5 / 5.5 mV). The 1.5 times aim is met at tt and ff_hot, not at ss_cold:
+       unmet, doc/failures.md. Clock wiring is not shorter (CK2B 26.7 fF): W went up.
+   * - N3
+     - disturbs the bias
+     - The tail's gate on VBN kicked it 72 mV pp at tt.
+     - XMT's gate through RF1-RF4 (res_high_po, about 95 kOhm) and CF (MIM 0.134 pF).
+     - Row vbn_ripple (signoff/wigdec.toml, at most 10 mV pp, every corner): ff_tran 4.8 / 3.5
+       / 6.9 mV pp extracted; rx_prbs in the README.
+   * - N4
+     - hides an offset
+     - The flip-flop's own offset was in no figure.
+     - benches/ff_offset.sp (two bisections, 20 fixed seeds); the model takes the worst seed at
+       its decision (VOS_MV); the tester keeps the higher of two middle codes.
+     - Row ff_input_offset (reported, 20 samples, every corner); tests/test_ff_offset.tcl;
+       tests/test_model.tcl (the tester's centring cancels a given offset).
+   * - N5
+     - hidden path
+     - Clock and latch return current on the pair's VSSA spines; 40/60 % duty not run.
+     - The clocks' and latches' VSSA on a metal4 spine of its own to the VSSA pin.
+     - Rows ff_decision_ck2_duty_40/60: 0 errors at tt and ff_hot, extracted; at ss_cold 1 and
+       9 of 40, pending after three attempts (signoff/pending, doc/failures.md).
+   * - N6
+     - thin at high power
+     - The error ratio stopped falling at about 1e-12 (tt) and 1e-10.5 (ff_hot).
+     - The tester keeps the higher middle code and refuses a k whose zeros' Q is under 7.035.
+     - Row error_ratio_floor (signoff/wigdec.toml); tests/test_model.tcl.
+   * - N7
+     - test order
+     - crossing-5 failed in a fresh clone (no build/netlist/tia.spice yet).
+     - The override is checked on the bench's deck source.
+     - tests/test_tools.tcl (crossing-5), run by .ci/run in a fresh clone.
+   * - N8
+     - a check that cannot fail
+     - meas::phase_margin read 412.6 deg for a phase printed 360 deg high and would pass a
+       loop with positive feedback at DC.
+     - The low-frequency phase is brought into (-180, 180] deg first; a loop whose phase there
+       is not near 0 deg, or a margin above 180 deg, fails.
+     - tests/test_meas.tcl (wrapped phase, positive-feedback loop).

@@ -574,7 +574,7 @@ signoff/decision_ff.toml ff_tran --corner C` on the extracted cell, unless said 
   neighbours switch the same way at CK2's edges, CK2B's drops 1.8 um from the axis (RE-REB 1.99,
   CKB-CKD 3.17, CK2B-CK2D 4.79 fF): 363.3 uA at tt. Open: the clock nets still carry 10 to 21 fF
   each (RE 18.0, REB 20.5, CK2B 20.8, CKB 21.7 fF), most of it in tracks that span the latches.
-- **The extracted flip-flop fails at ss_cold (open).** ff_tran at ss_cold, extracted: 19 of 40
+- **The extracted flip-flop fails at ss_cold (mended in the next section but for 40 % and 60 % CK2 duty).** ff_tran at ss_cold, extracted: 19 of 40
   wrong, every sent one read as 0, at CK -0.25, 0 and +0.85 ns; tt and ff_hot 0 of 40 at all
   three; the schematic 0 of 40 at all three at ss_cold. Cause, from scratch copies of the
   ss_cold run folder with node voltages saved: (1) CK2S rises 0.66 ns after CK2D instead of the
@@ -595,6 +595,61 @@ signoff/decision_ff.toml ff_tran --corner C` on the extracted cell, unless said 
   to allow for drawn wiring. At 40 % CK2 duty the extracted cell fails at tt as well (12 of 40,
   every one read as 0; the schematic 0 of 40; ff_hot 0, and 0 at 60 % duty at tt and ff_hot);
   not diagnosed further.
+
+## Decision flip-flop, drawn: the slow corner and CK2's duty
+
+The drawing of the section before decided right at tt and ff_hot and not at ss_cold. Each cause
+below was found on a scratch copy of the ss_cold run folder of `signoff sim
+signoff/decision_ff.toml ff_tran --corner ss_cold` (extracted, node voltages saved, one device
+size or one wire changed at a time in the extracted netlist), then mended in
+xschem/decision_ff.sch and layout/decision_ff.tcl together and run again extracted.
+
+- **CK2S came 0.65 ns after CK2D instead of about 0.27 ns.** XDS2 (L 0.35) drove 10 fF of drawn
+  wire and four gates; latch A sampled CKB just before its edge and PB never toggled. Fix: XDS2 at
+  L 0.15, 1.68/0.84; XDS1 keeps L 0.35 for the delay (CK2S 0.29 ns after CK2D at ss_cold, drawn).
+- **PB settled past CK2's fall.** Through latch B and its 16 fF of wire PB changed 0.78 ns after
+  CK2S and PBF 0.5 ns later, in the middle of the CK2 low phase, so RE and PC (gated by PBF and PB)
+  overlapped. Fix: latch D, transparent while CK2 is high, carries SEL through the low phase that
+  follows (HB); RE = NOR(CK2, HB). PB now only has to settle before CK2's next rise (latch C).
+- **RE rose in 0.6 ns.** NOR with W 1.68 series pfets into 18 fF. Fix: W 3.36.
+- **The retiming latch and the slave ran their cross-held nets across the whole row** (drawn as
+  mirror images: RX/RBX 10.2 fF, SX/SBX 13.5 fF each); R reached the slave 0.5 ns late and Q 1.3
+  ns after the schematic's. Fix: both latches gathered left of the master, each latch's halves side
+  by side (RX 5.6, RBX 6.0, SX and SBX 3.5 fF; MS, from the master's right half, now crosses: 6.1
+  fF). They decide nothing (the master has regenerated), so they are not drawn as mirror images.
+- **The master regenerated in 0.6 to 0.8 ns.** Precharged to VSSA, M and MB rose through the
+  input gates only to 0.6 to 0.75 V by EN's end, under its inverters' switching point, and the loop
+  through the feedback gates first had to lift both. Fix: PC = NOR(RE, EN) joins M to MB through
+  XPC1 and XPC2 (lvt, W 1.26, middle node EQ) from RE's end to EN's start, so each decision starts
+  near VDD/2. At W 0.84 the pair left about 50 mV of the last decision on M and MB (ones after a
+  zero decided with +130 mV at EN's end, zeros after a zero with -255 mV).
+- **MS and MBS settled too late for RE's end.** Fix: XIBA/XIBB 1.68/0.84 (a second pfet column).
+- **Q one inverter too late.** Fix: Q = not SB and QB = not S (was not SBX, not SX); slave input
+  gates W 0.84.
+- Tried and not kept: each master inverter's input joined to its own output while PC (auto-zero
+  to its switching point): it regenerated no faster (0.8 ns), 6 of 40 wrong at ss_cold; the
+  master inverters' lvt nfets doubled to 2.52: the pfets then could not pull the rising node up,
+  8 of 40 wrong (drawn), 12 of 40 at 60 % duty (scratch netlist).
+
+After these (commit 491f317, `signoff sim signoff/decision_ff.toml ff_tran --corner C --at
+amp=0.1 --at ckskew=S --at duty=D`, extracted): ff_decision, CK 0.25 ns early, 0.6 ns late and
+0.85 ns late decide right at tt, ss_cold and ff_hot; the CK2 duty rows at tt and ff_hot. Power went
+up: ff_uw 739 / 465 / 1312 uW at tt / ss_cold / ff_hot (406 / 288 / 630 before this pass):
+the clock wires (CK2B 26.7, CK2D 24.3, REB 20.5, CKB 18.7, RE 17.7 fF) and the equalised master,
+whose inverters conduct while their inputs sit near VDD/2.
+
+- **CK2 duty 40 % and 60 % at ss_cold (open, rows pending).** With CK2 high for 1.2 ns the master's
+  hold window (RE) is 0.8 ns and CK2 falls 0.1 ns later; the master at ss_cold, drawn, takes about
+  0.6 ns to regenerate, the retiming latch and the slave another 0.9 ns, and zeros after a one miss
+  RE's end or reach Q after the bench reads it (5.5 ns into the frame). At 40 % the evaluation
+  window is 0.8 ns and M starts closer to its switching point. Attempts (ff_tran, ss_cold,
+  extracted, CK on time, errors of 40 at 40 % / 60 %):
+  1. M equalised to MB (W 0.84), PC from RE and EN, retiming latch and slave gathered: 10 / 13.
+  2. XIBA/XIBB doubled, equalising gates W 1.26: 4 / 9.
+  3. Q from SB and QB from S, slave input gates W 0.84: 1 / 9 (the design as committed).
+  What is left is the master's regeneration time at ss_cold with its drawn wire (M and MB 8.3 fF,
+  MX and MBX 5.0 fF): a clocked cross-coupled pair on M and MB, or a master drawn more compactly,
+  would be the next step. Schematic: 0 of 40 at all three corners.
 
 ## The flip-flop's own offset and the error ratio's floor
 
