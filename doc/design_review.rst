@@ -360,8 +360,8 @@ signoff/wigdec.toml rx_prbs --corner C``.
      - make paircap (tools/paircap.tcl, tests/test_paircap.tcl): M/MB 0.018, MX/MBX 0.006,
        OP/ON 0.012, D1/D2 0.003, INP/INN 0.001 fF, Miller pair 0.019 fF. make ff_x prints a1
        and a0 apart (tools/ff_x.tcl): extracted X 6.75 / 100 / 5.5 mV at tt / ss_cold / ff_hot
-       (schematic 4 / 5.5 / 5.5 mV). The 1.5 times aim is met at tt and ff_hot, not at ss_cold:
-       unmet, doc/failures.md. Clock wiring is not shorter (CK2B 26.7 fF): W went up.
+       (schematic 4 / 8 / 4 mV). The 1.5 times aim is met at ff_hot (1.4), not at tt (1.7) or
+       ss_cold (12.5): unmet, doc/failures.md. Clock wiring is not shorter (CK2B 26.7 fF): W went up.
    * - N3
      - disturbs the bias
      - The tail's gate on VBN kicked it 72 mV pp at tt.
@@ -379,7 +379,7 @@ signoff/wigdec.toml rx_prbs --corner C``.
      - hidden path
      - Clock and latch return current on the pair's VSSA spines; 40/60 % duty not run.
      - The clocks' and latches' VSSA on a metal4 spine of its own to the VSSA pin.
-     - Rows ff_decision_ck2_duty_40/60: 0 errors at tt and ff_hot, extracted; at ss_cold 1 and
+     - Rows ff_decision_ck2_duty_40/60: 0 errors at tt and ff_hot, extracted; at ss_cold 2 and
        9 of 40, pending after three attempts (signoff/pending, doc/failures.md).
    * - N6
      - thin at high power

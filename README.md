@@ -86,26 +86,50 @@ the GDS stays in build/); the few painting helpers (wires, vias, taps, rails, pi
 placed by its centre) are in layout/paint.tcl, which later cells' scripts source too. Its own
 configuration, signoff/decision_ff.toml, feeds it alone as postamp2 does (postamp2's kit load
 resistor at its output common mode, its band-limit capacitor, the wire, kit clock buffers). The
-drawing of the retiming flip-flop (phase detector, retiming latch, filtered tail gate) passes DRC
-and LVS and decides right at tt and ff_hot, but not yet at ss_cold (doc/failures.md):
+master's windows come from CK2 alone: a phase detector samples CK once a CK2 period and picks the
+CK2 high phase in which the master samples (EN); it holds while CK2 is low after it (RE) and is
+equalised, M joined to MB, from RE's end to EN's start; a retiming latch holds the decision for
+the slave on CK. The retiming latch and the slave are drawn left of the master, not as mirror
+images; the front end and the master are. Figures at commit 491f317, extracted unless said:
 
 | check or row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DRC (kit KLayout deck and Magic's rules) | 0 errors | 0 | | |
 | LVS (Magic and Netgen) | match | match | | |
-| wiring capacitance (C only) and area | | 345.4 fF, 3305 um2 | | |
-| paired nets' wiring, largest difference (make paircap) | 0.02 fF | 0.017 fF (M/MB); Miller pair 0.019 fF | | |
-| ff_decision, 100 mV pp, extracted | 0 errors of 40 | 0 | 19 | 0 |
-| the same with CK 0.25 ns early / 0.6 ns late / 0.85 ns late, extracted | 0 errors | 0 / 0 / 0 | 19 / 19 / 19 | 0 / 0 / 0 |
-| the same with CK2 duty 40 % / 60 %, extracted | 0 errors | 12 / 0 | | 0 / 0 |
-| mean current of both supplies (ff_ua) at 100 mV, extracted | | 363.3 uA | 221.6 uA | 450.1 uA |
-| the same on the schematic | | 151.3 uA | 111.0 uA | |
-| ff_input_offset (project row, reported: ff_offset, 20 fixed seeds, extracted, the cell of f16ad6d), sigma; range | | 14.4; -34.2 .. 22.4 mV | 19.3; -36.8 .. 36.1 mV | 15.1; -35.4 .. 21.8 mV |
+| wiring capacitance (C only) and area | | 361.7 fF, 4051 um2 | | |
+| paired nets' wiring, largest difference (make paircap) | aim 0.02 fF | M/MB 0.018, MX/MBX 0.006, OP/ON 0.012, D1/D2 0.003, INP/INN 0.001; Miller pair 0.019 fF | | |
+| ff_decision, 100 mV pp | 0 errors of 40 | 0 | 0 | 0 |
+| CK 0.25 ns early / 0.6 ns late / 0.85 ns late (project rows) | 0 errors | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| CK2 duty 40 % / 60 % (project rows) | 0 errors | 0 / 0 | 2 / 9, pending | 0 / 0 |
+| CK span with 0 errors at 50 % duty (swept -1.0 to +1.4 ns) | | -0.6 to +1.1 ns | -0.4 to +1.0 ns | -1.0 to +1.4 ns (the whole sweep) |
+| mean power W at 100 mV (ff_uw) | | 739.4 uW | 465.0 uW | 1312 uW |
+| the same on the schematic | | 389.2 uW | 196.5 uW | 856.3 uW |
+
+The flip-flop before and after this pass: `make ff_x` at commit f16ad6d (doc/results/ff_x_f16ad6d.txt,
+ff_x_schematic_f16ad6d.txt) and at commit 491f317 (doc/results/ff_x.txt, ff_x_schematic.txt);
+the offset from `signoff sim signoff/decision_ff.toml ff_offset --corner C --samples 20` (20 fixed
+seeds) on each cell. X = (a1 + a0)/2 with a1 and a0 the least error-free amplitude for ones and
+for zeros, Vos = (a1 - a0)/4; index = 20 log10(VDD/X) F/W with F = 250 MHz:
+
+| corner | view | X before / after | Vos before / after | W before / after | index before / after (dB Hz/W) | ff_offset sigma before / after |
+|---|---|---|---|---|---|---|
+| tt | extracted | 5.4 / 6.75 mV | -1.3 / -0.63 mV | 405.8 / 739.4 uW | 3.11e13 / 1.64e13 | 14.4 / 15.4 mV |
+| ss_cold | extracted | 7 / 100 mV | -2.5 / 0 mV | 288.3 / 465.0 uW | 4.10e13 / 1.30e13 | 19.3 / 17.6 mV |
+| ff_hot | extracted | 6.75 / 5.5 mV | -0.63 / 0 mV | 630.2 / 1312 uW | 1.96e13 / 9.74e12 | 15.1 / 15.4 mV |
+| tt | schematic | 4 / 4 mV | | 231.9 / 389.2 uW | 5.72e13 / 3.41e13 | |
+| ss_cold | schematic | 5.5 / 8 mV | | 148.1 / 196.4 uW | 8.33e13 / 5.87e13 | |
+| ff_hot | schematic | 5.5 / 4 mV | | 418.5 / 856.3 uW | 3.05e13 / 1.57e13 | |
+
+At ss_cold the drawn master does not follow the front end within EN: the trip points move by
+42 to 90 mV with the last decision (ff_hyst_mv over the 20 seeds), so no amplitude under 100 mV
+decides right; X is 1.7 times the schematic's at tt and 1.4 times at ff_hot (the aim was 1.5). This, the 40 % and
+60 % duty rows at ss_cold and the higher W (clock wire and the equalised master's inverters) are
+open, with the attempts, in doc/failures.md.
 
 Figures from `signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=0.1 --at
-ckskew=S` (or `--at duty=D`), the flip-flop extracted, and `--schematic` for the last row; DRC
-and LVS from `signoff run signoff/decision_ff.toml --only drc,lvs,pex`. The decision voltage X
-(make ff_x) has not been measured on this drawing yet.
+ckskew=S --at duty=D` (the flip-flop extracted; `--schematic` for the schematic row), `make
+ff_x`, `make paircap`; DRC and LVS from `signoff run signoff/decision_ff.toml --only
+drc,lvs,pex`.
 
 The planted layout fault pair_gates_uncrossed (the input pair's gates run straight instead of
 crossing) fails LVS.
@@ -113,20 +137,21 @@ crossing) fails LVS.
 ![decision flip-flop schematic](doc/img/decision_ff_sch.png)
 ![decision flip-flop layout](doc/img/decision_ff_layout.png)
 
-What changed with extraction: rx_prbs on the whole receiver with the final cell, schematic
-flip-flop (`signoff sim signoff/wigdec.toml rx_prbs --corner C --schematic`) against the
-extracted one (`signoff run signoff/wigdec.toml`); every other cell is on its schematic in both.
-The schematic column was run before the checker joined rx_prbs (40-bit preamble), the extracted
-one with it (64 bits); the counted bits are the same 127.
-Errors stay at 0; the tail charge near the crossings and the power rise with the layout's clock
-wiring, and the crossings stay centred in CK2's low phase.
+The whole receiver with this flip-flop extracted (every other cell on its schematic):
+`signoff sim signoff/wigdec.toml rx_prbs --corner C` after `signoff extract
+signoff/wigdec.toml decision_ff`, at commit 491f317, 127 counted bits of PRBS7 from the test leg:
 
-| figure | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext |
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| errors of 127 | 0 / 0 | 0 / 0 | 0 / 0 |
-| tail_ratio_pct (clock_current_control) | 0.50 / 1.68 | 0.81 / 0.65 | 0.41 / 2.17 |
-| xoff_ns (mean crossing offset from CK2's low-phase centre) | 0.003 / 0.002 | -0.000 / -0.002 | 0.006 / 0.011 |
-| power_mw (all supplies) | 2.33 / 2.51 | 0.97 / 1.11 | 4.11 / 4.33 |
+| errors of 127; LOCK; ERRCNT | 0; 1; 0 | 0; 1; 0 | 0; 1; 0 |
+| tail_ratio_pct (clock_current_control, at most 5 %) | 2.55 | 1.42 | 3.41 |
+| vbn_ripple_mv (project row, at most 10 mV pp) | 0.84 | 0.71 | 1.14 |
+| xoff_ns (mean crossing offset from CK2's low-phase centre) | 0.003 | 0.006 | 0.011 |
+| power_mw (all supplies; supply_power at most 8 at tt) | 2.83 | 1.29 | 5.01 |
+
+The flip-flop before this pass gave tail_ratio_pct 1.68 / 0.65 / 2.17 and 2.51 / 1.11 / 4.33 mW
+(the same bench, its extracted cell); vbn_ripple_mv was 29.08 at tt with the tail's gate on VBN
+(schematic flip-flop, doc/failures.md).
 
 ### Sensitivity (model)
 
@@ -170,7 +195,11 @@ ratio against Ipp per corner is in doc/datasheet.md.
 
 signoff/pending holds no row, part or fault of the specification: all are built and met. It
 keeps the project's own open finding on the post-amplifier's swing budget
-(review:R4:itail_rl). doc/design_review.rst has the reviews' tables (R, S, L and M findings) and
+(review:R4:itail_rl) and two rows of the drawn flip-flop's own configuration that three recorded
+attempts left unmet: ff_decision_ck2_duty_40 and ff_decision_ck2_duty_60 at ss_cold (2 and 9
+errors of 40, extracted; 0 at tt and ff_hot and on the schematic). Also open, without a row: the
+drawn flip-flop's X at ss_cold (100 mV against 5.5 mV on the schematic) and its power (twice the
+first drawing's). doc/design_review.rst has the reviews' tables (R, S, L, M and N findings) and
 doc/failures.md the design failures met, with their attempts.
 
 Recorded make targets (not part of CI, results in doc/results/): `make postamp_ac`

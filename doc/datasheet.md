@@ -35,7 +35,9 @@ a kit MIM capacitor, gives the pseudo-differential reference. A two-stage, resis
 lvt differential post-amplifier (about 19 dB, 493 to 784 MHz with its band-limit capacitors, DS)
 drives the decision flip-flop. The flip-flop uses clock current control: its differential front
 end draws tail current only while CK2 (500 MHz) is high, and CK2 is phased so that it is low
-while the data crosses; two transfer-gate latches on CK (250 MHz) follow. A 5-bit offset-binary
+while the data crosses. The master latch samples the front end over one CK2 high phase in two,
+chosen by a phase detector that samples CK (250 MHz) once a CK2 period, so no CK edge cuts its
+windows; a retiming latch holds the decision and a slave on CK gives it out. A 5-bit offset-binary
 current DAC at the TIA inputs trims the offset over more than +-20 uA; a switched test leg injects
 16 unit currents into IN from the test data TD. A beta-multiplier with start-up makes the tail
 bias (constant gm) and the DAC unit Iu (a PTAT and a CTAT share, held within 0.70 to 1.06 uA).
@@ -64,8 +66,8 @@ function, direction, supply domain and level.
 | pin | function | direction | supply | level |
 |---|---|---|---|---|
 | IN | photodiode anode: photocurrent into the main TIA; also the trim DAC's and test leg's node | analog in (current) | VDDA | DC at the TIA's trip point, 1.063 / 0.876 / 1.276 V at tt / ss_cold / ff_hot (dac_dc vcm_v, DS, schematic); signal 0 to Ipp |
-| CK2 | front-end clock, 500 MHz: tail on while high | digital in | VDDD (clock inverters inside) | CMOS 0 / VDD, 50 % duty |
-| CK | latch clock, 250 MHz: master closes and slave passes on its rising edge | digital in | VDDD | CMOS 0 / VDD, 50 % duty |
+| CK2 | front-end clock, 500 MHz: tail on while high; the master's windows (sample, hold, equalise) are its phases | digital in | VDDD (clock inverters inside) | CMOS 0 / VDD, 50 % duty (40 % and 60 % in section 7) |
+| CK | bit clock, 250 MHz: its level picks which CK2 high phase the master samples; the slave passes while it is high | digital in | VDDD | CMOS 0 / VDD, 50 % duty |
 | T0 .. T4 | trim code, offset binary (T4 the MSB): bit 1 sinks its units from IN, bit 0 from INR | digital in, static | VDDA | CMOS 0 / VDD |
 | TD | test data: the test leg sources 16 Iu into IN while TD and TEN are 1 | digital in | VDDL | CMOS 0 / VDD, real edges (kit buffer in the bench) |
 | TEN | test enable: 0 turns the test leg off | digital in, static | VDDL | CMOS 0 / VDD |
@@ -90,7 +92,7 @@ The receiver is specified, simulated and judged over the conditions below.
 | temperature | -40 to 125 C, 27 C typical | the corners reach both ends |
 | bit rate | 250 Mb/s, bit period T = 4 ns | |
 | CK2 | 500 MHz, low over 0 +- 0.5 ns and 2 +- 0.5 ns of the bit frame | t = 0 of the frame is a data crossing at the flip-flop's input |
-| CK | 250 MHz, rising at 3.5 ns of the frame (low over [1.5, 3.5] ns) | 0 errors with CK 0.6 ns late against CK2 (row ff_decision_ck_late, extracted) |
+| CK | 250 MHz, rising at 3.5 ns of the frame (low over [1.5, 3.5] ns), from 0.25 ns early to 0.85 ns late | rows ff_decision_ck_025_early, ff_decision_ck_late (0.6 ns) and ff_decision_ck_085_late, extracted, every corner; the spans found are in section 7 |
 | clock edges | from kit clkbuf_4 buffers driving 15 fF of route, sources with 50 ps edges | as in benches/rx_prbs.inc |
 | photodiode | 0.5 pF, with 60 fF of pad and bond wire, on IN | the replica carries 0.5 pF on chip |
 | photocurrent | 0 to Ipp into IN; the sensitivity row asks for Ipp at most 12 uA pp at a BER of 1e-9 | |
@@ -121,7 +123,7 @@ that made it. A row with one corner is judged at that corner alone (the lock say
 | prbs_every_corner (errors) | 0 | 0 | 0 | 0 | transistors, flip-flop extracted | rx_prbs, DS and README |
 | prbs_bits_checked | >= 127 bits | 127 | 127 | 127 | transistors, flip-flop extracted | rx_prbs, DS and README |
 | prbs_test_amplitude (at the leg's supply pin, an upper bound on its current into IN) | <= 20 uA pp | 15.66 | 12.57 | 19.07 | transistors, flip-flop extracted | rx_prbs, DS and README |
-| supply_power (all four supplies, PRBS run) | <= 8 mW, at tt | 2.51 | | | transistors, flip-flop extracted | rx_prbs, DS and README |
+| supply_power (all four supplies, PRBS run) | <= 8 mW, at tt | 2.83 | | | transistors, flip-flop extracted | rx_prbs at commit 491f317 (README) |
 | bias_startup (1 us and 100 us supply ramps) | started (1) | 1 | 1 | 1 | schematic | bias_start, DS and README |
 | sensitivity (BER 1e-9, worst corner) | <= 12 uA pp | 6.19 | 6.92 | 7.52 | model | model, README |
 | sensitivity_stretch | <= 8 uA pp (stretch) | 6.19 | 6.92 | 7.52 | model | model, README |
@@ -133,11 +135,15 @@ that made it. A row with one corner is judged at that corner alone (the lock say
 | flow_setup_slow, flow_hold_slow (ss_n40C_1v60, 5 % derate) | >= 0 ns | 0.066, 0.098 | | | routed | flow, README |
 | flow_setup_fast, flow_hold_fast (ff_n40C_1v95, 5 % derate) | >= 0 ns | 2.039, 0.050 | | | routed | flow, README |
 | prbs_checker_lock, prbs_checker_errcnt (project rows: tmode in d_cosim on DOUT at the end of rx_prbs) | 1; 0 | 1; 0 | 1; 0 | 1; 0 | transistors, flip-flop extracted; RTL | rx_prbs, README |
-| clock_current_control (project row: front-end charge within +-0.25 ns of the crossings over its charge in the evaluation windows) | <= 5 % | 1.68 | 0.65 | 2.17 (DS: 2.19) | transistors, flip-flop extracted | rx_prbs, README and DS |
+| clock_current_control (project row: front-end charge within +-0.25 ns of the crossings over its charge in the evaluation windows) | <= 5 % | 2.55 | 1.42 | 3.41 | transistors, flip-flop extracted | rx_prbs at commit 491f317 (README) |
+| vbn_ripple (project row: peak-to-peak ripple on the beta-multiplier's VBN over the counted bits) | <= 10 mV pp | 0.84 | 0.71 | 1.14 | transistors, flip-flop extracted | rx_prbs at commit 491f317 (README) |
 | ctat_loop_phase_margin (project row: the bias cell's CTAT loop) | >= 45 deg | 77.9 | 80.4 | 74.8 | schematic | bias_loop, DS and README |
 
-"README" here includes the `signoff run` of signoff/wigdec.toml that ended SIGNOFF PASS
-(2026-12-25); rx_prbs there ran with the test-mode logic in d_cosim and a 64-bit preamble (the
+The rows marked "commit 491f317" were run again with the flip-flop of this pass (`signoff sim
+signoff/wigdec.toml rx_prbs --corner C`, flip-flop extracted; errors 0, LOCK 1, ERRCNT 0 and
+code 19 at every corner, test_pp_ua unchanged); the other rx_prbs figures and Figure 3 are from
+the DS run, with the flip-flop before this pass. "README" here includes the `signoff run` of
+signoff/wigdec.toml that ended SIGNOFF PASS (2026-12-25, before this pass); rx_prbs there ran with the test-mode logic in d_cosim and a 64-bit preamble (the
 DS run, before the logic joined it, with 40 bits). Its rows' figures equal the DS run's to the
 digits in the table above, except clock_current_control at ff_hot (2.17 % there, 2.19 % in DS);
 the mean crossing offset xoff_ns moved by a few ps (0.002 / -0.002 / 0.011 ns there); the
@@ -179,9 +185,9 @@ The same DS runs give the characteristics below, which no row judges.
 | transimpedance to the flip-flop's input, DC (kOhm) | 30.8 | 31.9 | 25.5 | schematic | rx_noise zt_kohm |
 | noise at the decision referred to IN, 1 kHz to 10 GHz (uA rms, .noise estimate) | 0.170 | 0.137 | 0.215 | schematic | rx_noise sigma_ua |
 | post-amplifier gain (dB) and bandwidth (MHz), loaded by the extracted flip-flop | 19.1, 625 | 18.5, 493 | 18.9, 784 | schematic | postamp_ac |
-| latency L from TD to the crossing at the flip-flop's input (ns) | 0.895 | 0.940 | 0.947 | transistors, flip-flop extracted | rx_prbs l_ns |
-| mean crossing offset from CK2's low-phase centre (ns) | -0.004 | -0.006 | 0.006 | transistors, flip-flop extracted | rx_prbs xoff_ns |
-| supply power, PRBS run (mW) | 2.51 | 1.11 | 4.33 | transistors, flip-flop extracted | rx_prbs power_mw |
+| latency L from TD to the crossing at the flip-flop's input (ns) | 0.887 | 0.928 | 0.942 | transistors, flip-flop extracted | rx_prbs l_ns, commit 491f317 |
+| mean crossing offset from CK2's low-phase centre (ns) | 0.003 | 0.006 | 0.011 | transistors, flip-flop extracted | rx_prbs xoff_ns, commit 491f317 |
+| supply power, PRBS run (mW) | 2.83 | 1.29 | 5.01 | transistors, flip-flop extracted | rx_prbs power_mw, commit 491f317 |
 | trim code chosen with the test leg running | 19 | 19 | 19 | transistors, flip-flop extracted | rx_prbs code |
 
 postamp_ac's figures here differ from doc/results/postamp_ac.txt (`make postamp_ac`, which runs
@@ -299,30 +305,59 @@ is the residual limit, +-1.5 uA; the best code of each sample leaves at most 0.9
 ## 7 Decision circuit
 
 The decision flip-flop is the drawn core: an NMOS pair whose tail, drain and load switches CK2
-turns on only while it is high, res_high_po loads with a small cross-coupled PMOS pair, then a
-master latch that is transparent over the second evaluation window only and is precharged low
-before it by a pulse from CK's fall, and a slave on CK high. Its figure of merit is the index
-20 log10(VDD/X) F/W, with X the decision voltage, F the clock rate (250 MHz) and W its power.
+turns on only while it is high (the tail's gate through its own RC filter from VBN), res_high_po
+loads with a small cross-coupled PMOS pair; a master latch that samples the front end over one
+CK2 high phase in two (EN), holds while CK2 is low after it (RE) and is equalised, M joined to
+MB, until the next EN; a phase detector that samples CK once a CK2 period and picks EN's phase;
+a retiming latch that holds the decision from RE for the rest of the frame, and a slave on CK.
+Its figure of merit is the index 20 log10(VDD/X) F/W, with X the decision voltage, F the clock
+rate (250 MHz) and W its power.
 
-How it was measured (`make ff_x`, doc/results/ff_x.txt): benches/ff_tran.sp feeds the extracted
-flip-flop alone as postamp2 feeds it (through postamp2's kit load resistor, at its output common
-mode, with its band-limit capacitor, 8 fF of wire and clocks through kit buffers), with a 40-bit
-pattern at 250 Mb/s. The amplitude at its input steps down over 100, 70, 50, 35, 25, 18, 12, 8,
-5.5, 4, 2.8 and 2 mV peak-to-peak; X is the smallest step with no error at it and at every step
-above. W is the flip-flop's mean power from VDDF and VDDD at 100 mV. The sweep runs with and
-without 2 fF more on OP/ON and 1 fF on M/MB (cx). There is no noise and no mismatch in X (the
-pair's offset is trimmed with the rest).
+How it was measured (`make ff_x` at commit 491f317, doc/results/ff_x.txt and
+ff_x_schematic.txt): benches/ff_tran.sp feeds the flip-flop alone as postamp2 feeds it (through
+postamp2's kit load resistor, at its output common mode, with its band-limit capacitor, 8 fF of
+wire and clocks through kit buffers), with a 40-bit pattern at 250 Mb/s. The amplitude at its
+input steps down over 100, 70, 50, 35, 25, 18, 12, 8, 5.5, 4, 2.8 and 2 mV peak-to-peak; a1 and
+a0 are the smallest steps with no error on ones and on zeros at them and every step above,
+X = (a1 + a0)/2 and Vos = (a1 - a0)/4. W is the flip-flop's mean power from VDDF and VDDD at
+100 mV. There is no noise and no mismatch in X; the mismatch offset is in the next table.
 
-| corner | VDD | X extracted, cx = 0 / 1 | W extracted | index, extracted | X schematic, cx = 0 / 1 |
-|---|---|---|---|---|---|
-| tt | 1.8 V | 8 / 8 mV | 405.8 uW | 2.90e13 dB Hz/W | 4 / 4 mV |
-| ss_cold | 1.62 V | 12 / 18 mV | 288.3 uW | 3.69e13 dB Hz/W | 5.5 / 5.5 mV |
-| ff_hot | 1.98 V | 8 / 8 mV | 630.2 uW | 1.90e13 dB Hz/W | 5.5 / 5.5 mV |
+| corner | VDD | X extracted (a1 / a0) | W extracted | index, extracted | X schematic | W schematic |
+|---|---|---|---|---|---|---|
+| tt | 1.8 V | 6.75 mV (5.5 / 8) | 739.4 uW | 1.64e13 dB Hz/W | 4 mV | 389.2 uW |
+| ss_cold | 1.62 V | 100 mV (100 / 100) | 465.0 uW | 1.30e13 dB Hz/W | 8 mV | 196.4 uW |
+| ff_hot | 1.98 V | 5.5 mV (5.5 / 5.5) | 1312 uW | 9.74e12 dB Hz/W | 4 mV | 856.3 uW |
 
-The index column is for cx = 0 (with cx = 1: 2.89e13, 3.38e13 and 1.90e13). The DS run of
-signoff/decision_ff.toml gave the same W at 100 mV (405.8, 288.3, 630.2 uW) and 0 errors of 40
-in ff_decision and ff_decision_ck_late (CK 0.6 ns late) at every corner, extracted. In the whole
-receiver the flip-flop's input sees 400 mV pp from the 15.7 uA pp of the test leg at tt (Figure 3).
+With 2 fF more on OP/ON and 1 fF on M/MB (cx = 1) X is the same at every corner. Before this
+pass (commit f16ad6d, doc/results/ff_x_f16ad6d.txt) the extracted cell gave X 5.4 / 7 / 6.75 mV
+and W 405.8 / 288.3 / 630.2 uW. At ss_cold the drawn master no longer follows the front end
+within its window: its decisions remember the last one by 42 to 90 mV (below), and only 100 mV
+decides right (README, doc/failures.md).
+
+Input offset and memory (`signoff sim signoff/decision_ff.toml ff_offset --corner C --samples
+20`, extracted, 20 fixed mismatch seeds; trip points found by bisection after a 1 and after a 0):
+
+| corner | offset, range (sigma) | memory of the last decision, trip after 0 less trip after 1 |
+|---|---|---|
+| tt | -36.1 to 25.5 mV (15.4) | -7.6 to -2.5 mV |
+| ss_cold | -44.4 to 30.9 mV (17.6) | 42.5 to 89.6 mV |
+| ff_hot | -38.7 to 28.5 mV (15.4) | -5.5 to -2.8 mV |
+
+Clock phase (`signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=0.1 --at
+ckskew=S --at duty=D`, extracted, commit 491f317): CK moved against its nominal place over -1.0
+to +1.4 ns, CK2's duty 40, 50 and 60 %. Spans with 0 errors of 40:
+
+| corner | 40 % duty | 50 % duty | 60 % duty |
+|---|---|---|---|
+| tt | -0.4 to +1.2 ns (and -1.0 to -0.8) | -0.6 to +1.1 ns (and -1.0, +1.4) | -1.0 to +1.4 ns |
+| ss_cold | -0.3 to -0.25 and +0.3 to +1.1 ns (2 errors at 0) | -0.4 to +1.0 ns | none (8 to 11 errors) |
+| ff_hot | -1.0 to +1.4 ns | -1.0 to +1.4 ns | -1.0 to +1.4 ns |
+
+The rows ask for CK from 0.25 ns early to 0.85 ns late at 50 % duty and for 40 % and 60 % duty
+with CK on time; the two duty rows at ss_cold are pending (signoff/pending). On the schematic,
+the same command with --schematic gave 0 errors of 40 at CK -0.25, 0, +0.6 and +0.85 ns with
+40, 50 and 60 % duty at all three corners. In the whole receiver (rx_prbs, flip-flop extracted) the flip-flop's input sees 400 mV pp
+from the 15.7 uA pp of the test leg at tt (Figure 3).
 
 ## 8 Layout
 
@@ -330,14 +365,17 @@ Only the decision flip-flop is drawn: layout/decision_ff.tcl, a Magic script wit
 device generators and the painting helpers of layout/paint.tcl (`make layout`; the GDS stays in
 build/). The input pair, load resistors, drain switches and cross-coupled pair are matched (the
 input pair as a cross-quad), with dummies at the row ends; each matched row is its own mirror
-image about the cell's axis.
+image about the cell's axis, and so is the master latch, whose MX/MBX swap once at the axis. The
+retiming latch and the slave sit left of the master, each latch's halves side by side; the
+clocks and latches return to VSSA on a metal4 spine of their own to the pin.
 
 | check | result | run |
 |---|---|---|
 | DRC, the kit's KLayout deck and Magic's rules | 0 errors | README (signoff run signoff/decision_ff.toml --only drc,lvs,pex) |
 | LVS, Magic and Netgen | match ("Circuits match uniquely") | README; again in each DS run of the flip-flop (build/datasheet/ff_tran_C/cells/decision_ff/netgen.out) |
-| area | 3305 um2 | README (signoff run signoff/decision_ff.toml --only drc,lvs,pex, the retiming flip-flop's drawing) |
-| wiring capacitance (extraction, C only) | 345.4 fF | README (the same run) |
+| area | 4051 um2 | README (signoff run signoff/decision_ff.toml --only drc,lvs,pex, commit 491f317) |
+| wiring capacitance (extraction, C only) | 361.7 fF | make paircap (commit 491f317) |
+| paired nets, largest difference | M/MB 0.018 fF, Miller pair 0.019 fF | make paircap (commit 491f317) |
 | planted layout fault pair_gates_uncrossed | fails LVS, nothing else | README |
 
 ![decision flip-flop layout](img/decision_ff_layout.png)

@@ -646,10 +646,26 @@ whose inverters conduct while their inputs sit near VDD/2.
   extracted, CK on time, errors of 40 at 40 % / 60 %):
   1. M equalised to MB (W 0.84), PC from RE and EN, retiming latch and slave gathered: 10 / 13.
   2. XIBA/XIBB doubled, equalising gates W 1.26: 4 / 9.
-  3. Q from SB and QB from S, slave input gates W 0.84: 1 / 9 (the design as committed).
+  3. Q from SB and QB from S, slave input gates W 0.84: 1 / 9; 2 / 9 after make paircap's trims
+     (commit 491f317, the design as committed).
   What is left is the master's regeneration time at ss_cold with its drawn wire (M and MB 8.3 fF,
   MX and MBX 5.0 fF): a clocked cross-coupled pair on M and MB, or a master drawn more compactly,
   would be the next step. Schematic: 0 of 40 at all three corners.
+
+- **X at ss_cold, drawn: 100 mV (open).** `make ff_x` at commit 491f317: X 6.75 / 100 / 5.5 mV
+  extracted at tt / ss_cold / ff_hot, 5.5 mV on the schematic at ss_cold; ff_offset at ss_cold
+  (20 seeds) gives trip points after a 0 higher than after a 1 by 42.5 to 89.6 mV. Cause, from a
+  scratch copy at 35 mV: over EN, OP-ON reaches -150 to +170 mV but M-MB only a tenth of it, and
+  its sign follows the last decisions: at ss_cold the input gates (W 0.42) pass M's level near
+  VDD/2 with little overdrive, and M sits where its inverters' gain, and so their Miller load, is
+  largest. Tried on scratch netlists of the drawn cell (amplitude steps 100 / 50 / 25 / 12 / 8 mV,
+  errors of 40): input gates twice and three times as wide: 0 / 12 / 13 / 19 / 19 and 1 / 12 /
+  15 / 19 / 20; M precharged to VSSA as before (W 0.42): 19 to 21 at every step, with the master's
+  inverter nfets doubled 11 / 21 / ..., with both and wider input gates 2 / 21 / ...; EN and RE
+  from CK2D, so that the master samples on into the front end's hold: 7 / 15 / 16 / 19 / 20; the
+  equaliser at W 0.84 and at W 1.26, with the isolating inverters single: 0 / 12 / 21 and 0 / 12
+  / 17. What would mend it: a master whose sampling node is not the regenerating inverters' input
+  (a preamplifier or a separate sampling capacitor), or a compact drawing of M and MB.
 
 ## The flip-flop's own offset and the error ratio's floor
 
