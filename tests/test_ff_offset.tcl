@@ -44,8 +44,8 @@ test ffoff-2 {offset -11.1 mV, memory -2 mV (favours a flip): trips -10.1 after 
     list [near [dict get $r ff_vos_mv] -11.1 0.07] [near [dict get $r ff_hyst_mv] -2.0 0.13] \
         [near [dict get $r ff_trip1_mv] -10.1 0.07] [near [dict get $r ff_trip0_mv] -12.1 0.07]
 } -result {1 1 1 1}
-test ffoff-3 {an offset outside the +-64 mV search fails} -body {
-    run_offset far $ff_behav 80m 0
+test ffoff-3 {an offset outside the +-128 mV search fails} -body {
+    run_offset far $ff_behav 140m 0
 } -returnCodes error -match glob -result {ngspice far*}
 test ffoff-4 {a flip-flop that never reads 1 fails} -body {
     run_offset stuck $ff_stuck 0 0
