@@ -379,8 +379,9 @@ signoff/wigdec.toml rx_prbs --corner C``.
      - hidden path
      - Clock and latch return current on the pair's VSSA spines; 40/60 % duty not run.
      - The clocks' and latches' VSSA on a metal4 spine of its own to the VSSA pin.
-     - Rows ff_decision_ck2_duty_40/60: 0 errors at tt and ff_hot, extracted; at ss_cold 2 and
-       9 of 40, pending after three attempts (signoff/pending, doc/failures.md).
+     - Rows ff_decision_ck2_duty_40/60: 0 errors at tt and ff_hot, extracted; at ss_cold 0 (on
+       the edge) and 9 of 40, the 60 % row pending after three attempts (signoff/pending,
+       doc/failures.md).
    * - N6
      - thin at high power
      - The error ratio stopped falling at about 1e-12 (tt) and 1e-10.5 (ff_hot).

@@ -27,8 +27,9 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures from `signoff run signoff/wigdec.toml` and `signoff run signoff/decision_ff.toml` of this
-tree (2026-12-25, both SIGNOFF PASS), read from build/signoff/NAME/spec/values.csv. The view
+Figures from `signoff run signoff/wigdec.toml` (SIGNOFF PASS) and `signoff run
+signoff/decision_ff.toml` (SIGNOFF OPEN: its 60 % duty row at ss_cold is pending) of this tree in
+a clean clone by .ci/run (2026-12-25), read from build/signoff/NAME/spec/values.csv. The view
 column says what was simulated: **schematic** (the leaf cells' xschem netlists with junction
 areas and rx_top's estimated wire loads), **extracted** (the drawn flip-flop, Magic's C-only
 extraction of layout/decision_ff.tcl; every other cell on its schematic), **model** (the
@@ -52,12 +53,14 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot
 | prbs_every_corner | 0 errors | 0 | 0 | 0 | extracted flip-flop | rx_prbs |
 | prbs_bits_checked | >= 127 | 127 | 127 | 127 | extracted flip-flop | rx_prbs |
 | prbs_test_amplitude | <= 20 uA pp | 15.66 | 12.57 | 19.07 | extracted flip-flop | rx_prbs |
-| supply_power | <= 8 mW | 2.51 | | | extracted flip-flop | rx_prbs |
+| supply_power | <= 8 mW | 2.83 | | | extracted flip-flop | rx_prbs |
 | bias_startup | started | 1 | 1 | 1 | schematic | bias_start |
-| clock_current_control (project row) | <= 5 % | 1.68 | 0.65 | 2.17 | extracted flip-flop | rx_prbs |
+| clock_current_control (project row) | <= 5 % | 2.55 | 1.42 | 3.41 | extracted flip-flop | rx_prbs |
+| vbn_ripple (project row) | <= 10 mV pp | 0.84 | 0.71 | 1.14 | extracted flip-flop | rx_prbs |
 | prbs_checker_lock, prbs_checker_errcnt (project rows: tmode in d_cosim on DOUT) | 1; 0 | 1; 0 | 1; 0 | 1; 0 | extracted flip-flop, RTL | rx_prbs |
 | ctat_loop_phase_margin (project row) | >= 45 deg | 77.9 | 80.4 | 74.8 | schematic | bias_loop |
-| sensitivity, BER 1e-9 (and its stretch) | <= 12 (8) uA pp | 6.19 | 6.92 | 7.52 | model | model |
+| sensitivity, BER 1e-9 (and its stretch) | <= 12 (8) uA pp | 6.19 | 8.30 (stretch missed) | 7.47 | model | model |
+| error_ratio_floor (project row: zeros' Q at the leg's 16 Iu) | >= 7.035 | 12.14 | 13.25 | 11.76 | model | model |
 | model_bandwidth_agreement (model / transistor TIA -3 dB) | <= 10 % | 0.31 (483.2 / 481.7 MHz) | 0.26 (487.0 / 485.7) | 0.66 (353.9 / 351.5) | model against schematic | model |
 | logic_bench (failures) | 0 | 0 | | | RTL around the model | logic_tb |
 | logic_single_flip (errors for one flipped bit, each of 127 positions) | 1 | 1 at all 127 | | | RTL around the model | logic_tb |
@@ -100,7 +103,7 @@ images; the front end and the master are. Figures at commit 491f317, extracted u
 | paired nets' wiring, largest difference (make paircap) | aim 0.02 fF | M/MB 0.018, MX/MBX 0.006, OP/ON 0.012, D1/D2 0.003, INP/INN 0.001; Miller pair 0.019 fF | | |
 | ff_decision, 100 mV pp | 0 errors of 40 | 0 | 0 | 0 |
 | CK 0.25 ns early / 0.6 ns late / 0.85 ns late (project rows) | 0 errors | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| CK2 duty 40 % / 60 % (project rows) | 0 errors | 0 / 0 | 2 / 9, pending | 0 / 0 |
+| CK2 duty 40 % / 60 % (project rows) | 0 errors | 0 / 0 | 0 / 9 (60 % pending; 40 % on the edge: 2 of 40 when the same deck is run outside signoff) | 0 / 0 |
 | CK span with 0 errors at 50 % duty (swept -1.0 to +1.4 ns) | | -0.6 to +1.1 ns | -0.4 to +1.0 ns | -1.0 to +1.4 ns (the whole sweep) |
 | mean power W at 100 mV (ff_uw) | | 739.4 uW | 465.0 uW | 1312 uW |
 | the same on the schematic | | 389.2 uW | 196.5 uW | 856.3 uW |
@@ -195,11 +198,13 @@ ratio against Ipp per corner is in doc/datasheet.md.
 
 signoff/pending holds no row, part or fault of the specification: all are built and met. It
 keeps the project's own open finding on the post-amplifier's swing budget
-(review:R4:itail_rl) and two rows of the drawn flip-flop's own configuration that three recorded
-attempts left unmet: ff_decision_ck2_duty_40 and ff_decision_ck2_duty_60 at ss_cold (2 and 9
-errors of 40, extracted; 0 at tt and ff_hot and on the schematic). Also open, without a row: the
-drawn flip-flop's X at ss_cold (100 mV against 5.5 mV on the schematic) and its power (twice the
-first drawing's). doc/design_review.rst has the reviews' tables (R, S, L, M and N findings) and
+(review:R4:itail_rl), a row of the drawn flip-flop's own configuration that three recorded
+attempts left unmet, ff_decision_ck2_duty_60 at ss_cold (9 errors of 40, extracted; 0 at tt and
+ff_hot and on the schematic), and two figures of this pass: the drawn flip-flop's X at ss_cold
+(100 mV against 8 mV on the schematic) and, from it, the model's sensitivity at ss_cold over its
+stretch (8.30 against 8 uA pp; the row of 12 is met). ff_decision_ck2_duty_40 is met at ss_cold
+in the signoff run but on the edge (2 of 40 when the same deck runs outside signoff). The
+flip-flop's power is also twice the first drawing's. doc/design_review.rst has the reviews' tables (R, S, L, M and N findings) and
 doc/failures.md the design failures met, with their attempts.
 
 Recorded make targets (not part of CI, results in doc/results/): `make postamp_ac`
@@ -228,7 +233,9 @@ Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow in $
 tclsh 8.6 with tcltest and the sky130A kit under $PDK_ROOT. signoff judges the rows against the locked limits (signoff/wigdec.limits.toml and
 signoff/decision_ff.limits.toml), runs DRC, LVS and extraction of the drawn flip-flop, and plants
 the faults; its last line is the verdict, and only SIGNOFF PASS is signed off. In this tree
-both signoff/decision_ff.toml and signoff/wigdec.toml end SIGNOFF PASS (2026-12-25).
+signoff/wigdec.toml ends SIGNOFF PASS and signoff/decision_ff.toml SIGNOFF OPEN, its one failing
+row on signoff/pending (2026-12-25, .ci/run in a clean clone): the drawn flip-flop is not signed
+off.
 
 ## Ports (spice/rx_top.spice)
 

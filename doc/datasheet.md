@@ -350,11 +350,11 @@ to +1.4 ns, CK2's duty 40, 50 and 60 %. Spans with 0 errors of 40:
 | corner | 40 % duty | 50 % duty | 60 % duty |
 |---|---|---|---|
 | tt | -0.4 to +1.2 ns (and -1.0 to -0.8) | -0.6 to +1.1 ns (and -1.0, +1.4) | -1.0 to +1.4 ns |
-| ss_cold | -0.3 to -0.25 and +0.3 to +1.1 ns (2 errors at 0) | -0.4 to +1.0 ns | none (8 to 11 errors) |
+| ss_cold | -0.3 to -0.25 and +0.3 to +1.1 ns (at 0: 2 errors here, 0 in the signoff run) | -0.4 to +1.0 ns | none (8 to 11 errors) |
 | ff_hot | -1.0 to +1.4 ns | -1.0 to +1.4 ns | -1.0 to +1.4 ns |
 
 The rows ask for CK from 0.25 ns early to 0.85 ns late at 50 % duty and for 40 % and 60 % duty
-with CK on time; the two duty rows at ss_cold are pending (signoff/pending). On the schematic,
+with CK on time; the 60 % row at ss_cold is pending (signoff/pending). On the schematic,
 the same command with --schematic gave 0 errors of 40 at CK -0.25, 0, +0.6 and +0.85 ns with
 40, 50 and 60 % duty at all three corners. In the whole receiver (rx_prbs, flip-flop extracted) the flip-flop's input sees 400 mV pp
 from the 15.7 uA pp of the test leg at tt (Figure 3).

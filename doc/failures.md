@@ -638,7 +638,7 @@ up: ff_uw 739 / 465 / 1312 uW at tt / ss_cold / ff_hot (406 / 288 / 630 before t
 the clock wires (CK2B 26.7, CK2D 24.3, REB 20.5, CKB 18.7, RE 17.7 fF) and the equalised master,
 whose inverters conduct while their inputs sit near VDD/2.
 
-- **CK2 duty 40 % and 60 % at ss_cold (open, rows pending).** With CK2 high for 1.2 ns the master's
+- **CK2 duty 40 % and 60 % at ss_cold (60 % open, its row pending; 40 % on the edge).** With CK2 high for 1.2 ns the master's
   hold window (RE) is 0.8 ns and CK2 falls 0.1 ns later; the master at ss_cold, drawn, takes about
   0.6 ns to regenerate, the retiming latch and the slave another 0.9 ns, and zeros after a one miss
   RE's end or reach Q after the bench reads it (5.5 ns into the frame). At 40 % the evaluation
@@ -647,7 +647,9 @@ whose inverters conduct while their inputs sit near VDD/2.
   1. M equalised to MB (W 0.84), PC from RE and EN, retiming latch and slave gathered: 10 / 13.
   2. XIBA/XIBB doubled, equalising gates W 1.26: 4 / 9.
   3. Q from SB and QB from S, slave input gates W 0.84: 1 / 9; 2 / 9 after make paircap's trims
-     (commit 491f317, the design as committed).
+     (commit 491f317, the design as committed). In `signoff run signoff/decision_ff.toml` the
+     40 % row decided all 40 right at ss_cold; the same run.sp run by ngspice alone read 2 of
+     40 wrong: the case sits on the edge of the solver's rounding.
   What is left is the master's regeneration time at ss_cold with its drawn wire (M and MB 8.3 fF,
   MX and MBX 5.0 fF): a clocked cross-coupled pair on M and MB, or a master drawn more compactly,
   would be the next step. Schematic: 0 of 40 at all three corners.
