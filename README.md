@@ -171,23 +171,26 @@ steps, k chosen from the measured Iu and leg current so that the threshold lands
 (half the 8 uA stretch) with the zeros' Q at least 7.035. With the leg off and a 0-to-Ipp PRBS7
 photocurrent, the sensitivity is the least Ipp at which Q of the inner eye reaches 6 (BER 1e-9),
 the threshold swept over -(Iu + DNL) .. +(2 Iu + DNL) about its ideal place, with the worst of
-the 20 flip-flop offsets in the model. Terms as the model printed them (`make model`, schematic
-cells and extracted flip-flop, 2026-12-25; doc/results/model.txt):
+the 20 flip-flop offsets in the model. Terms as the model printed them (bench model of the
+.ci/run signoff run in a clean clone, 2026-12-25: schematic cells and the extracted flip-flop of
+this pass; `make model` before this pass is in doc/results/model.txt):
 
 | term (uA pp at IN) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| window of error-free codes (checker locked, ERRCNT 0), centre, k, held code | 17-23, 20, 2, 18 | 16-22, 19, 1, 18 | 17-23, 20, 2, 18 |
+| window of error-free codes (checker locked, ERRCNT 0), centre, k, held code | 17-23, 20, 2, 18 | 18-23, 21, 1, 20 | 17-23, 20, 2, 18 |
 | threshold, leg mean - 2k Iu | 3.19 | 4.28 | 3.84 |
 | placement, ones' side 2 Iu + DNL | 1.85 | 1.63 | 2.22 |
 | placement, zeros' side Iu + DNL | 1.00 | 0.90 | 1.17 |
 | 6 sigma (sigma at the decision, rx_noise's .noise to 10 GHz) | 1.02 | 0.82 | 1.29 |
 | ISI at the sensitivity | 0.00 | 0.00 | 0.02 |
-| X/2 referred to IN | 0.13 | 0.19 | 0.16 |
-| flip-flop offset, worst of 20 seeds (mV at its input; uA at IN) | -34.1; -1.11 | 36.9; 1.16 | -35.3; -1.39 |
+| X/2 referred to IN (X 8 / 100 / 5.5 mV) | 0.13 | 1.57 | 0.11 |
+| flip-flop offset, worst of 20 seeds (mV at its input; uA at IN) | -36.4; -1.18 | -47.0; -1.48 | -38.4; -1.51 |
 | what that offset adds to the sensitivity (cancelled by the tester) | 0.00 | 0.00 | 0.00 |
-| **sensitivity, sens_uapp** | **6.19** | **6.92** | **7.52** |
-| error ratio's floor: Q with the leg's 16 Iu as light (row: at least 7.035, 1e-12) | 12.1 | 23.4 | 11.5 |
+| **sensitivity, sens_uapp** | **6.19** | **8.30** | **7.47** |
+| error ratio's floor: Q with the leg's 16 Iu as light (row: at least 7.035, 1e-12) | 12.1 | 13.2 | 11.8 |
 
+Before this pass (`make model`, doc/results/model.txt) the sensitivity was 6.19 / 6.92 / 7.52 uA
+pp: at ss_cold X/2 grew from 0.19 to 1.57 uA with the drawn flip-flop's X (README, flip-flop).
 The model's sigma is a .noise estimate of one static state (ngspice has no periodic noise), and
 X has no noise or mismatch in it. `make budget` (doc/results/budget.txt), the same sum by hand
 from block benches, gave 6.42 / 5.67 / 7.87 uA pp with k = 2 at every corner and 7.83 and

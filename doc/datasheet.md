@@ -125,8 +125,8 @@ that made it. A row with one corner is judged at that corner alone (the lock say
 | prbs_test_amplitude (at the leg's supply pin, an upper bound on its current into IN) | <= 20 uA pp | 15.66 | 12.57 | 19.07 | transistors, flip-flop extracted | rx_prbs, DS and README |
 | supply_power (all four supplies, PRBS run) | <= 8 mW, at tt | 2.83 | | | transistors, flip-flop extracted | rx_prbs at commit 491f317 (README) |
 | bias_startup (1 us and 100 us supply ramps) | started (1) | 1 | 1 | 1 | schematic | bias_start, DS and README |
-| sensitivity (BER 1e-9, worst corner) | <= 12 uA pp | 6.19 | 6.92 | 7.52 | model | model, README |
-| sensitivity_stretch | <= 8 uA pp (stretch) | 6.19 | 6.92 | 7.52 | model | model, README |
+| sensitivity (BER 1e-9, worst corner) | <= 12 uA pp | 6.19 | 8.30 | 7.47 | model | model, README (.ci/run, this pass) |
+| sensitivity_stretch | <= 8 uA pp (stretch) | 6.19 | 8.30 (missed) | 7.47 | model | model, README (.ci/run, this pass) |
 | model_bandwidth_agreement (model / transistor TIA -3 dB) | <= 10 % | 0.31 (483.2 / 481.7 MHz) | 0.26 (487.0 / 485.7) | 0.66 (353.9 / 351.5) | model against schematic | model, README |
 | logic_bench (failures) | 0, at tt | 0 | | | RTL around the channel model, Icarus | logic_tb, README |
 | logic_single_flip (errors for one flipped bit, each of the 127 positions) | 1, at tt | 1 at all 127 | | | RTL around the channel model, Icarus | logic_tb, README |
@@ -148,7 +148,8 @@ DS run, before the logic joined it, with 40 bits). Its rows' figures equal the D
 digits in the table above, except clock_current_control at ff_hot (2.17 % there, 2.19 % in DS);
 the mean crossing offset xoff_ns moved by a few ps (0.002 / -0.002 / 0.011 ns there); the
 characteristics table below is the DS run's. The sensitivity and its terms, as the
-model bench printed them in that run (doc/results/model.txt, `make model`, gives the same):
+model bench printed them in the .ci/run signoff run with the flip-flop of this pass (clean clone,
+2026-12-25; before this pass, doc/results/model.txt: 6.19 / 6.92 / 7.52 uA pp):
 
 | term (uA pp at IN) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -157,14 +158,12 @@ model bench printed them in that run (doc/results/model.txt, `make model`, gives
 | placement, zeros' side Iu + DNL (the tester keeps the higher of two middle codes) | 1.00 | 0.90 | 1.17 |
 | 6 sigma at the decision | 1.02 | 0.82 | 1.29 |
 | ISI at the sensitivity | 0.00 | 0.00 | 0.02 |
-| X/2 referred to IN | 0.13 | 0.19 | 0.16 |
-| sensitivity at BER 1e-9 | 6.19 | 6.92 | 7.52 |
-| flip-flop offset, worst of 20 fixed seeds, at IN (what it adds: 0.00 at each corner) | -1.11 | 1.16 | -1.39 |
-| error ratio's floor, Q with the leg's 16 Iu as light (row error_ratio_floor, at least 7.035) | 12.1 | 23.4 | 11.5 |
+| X/2 referred to IN (X 8 / 100 / 5.5 mV, extracted) | 0.13 | 1.57 | 0.11 |
+| sensitivity at BER 1e-9 | 6.19 | 8.30 | 7.47 |
+| flip-flop offset, worst of 20 fixed seeds, at IN (what it adds: 0.00 at each corner) | -1.18 | -1.48 | -1.51 |
+| error ratio's floor, Q with the leg's 16 Iu as light (row error_ratio_floor, at least 7.035) | 12.1 | 13.2 | 11.8 |
 
-The last two rows and the zeros' side are from `make model` after the flip-flop's offset joined
-the model (schematic cells, extracted flip-flop, 2026-12-25; doc/results/model.txt); the
-sensitivity there is the same to the digits above. Before the tester kept the higher middle
+At ss_cold the tester chose k = 1 and held code 20 (window 18 to 23). Before the tester kept the higher middle
 code, the floor was Q 7.11 / 17.98 / 6.66 (error ratio 5.8e-13 at tt, 1.4e-11 at ff_hot;
 doc/failures.md).
 
@@ -211,7 +210,9 @@ ngspice has no periodic noise analysis). The rise below 100 kHz is flicker noise
 off) at the code the tester holds, offset at the worst placement, from Q of the inner eye
 (model; `make datasheet_model plot_ber`, 2026-12-25). Above about 8 uA the ratio stops falling:
 the threshold stays where the tester put it, so the zeros' margin (threshold less placement,
-noise and X/2) no longer grows with Ipp; it stays below 1e-9 at every corner.*
+noise and X/2) no longer grows with Ipp; it stays below 1e-9 at every corner. Drawn from the
+model fitted to the flip-flop before this pass (X 7 mV at ss_cold); with this pass's cell the
+ss_cold curve moves right by about 1.4 uA (sensitivity 6.92 to 8.30 uA pp), not redrawn.*
 
 ## 5 Test mode
 
