@@ -117,7 +117,7 @@ for zeros, Vos = (a1 - a0)/4; index = 20 log10(VDD/X) F/W with F = 250 MHz:
 | corner | view | X before / after | Vos before / after | W before / after | index before / after (dB Hz/W) | ff_offset sigma before / after |
 |---|---|---|---|---|---|---|
 | tt | extracted | 5.4 / 6.75 mV | -1.3 / -0.63 mV | 405.8 / 739.4 uW | 3.11e13 / 1.64e13 | 14.4 / 15.4 mV |
-| ss_cold | extracted | 7 / 100 mV | -2.5 / 0 mV | 288.3 / 465.0 uW | 4.10e13 / 1.30e13 | 19.3 / 17.6 mV |
+| ss_cold | extracted | at most 7 / 100 mV | at most -2.5 / 0 mV | 288.3 / 465.0 uW | 4.10e13 / 1.30e13 | 19.3 / 17.6 mV |
 | ff_hot | extracted | 6.75 / 5.5 mV | -0.63 / 0 mV | 630.2 / 1312 uW | 1.96e13 / 9.74e12 | 15.1 / 15.4 mV |
 | tt | schematic | 4 / 4 mV | | 231.9 / 389.2 uW | 5.72e13 / 3.41e13 | |
 | ss_cold | schematic | 5.5 / 8 mV | | 148.1 / 196.4 uW | 8.33e13 / 5.87e13 | |
@@ -125,9 +125,10 @@ for zeros, Vos = (a1 - a0)/4; index = 20 log10(VDD/X) F/W with F = 250 MHz:
 
 At ss_cold the drawn master does not follow the front end within EN: the trip points move by
 42 to 90 mV with the last decision (ff_hyst_mv over the 20 seeds), so no amplitude under 100 mV
-decides right; X is 1.7 times the schematic's at tt and 1.4 times at ff_hot (the aim was 1.5). This, the 40 % and
-60 % duty rows at ss_cold and the higher W (clock wire and the equalised master's inverters) are
-open, with the attempts, in doc/failures.md.
+decides right; X is 1.7 times the schematic's at tt and 1.4 times at ff_hot (the aim was 1.5).
+Before, at ss_cold no step down to 2 mV erred on ones (a1 at most 2 mV). This, the 60 % duty row
+at ss_cold (and the 40 % row on its edge) and the higher W (clock wire and the equalised
+master's inverters) are open, with the attempts, in doc/failures.md.
 
 Figures from `signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=0.1 --at
 ckskew=S --at duty=D` (the flip-flop extracted; `--schematic` for the schematic row), `make

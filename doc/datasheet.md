@@ -211,7 +211,7 @@ off) at the code the tester holds, offset at the worst placement, from Q of the 
 (model; `make datasheet_model plot_ber`, 2026-12-25). Above about 8 uA the ratio stops falling:
 the threshold stays where the tester put it, so the zeros' margin (threshold less placement,
 noise and X/2) no longer grows with Ipp; it stays below 1e-9 at every corner. Drawn from the
-model fitted to the flip-flop before this pass (X 7 mV at ss_cold); with this pass's cell the
+model fitted to the flip-flop before this pass (X at most 7 mV at ss_cold); with this pass's cell the
 ss_cold curve moves right by about 1.4 uA (sensitivity 6.92 to 8.30 uA pp), not redrawn.*
 
 ## 5 Test mode
@@ -330,7 +330,7 @@ X = (a1 + a0)/2 and Vos = (a1 - a0)/4. W is the flip-flop's mean power from VDDF
 | ff_hot | 1.98 V | 5.5 mV (5.5 / 5.5) | 1312 uW | 9.74e12 dB Hz/W | 4 mV | 856.3 uW |
 
 With 2 fF more on OP/ON and 1 fF on M/MB (cx = 1) X is the same at every corner. Before this
-pass (commit f16ad6d, doc/results/ff_x_f16ad6d.txt) the extracted cell gave X 5.4 / 7 / 6.75 mV
+pass (commit f16ad6d, doc/results/ff_x_f16ad6d.txt) the extracted cell gave X 5.4 / at most 7 / 6.75 mV
 and W 405.8 / 288.3 / 630.2 uW. At ss_cold the drawn master no longer follows the front end
 within its window: its decisions remember the last one by 42 to 90 mV (below), and only 100 mV
 decides right (README, doc/failures.md).
