@@ -309,7 +309,7 @@ set trk(L) [dict create \
   M 10 MB 10 R 10 S 10 MBS 11 SBX 11 MBX/L 11 MX/R 11 MX/L 12 MBX/R 12 RB 12 SB 12 \
   RE/N 20 PC 21 ENB 22 CKD/N 23 EQ 24 CKB/N 25 EN 26 REB/N 27]
 # tracks drawn as one piece on each side of the axis, each fed by its own drop
-set split {REB/P RE/P CKB/P CKD/P ENB/P}
+set split {REB/P ENB/P}
 proc ytrk {blk net} {
   global trk YLP yX0 y0
   set i [dict get $trk($blk) $net]
@@ -404,8 +404,8 @@ lappend latch {*}{
 # stay short, their inverters outside;
 # left: the CK inverters (CKB, CKD), latch C (SEL), the EN gate and its
 # inverter, the RE gate and RE's inverter, the PC gate (from RE and EN),
-# and latch D (HB) at the end. The clock inverters' P devices and the RE gate's are single tall
-# devices (W 3.36).
+# and latch D (HB) at the end. The clock inverters' P devices and the RE
+# gate's are single tall devices (W 3.36).
 set clock {
   IC2P   pmos 3.36 P 0.72   CK2B  VDDD CK2   R
   IC2N   nmos 1.68 N 0.72   CK2B  VSSA CK2   R
