@@ -321,10 +321,10 @@ worked: noise, supply bounce, the crossings, mismatch beyond three seeds.
        late at ss_cold, CK2B cuts the pulse 0.17 ns into EN.
      - ff_decision_ck_late; ff_decision.
 
-Review of the flip-flop's second pass (N1 to N8)
+Review of the flip-flop's second pass (N1 to N9)
 ------------------------------------------------
 
-The findings N1 to N8 on the drawn flip-flop and its benches, each with the change made and the
+The findings N1 to N9 on the drawn flip-flop and its benches, each with the change made and the
 test or run that covers it. Runs named here were made at commit 491f317 or later on the same
 cell: ``signoff sim signoff/decision_ff.toml ff_tran --corner C --at amp=0.1 --at ckskew=S --at
 duty=D`` (extracted unless said), ``make ff_x``, ``make paircap``, ``signoff sim
@@ -399,3 +399,9 @@ signoff/wigdec.toml rx_prbs --corner C``.
      - The low-frequency phase is brought into (-180, 180] deg first; a loop whose phase there
        is not near 0 deg, or a margin above 180 deg, fails.
      - tests/test_meas.tcl (wrapped phase, positive-feedback loop).
+   * - N9
+     - misleads users
+     - Datasheet: DOUT updated just after CK's rise; at ss_cold (CK early, 40 % duty) it may
+       change until CK falls.
+     - Sections 2 and 5, tmode.sdc's comment: valid at CK's next rise.
+     - Wording only; no test.

@@ -71,7 +71,7 @@ function, direction, supply domain and level.
 | T0 .. T4 | trim code, offset binary (T4 the MSB): bit 1 sinks its units from IN, bit 0 from INR | digital in, static | VDDA | CMOS 0 / VDD |
 | TD | test data: the test leg sources 16 Iu into IN while TD and TEN are 1 | digital in | VDDL | CMOS 0 / VDD, real edges (kit buffer in the bench) |
 | TEN | test enable: 0 turns the test leg off | digital in, static | VDDL | CMOS 0 / VDD |
-| DOUT | retimed data, 1 for light, updated just after CK's rising edge | digital out | VDDD | CMOS 0 / VDD; load in the bench: a kit buf_2 and 20 fF |
+| DOUT | retimed data, 1 for light, valid at CK's next rising edge; at ss_cold it can still change as CK falls | digital out | VDDD | CMOS 0 / VDD; load in the bench: a kit buf_2 and 20 fF |
 | DOUTB | complement of DOUT | digital out | VDDD | as DOUT |
 | VDDA | supply: TIAs, post-amplifier, trim DAC, bias | supply | | 1.62 to 1.98 V |
 | VDDF | supply of the flip-flop's clocked front end alone (all of its tail current) | supply | | at the VDDA voltage |
@@ -258,8 +258,10 @@ checker: LOCK 1 and ERRCNT 0 at the end of the 64-bit preamble and 127 counted b
 corner (README), beside its own count of DOUT against the sent bits (0 errors). The checker
 locks at bit 47 of the preamble (logic_tb). The logic's timing on sky130_fd_sc_hd (stock
 OpenROAD flow, 5 % derate): setup slack 0.066 ns at ss_n40C_1v60 and hold slack 0.050 ns at
-ff_n40C_1v95 at 250 MHz on CK and CKT, no routing violation; DIN is assumed to change 0.2 to
-1.5 ns after CK rises, and TD must settle within 3 ns of CKT's edge.
+ff_n40C_1v95 at 250 MHz on CK and CKT, no routing violation. TD must settle within 3 ns of CKT's
+edge. DIN is assumed to change 0.2 to 1.5 ns after CK rises; at ss_cold, with small inputs, CK
+early or CK2's duty at 40 %, it can change as late as CK's falling edge, within the DIN path's
+setup slack.
 
 ![eye, CK2 and the front end's current](img/ds_eye_tt.png)
 
