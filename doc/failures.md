@@ -416,6 +416,14 @@ extracted flip-flop, the channel model in Icarus) run by `signoff sim signoff/wi
   (the biquads are prewarped bilinear transforms, so the step moves no pole), 30 frequencies with
   20 ns and one period to settle, .ac at 20 points a decade: 1 min 29 s at tt with the mismatch
   DNL below, 1 min 37 s at ss_cold.
+- **The model bench ran past its 10-minute time-out at ss_cold** in CI (on commit 8bbc1b5), so
+  the sensitivity rows had no value there and the run failed. Cause: the bench had grown to 35 to
+  41 decks in a row, 22 to 28 on the extracted flip-flop: the 20 offset seeds (about 12 s each)
+  and X's search, which walks up from 8 mV through 8 ff_tran runs (about 33 s each) at ss_cold
+  since X moved to 100 mV there. `signoff sim signoff/wigdec.toml model --corner C`, three
+  corners at once on an idle 8-core machine: 522 / 661 / 552 s at tt / ss_cold / ff_hot (alone,
+  ss_cold also passed 10 minutes). Fix: the bench's time-out is 30 minutes; no deck or figure
+  changed (8.30 uA pp at ss_cold in that run, as before).
 - **Placement from the nominal DNL.** The first figures used the nominal DAC's DNL (0.011 to
   0.015 uA), while L9's placement is 2 Iu + DNL with mismatch; sens_uapp 6.06 / 6.77 / 7.41 uA at
   tt / ss_cold / ff_hot. Fix: the bench runs dac_dc at ten fixed mismatch seeds and takes the
